@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# cmos_inv.py   CMOS inverter slice, Y = !A
+# ----------------------------------------------------------------------------
+
+import klayout.db as db
+
+from .. import template
+from ..devices.contacts import poly_contact, via1
+from ..devices.mos import activ_width, draw_mos
+from ..devices.shapes import grown, put
+from ..devices.ties import nwell_tie, substrate_tie
+from ..rules import value
+
+NAME          = "cmos_inv"
+PORTS         = ("A", "Y", "VDD", "VSS")
+SITES         = 5
+NMOS_WIDTH    = 1000
+PMOS_WIDTH    = 2150
+TIE_HEIGHT    = value("Cnt.a") + 2 * value("Cnt.c")
+
+
+# ----------------------------------------------------------------------------
+# Vertical plan
+# ----------------------------------------------------------------------------
+
+def vertical_plan():
+    """Activ edges from the bottom rail to the top rail, each set by the rule that binds it."""
+    plan = {}
+    plan["tie_bottom"]   = template.PSD_INSET + value("pSD.c1")
+    plan["tie_top"]      = plan["tie_bottom"] + TIE_HEIGHT
+    plan["nwell_bottom"] = template.TRACK_Y
+    plan["nmos_top"]     = plan["nwell_bottom"] - value("NW.d")
+    plan["nmos_bottom"]  = plan["nmos_top"] - NMOS_WIDTH
+    plan["pmos_bottom"]  = plan["nwell_bottom"] + value("NW.c")
+    plan["pmos_top"]     = plan["pmos_bottom"] + PMOS_WIDTH
+    plan["nwell_top"]    = template.HEIGHT - template.EDGE_INSET
+    plan["ntie_top"]     = plan["nwell_top"] - value("NW.e")
+    plan["ntie_bottom"]  = plan["ntie_top"] - TIE_HEIGHT
+
+    tie_implant_top = plan["tie_top"] + value("pSD.c1")
+    lowest_nmos = max(tie_implant_top + value("pSD.j"),
+                      plan["tie_top"] + value("Gat.d") + value("Gat.c"))
+    pmos_implant_top = plan["pmos_top"] + value("pSD.i")
+    if plan["nmos_bottom"] < lowest_nmos:
+        raise ValueError("NMOS_WIDTH does not fit below the NWell")
+    if pmos_implant_top + value("pSD.d1") > plan["ntie_bottom"] or \
+       plan["pmos_top"] + value("Gat.c") + value("Gat.d") > plan["ntie_bottom"]:
+        raise ValueError("PMOS_WIDTH does not fit below the NWell tie")
+    return plan
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def draw(layout):
+    width = SITES * template.SITE_WIDTH
+    cell = layout.create_cell(NAME)
+    template.draw_frame(cell, width)
+    plan = vertical_plan()
+    x = (width - activ_width(1)) // 2
+
+    # Ties
+    tie = db.Box(template.PSD_INSET + value("pSD.c1"), plan["tie_bottom"],
+                 width - template.PSD_INSET - value("pSD.c1"), plan["tie_top"])
+    _, vss_strap = substrate_tie(cell, tie)
+    nwell = put(cell, "NWell", db.Box(template.EDGE_INSET, plan["nwell_bottom"], width - template.EDGE_INSET, plan["nwell_top"]))
+    ntie = db.Box(nwell.left + value("NW.e"), plan["ntie_bottom"], nwell.right - value("NW.e"), plan["ntie_top"])
+    vdd_strap = nwell_tie(cell, ntie)
+
+    # Transistors
+    poly_reach = (plan["pmos_bottom"] - plan["nmos_top"]) + value("Gat.c")
+    nmos = draw_mos(cell, "sg13_lv_nmos", x, plan["nmos_bottom"], NMOS_WIDTH, above=poly_reach)
+    pmos = draw_mos(cell, "sg13_lv_pmos", x, plan["pmos_bottom"], PMOS_WIDTH)
+
+    # Sources to the rails
+    source, drain = 0, 1
+    down = nmos.straps[source]
+    put(cell, "Metal1", db.Box(down.left, vss_strap.top - value("M1.a"), down.right, down.bottom))
+    up = pmos.straps[source]
+    put(cell, "Metal1", db.Box(up.left, up.top, up.right, template.vdd_rail(width).bottom))
+    if vdd_strap.bottom > template.vdd_rail(width).bottom:
+        raise ValueError("the NWell tie strap lies inside the VDD rail")
+
+    # Output Y
+    pin_y = template.ring_pin(width, "right")
+    put(cell, "Metal1", db.Box(nmos.straps[drain].left, nmos.straps[drain].top,
+                               nmos.straps[drain].right, pmos.straps[drain].bottom))
+    y_via = via1(cell, db.Point(pin_y.right - value("M2.c1") - value("V1.a") // 2, template.TRACK_Y))
+    put(cell, "Metal1", db.Box(nmos.straps[drain].left, grown(y_via, value("V1.c1")).bottom,
+                               grown(y_via, value("V1.c1")).right, grown(y_via, value("V1.c1")).top))
+    template.draw_pin(cell, "Metal2", pin_y, "Y")
+
+    # Input A
+    gate = nmos.gates[0]
+    contact = db.Point(nmos.straps[source].center().x, template.TRACK_Y)
+    pad, metal = poly_contact(cell, contact)
+    put(cell, "GatPoly", db.Box(pad.left, pad.bottom, gate.right, pad.top))
+    pin_a = template.ring_pin(width, "left")
+    a_via = via1(cell, db.Point(pin_a.left + value("M2.c1") + value("V1.a") // 2, template.TRACK_Y))
+    landing = grown(a_via, value("V1.c1"))
+    put(cell, "Metal1", db.Box(landing.left, metal.bottom, metal.right, metal.top))
+    template.draw_pin(cell, "Metal2", pin_a, "A")
+    return cell

@@ -1,0 +1,24 @@
+# ----------------------------------------------------------------------------
+# ties.py   substrate and NWell ties
+# ----------------------------------------------------------------------------
+
+from ..rules import value
+from .contacts import contacts
+from .shapes import grown, put
+
+
+def cont_area(activ):
+    return grown(activ, -value("Cnt.c"))
+
+
+def substrate_tie(cell, activ):
+    """P+ Activ in PWell with its pSD, Cont and Metal1: (pSD box, Metal1 strap)."""
+    put(cell, "Activ", activ)
+    implant = put(cell, "pSD", grown(activ, value("pSD.c1")))
+    return implant, contacts(cell, cont_area(activ))[1]
+
+
+def nwell_tie(cell, activ):
+    """N+ Activ with Cont and Metal1; the caller's NWell encloses it by NW.e."""
+    put(cell, "Activ", activ)
+    return contacts(cell, cont_area(activ))[1]

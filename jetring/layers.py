@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# layers.py   kit layer names read from the SG13G2 layer properties
+# ----------------------------------------------------------------------------
+
+import os
+import re
+from functools import lru_cache
+from pathlib import Path
+
+LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+class LayerMapError(RuntimeError):
+    pass
+
+
+def properties_file(pdk_root=None):
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayerMapError("PDK_ROOT is not set, so the kit's layer properties can't be found")
+    path = Path(root) / LAYER_PROPERTIES
+    if not path.is_file():
+        raise LayerMapError(f"the kit's layer properties are missing: {path}")
+    return path
+
+
+def parse(text):
+    """{'Activ.drawing': (1, 0), ...} from the text of a KLayout .lyp file."""
+    found = {}
+    for name, source in re.findall(r"<name>([^<]*)</name>\s*<source>([^<]*)</source>", text):
+        match = re.fullmatch(r"(\d+)/(\d+)(@\d+)?", source.strip())
+        if not match:
+            raise LayerMapError(f"layer {name} has an unreadable source '{source}'")
+        found[name.strip()] = (int(match[1]), int(match[2]))
+    if not found:
+        raise LayerMapError("the layer properties name no layer")
+    return found
+
+
+@lru_cache(maxsize=None)
+def kit_layers(pdk_root=None):
+    return parse(properties_file(pdk_root).read_text())
+
+
+def layer(name, purpose="drawing"):
+    """(GDS layer, datatype) of a kit layer such as layer('Metal1', 'pin')."""
+    key = f"{name}.{purpose}"
+    table = kit_layers()
+    if key not in table:
+        raise LayerMapError(f"the kit has no layer {key}")
+    return table[key]
+
+
+# ----------------------------------------------------------------------------
+# Layers the generators draw
+# ----------------------------------------------------------------------------
+
+DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
+         "pSD", "nSD", "NWell", "TRANS", "EmWind", "MIM", "Vmim", "TopMetal1")
+METALS = ("Metal1", "Metal2", "Metal3")
+LABEL = "text"
+PIN = "pin"
+BOUNDARY = ("prBoundary", "boundary")
