@@ -4,7 +4,7 @@
 
 import klayout.db as db
 
-from .. import template
+from .. import rules, template
 from ..devices.ties import nwell_tie, substrate_tie
 from ..devices.shapes import put
 from ..rules import value
@@ -31,8 +31,7 @@ def draw(layout):
     # NWell tie under VDD
     nwell = put(cell, "NWell", db.Box(template.EDGE_INSET, template.TRACK_Y,
                                       width - template.EDGE_INSET, template.HEIGHT - template.EDGE_INSET))
-    height = max(TIE_HEIGHT, -(-value("Act.d") // (nwell.width() - 2 * value("NW.e"))))
-    height += -height % 5
+    height = rules.snap(max(TIE_HEIGHT, -(-value("Act.d") // (nwell.width() - 2 * value("NW.e")))))
     top = nwell.top - value("NW.e")
     vdd_strap = nwell_tie(cell, db.Box(nwell.left + value("NW.e"), top - height, nwell.right - value("NW.e"), top))
     rail = template.vdd_rail(width)

@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, test and sign off the jetring slices
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= /opt/eda/bin/python3
+VENV       := build/venv
+PYTHON     := $(VENV)/bin/python
+CONFIG     := signoff/jetring.toml
+NGSPICE    := ngspice
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+
+.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff sizing clean
+
+all: draw lef signoff
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_EXE) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir pytest
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Draw and abstract
+# ----------------------------------------------------------------------------
+
+draw: setup
+	$(PYTHON) -m jetring.build --gds build/gds
+
+lef: draw
+	$(PYTHON) -m jetring.lef --gds build/gds --out build/lef
+
+lef-update: lef
+	cp build/lef/*.lef lef/
+
+extract: draw
+	signoff extract $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Checks of the project's own
+# ----------------------------------------------------------------------------
+
+slicecheck: draw
+	$(PYTHON) -m jetring.slicecheck --gds build/gds
+
+rulecheck: setup
+	$(PYTHON) -m jetring.rulecheck --out build/rulecheck
+
+test: setup
+	$(PYTHON) -m pytest
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: draw lef
+	signoff run $(CONFIG)
+
+sizing:
+	mkdir -p build/sizing
+	cd build/sizing && cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit . && \
+	  $(NGSPICE) -b $(CURDIR)/benches/cmos_inv_sizing.sp | grep '^ratio'
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,118 @@
+=====================
+jetring design review
+=====================
+
+1. Scope
+========
+
+This table follows the findings of the design review of the jetring plan (R1 to R13) and the cases of the second review of the plan (C1 to C3). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
+
+2. Findings
+===========
+
+The findings of the first review are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The pull-up npn13G2 base discharged to VSS while the load holds the emitter high reverses VEB beyond BVEBO of 1.0 V.
+     - high
+     - The base discharges into Y, and a locked stress row bounds reverse VEB at 0.9 V.
+     - open, bicmos_inv and the stress rows bicmos_inv_veb and pad_drv_veb
+   * - R2
+     - Gate-drain coupling pushes the output below VSS so that VCE exceeds 1.4 V at 1.32 V, and the verdict depends on the input edge.
+     - high
+     - Stress benches drive each cell from a preceding cell of its kind with its real load, and undershoot is budgeted at 50 mV.
+     - open, the stress rows bicmos_inv_vce and pad_drv_vce
+   * - R3
+     - Collector current reaches 3.6 mA at the fast corner, which a cells configuration never runs.
+     - high
+     - The stress rows live in signoff/stress.toml with typical, slow and fast corners.
+     - open, signoff/stress.toml
+   * - R4
+     - With EN low the divider output drifts to mid-rail and both pad-driver paths conduct.
+     - high
+     - A static NAND gates the chain output with EN, and an idle bench bounds current and level for 200 µs.
+     - open, the shuttle idle bench
+   * - R5
+     - No binding row can make the rate bench fail, so the cut-node fault catches nothing.
+     - high
+     - Binding rate rows, and a sweep that fails at its first step or passes at its last prints no maximum.
+     - open, rows tspc_div2_rate and tspc_div23_rate with the cut-node fault
+   * - R6
+     - Mid-swing edge counting and a rail-level sequence check disagree by eight steps as Q loses swing.
+     - high
+     - Counting correctly means Q within 10% of both rails while driving a second tspc_div2, with a 2% sweep step.
+     - open, the rate bench and its tests
+   * - R7
+     - An edge counter that reads the wrong clock edge gives the same counts.
+     - medium
+     - Each Q edge is tied to the preceding rising CK edge with clock-to-Q below half a period.
+     - open, the wrong-edge fault
+   * - R8
+     - Metal2 power straps short to the ring track and to the pins on it.
+     - high
+     - Metal1 rails with upper-metal straps whose via stacks land on the rails only, and a Metal2 band obstruction in every slice LEF.
+     - The band obstruction is written by ``jetring/lef.py`` and tested in ``tests/test_lef.py``. The strap plan is open, the routed check of ringdiv.
+   * - R9
+     - The shuttle block cannot be powered or observed through an unbroken seal ring.
+     - high
+     - The shuttle is a complete die with pad cells, bond pads and a seal ring.
+     - open, signoff/shuttle.toml
+   * - R10
+     - The shuttle and kit_ring configurations lack a fast corner, and the pad cannot carry the undivided rate.
+     - medium
+     - Both configurations get fast_1p32V_m40C, the divider has at least three stages and the pad load is stated.
+     - open, the shuttle benches
+   * - R11
+     - A neighbour's NWell or N+ Activ beside a shared rail lands 1.20 µm from TRANS, short of npnG2.d.
+     - medium
+     - Every slice keeps NWell and N+ Activ at least 0.31 µm inside every edge, which holds H at 7.56 µm.
+     - The inset of every slice is checked by ``jetring/slicecheck.py`` in ``tests/test_template.py``, npnG2.d itself by ``jetring/rulecheck.py``, and every pair of slices in every flip by the abutment check of ``signoff run signoff/jetring.toml``.
+   * - R12
+     - Only the Nx = 1 npn13G2 exists as a predefined layout, and the pull-down collector of the pad driver sits on Y.
+     - medium
+     - More current comes from parallel Nx = 1 devices, and both collector cases are stated.
+     - open, the stress benches
+   * - R13
+     - The CI budget held only on 8 cores.
+     - high
+     - The budget is kept in core-minutes and the longest run, and each issue measures CI on its machine and on two workers.
+     - started, CI time of each issue in its closing note, with a pending row where it runs over
+
+3. Cases of the second review
+=============================
+
+The cases of the second review are listed in the table below. Each was read against the plan, and none has been simulated yet, because the parts it concerns are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The die holds ring7_bicmos alone, so silicon gives no CMOS frequency from the same die and no prescaler to measure.
+     - high
+     - The shuttle also carries ring7_cmos with the same loads and a ring-clocked tspc_div23 with an MC pad, each with a divider chain and a gated output.
+     - open, the shuttle die, pending row plan:case:shuttle_comparison
+   * - C2
+     - Raising EN after a long idle feeds a mid-rail level into the pad driver for several ring periods, and no bench raises EN.
+     - high
+     - The last divider stage rests at a rail while EN is low, and the idle bench raises EN after 200 µs and bounds collector current per emitter.
+     - open, the shuttle idle bench, pending row plan:case:restart_after_idle
+   * - C3
+     - The lowest divider rate is measured hot only on the slow process, which leaks least.
+     - medium
+     - The lowest-rate sweep and the hot idle bench also run at ff, 1.32 V and 125 °C, and the worst result is reported.
+     - open, the rate sweep, pending row plan:case:slowest_rate_fast_hot

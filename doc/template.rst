@@ -1,0 +1,74 @@
+==================
+jetring slice template
+==================
+
+1. Design
+=========
+
+Every row cell of jetring is a slice of one template, so that slices abut in any order and in every flip. The template is fixed in ``jetring/template.py`` and draws on the rule table ``jetring/rules.py``, whose entries carry integer nanometres on the 5 nm grid and name their rule and section of the SG13G2 Layout Rules.
+
+A slice has a VSS rail at the bottom and a VDD rail at the top, both on Metal1. NMOS devices and the substrate tie sit in the lower half, PMOS devices and the NWell tie in the upper half. The ring signal passes through every slice on one horizontal Metal2 track at half height, with the input pin at the left and the output pin at the right. Each slice carries its own NWell and its own ties, because no well reaches across a slice edge.
+
+2. Template values
+==================
+
+The values are listed in the table below with the reason for each. All distances are measured from the slice outline, whose lower left corner is the origin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - reason
+   * - site ``jetring_slice``
+     - 0.48 µm × 7.56 µm, symmetry X Y
+     - 0.48 µm is the Metal2 pitch of the kit's technology LEF
+   * - slice height H
+     - 7.56 µm
+     - 18 Metal1 pitches of 0.42 µm and two rows of the kit's CoreSite, and room for the npn13G2 of section 3
+   * - slice width
+     - a whole number of 0.48 µm sites
+     - the site
+   * - VSS rail
+     - Metal1, 0.44 µm wide, centred on y = 0, across the whole width
+     - the rail width of the kit's cells, shared by a flipped row below
+   * - VDD rail
+     - Metal1, 0.44 µm wide, centred on y = H, across the whole width
+     - as VSS
+   * - ring track
+     - Metal2, 0.20 µm wide, centred on y = 3.78 µm
+     - M2.a, and a 0.19 µm Via1 fits with M2.c above and below
+   * - input and output pins
+     - Metal2 on the ring track, 0.72 µm long, at least 0.105 µm from the sides
+     - M2.d sets the length, half of M2.b sets the inset, so the pins of two neighbours keep M2.b
+   * - Metal2 band
+     - the track and 0.21 µm on each side, obstruction in every slice LEF
+     - keeps router wires and straps off the ring track (design review finding R8)
+   * - NWell and N+ Activ
+     - at least 0.31 µm inside every edge
+     - half of NW.b between neighbours, and npnG2.d to a neighbour's npn13G2 (section 3)
+   * - pSD
+     - at least 0.155 µm inside every edge
+     - half of pSD.b, so no pSD edge lies on a slice side and neighbours never need to agree
+   * - inner Metal1
+     - at least 0.09 µm from the sides
+     - half of M1.b between neighbours
+   * - NWell band of CMOS slices
+     - from y = 3.78 µm to y = H − 0.31 µm
+     - the ring track divides the NMOS and PMOS halves
+
+The two rails are the only shapes that reach beyond the outline, by half their width. A single row therefore has rails of the full 0.44 µm width, and two rows that share a rail draw it twice in the same place.
+
+3. Slice height and the npn13G2
+===============================
+
+The kit's predefined npn13G2 (library sg13g2_pr, Nx = 1) has a TRANS region of 4.90 µm × 5.31 µm inside a substrate tie whose pSD reaches 0.90 µm beyond TRANS on every side, 6.70 µm × 7.11 µm in all. Rule npnG2.d keeps unrelated N+ Activ, NWell, PWell:block, nBuLay and nSD:block 1.21 µm from TRANS.
+
+A slice that holds the device inside its outline therefore needs H ≥ 5.31 µm + 2 × 0.90 µm = 7.11 µm. With H = 7.56 µm and TRANS centred in height, TRANS lies 1.125 µm from the top and bottom edges, and the tie keeps 0.225 µm inside them. A neighbour's NWell or N+ Activ lies at least 0.31 µm beyond a shared edge, so its distance to TRANS is at least 1.435 µm. At a side edge the tie is placed at the pSD inset of 0.155 µm, TRANS lies 1.055 µm from the edge, and the neighbour's shapes lie at least 1.365 µm from TRANS. Both exceed the 1.21 µm of npnG2.d, so H = 7.56 µm is kept and the fallback of 7.98 µm is not needed. The height is fixed from here on.
+
+The generated nBuLay of the kit's DRC deck grows only inside an NWell of 3.0 µm or more. The NWell band of a CMOS slice is 3.47 µm high, so a slice wider than about 3.6 µm would get nBuLay, which still lies 1.0 µm inside its NWell and therefore further from a neighbour's TRANS than the NWell itself.
+
+4. Verification
+===============
+
+The template is checked by ``jetring/slicecheck.py`` on every drawn slice, and the rule table by ``jetring/rulecheck.py`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.
