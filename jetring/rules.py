@@ -77,7 +77,7 @@ TABLE = (
     Rule("M1.b",    180,    "space",     ("Metal1",),                 "5.16",   "Metal1 space"),
     Rule("M1.c1",   50,     "enclosure", ("Metal1", "Cont"),          "5.16",   "Metal1 end cap around Cont"),
     Rule("M1.d",    90000,  "area",      ("Metal1",),                 "5.16",   "Metal1 area"),
-    Rule("M1.e",    220,    "space",     ("Metal1",),                 "5.16",   "Metal1 space beside a line over 0.3 um wide"),
+    Rule("M1.e",    220,    "space",     ("Metal1",),                 "5.16",   "Metal1 space beside a line over 0.3 um wide, run over 1 um"),
 
     # 5.17 Metal(n)
     Rule("M2.a",    200,    "width",     ("Metal2",),                 "5.17",   "Metal2 width"),
@@ -93,7 +93,7 @@ TABLE = (
     Rule("V1.c1",   50,     "enclosure", ("Metal1", "Via1"),          "5.19",   "Metal1 end cap around Via1"),
 
     # 6.1.3 npn13G2
-    Rule("npnG2.d", 1210,   "distance",  ("TRANS", "N+Activ"),        "6.1.3",  "TRANS to unrelated N+Activ or NWell"),
+    Rule("npnG2.d", 1210,   "distance",  ("TRANS", "N+Activ"),        "6.1.3",  "TRANS to unrelated N+Activ, NWell, nBuLay, nSD:block"),
 )
 
 RULES = {rule.name: rule for rule in TABLE}
