@@ -21,19 +21,6 @@ NUMBER    = re.compile(r"-?(0|[1-9][0-9]*)(\.[0-9]*[1-9])?")
 # Cells and LEF text
 # ----------------------------------------------------------------------------
 
-@pytest.fixture
-def copy():
-    """Draws a fresh real cell; its layout lives as long as the test."""
-    kept = []
-
-    def draw(name="cmos_inv"):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        kept.append(layout)
-        return CELLS[name].draw(layout)
-    return draw
-
-
 def abstract(cell):
     module = CELLS[cell.name]
     return lef.cell_lef(cell, module.PORTS, COMMAND, getattr(module, "LEF_CLASS", "CORE"))

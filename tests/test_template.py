@@ -31,19 +31,6 @@ INSETS = {
 # Copies and mutations
 # ----------------------------------------------------------------------------
 
-@pytest.fixture
-def copy():
-    """Draws a fresh real cell; its layout lives as long as the test."""
-    kept = []
-
-    def draw(name="cmos_inv"):
-        layout = db.Layout()
-        layout.dbu = 0.001
-        kept.append(layout)
-        return CELLS[name].draw(layout)
-    return draw
-
-
 def shapes(cell, name, purpose="drawing"):
     return cell.shapes(cell.layout().layer(*layer(name, purpose)))
 
