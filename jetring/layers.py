@@ -52,12 +52,7 @@ def layer(name, purpose="drawing"):
 
 
 # ----------------------------------------------------------------------------
-# Layers the generators draw
+# Layers of the slice outline
 # ----------------------------------------------------------------------------
 
-DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3",
-         "pSD", "nSD", "NWell", "TRANS", "EmWind", "MIM", "Vmim", "TopMetal1")
-METALS = ("Metal1", "Metal2", "Metal3")
-LABEL = "text"
-PIN = "pin"
 BOUNDARY = ("prBoundary", "boundary")

@@ -10,7 +10,7 @@ import klayout.db as db
 
 from . import template
 from .cells import CELLS
-from .layers import layer
+from .layers import BOUNDARY, layer
 
 METALS = ("Metal1", "Metal2")
 
@@ -89,7 +89,7 @@ def obstructions(cell, found, width):
 
 
 def macro(cell, ports, site=template.SITE_NAME, kind="CORE"):
-    boundary = region_of(cell, "prBoundary", "boundary")
+    boundary = region_of(cell, *BOUNDARY)
     if boundary.count() != 1 or not boundary.is_box():
         raise AbstractError(f"{cell.name}: the boundary is not one box")
     outline = boundary.bbox()

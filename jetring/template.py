@@ -5,7 +5,7 @@
 import klayout.db as db
 
 from . import rules
-from .layers import layer
+from .layers import BOUNDARY, layer
 from .rules import value
 
 # ----------------------------------------------------------------------------
@@ -82,7 +82,7 @@ def ring_pin(width, side):
 def draw_frame(cell, width):
     """Boundary and both rails, with their pins and labels."""
     layout = cell.layout()
-    cell.shapes(layout.layer(*layer("prBoundary", "boundary"))).insert(outline(width))
+    cell.shapes(layout.layer(*layer(*BOUNDARY))).insert(outline(width))
     draw_pin(cell, "Metal1", vss_rail(width), "VSS")
     draw_pin(cell, "Metal1", vdd_rail(width), "VDD")
 
