@@ -64,7 +64,7 @@ The two rails are the only shapes that reach beyond the outline, by half their w
 
 The kit's predefined npn13G2 (library sg13g2_pr, Nx = 1) has a TRANS region of 4.90 µm × 5.31 µm inside a substrate tie whose pSD reaches 0.90 µm beyond TRANS on every side, 6.70 µm × 7.11 µm in all. Rule npnG2.d keeps unrelated N+ Activ, NWell, PWell:block, nBuLay and nSD:block 1.21 µm from TRANS.
 
-A slice that holds the device inside its outline therefore needs H ≥ 5.31 µm + 2 × 0.90 µm = 7.11 µm. With H = 7.56 µm and TRANS centred in height, TRANS lies 1.125 µm from the top and bottom edges, and the tie keeps 0.225 µm inside them. A neighbour's NWell or N+ Activ lies at least 0.31 µm beyond a shared edge, so its distance to TRANS is at least 1.435 µm. At a side edge the tie is placed at the pSD inset of 0.155 µm, TRANS lies 1.055 µm from the edge, and the neighbour's shapes lie at least 1.365 µm from TRANS. Both exceed the 1.21 µm of npnG2.d, so H = 7.56 µm is kept and the fallback of 7.98 µm is not needed. The height is fixed from here on.
+A slice that holds the device inside its outline therefore needs H ≥ 5.31 µm + 2 × 0.90 µm = 7.11 µm. With H = 7.56 µm and TRANS centred in height, TRANS lies 1.125 µm from the top and bottom edges, and the tie keeps 0.225 µm inside them. A neighbour's NWell or N+ Activ lies at least 0.31 µm beyond a shared edge, so its distance to TRANS is at least 1.435 µm. A slice that holds the device keeps its tie at least the pSD inset of 0.155 µm from a side edge, so TRANS lies at least 1.055 µm from that edge and the neighbour's shapes at least 1.365 µm from TRANS. Both exceed the 1.21 µm of npnG2.d, so H = 7.56 µm is kept and the fallback of 7.98 µm is not needed. The height is fixed from here on.
 
 The generated nBuLay of the kit's DRC deck grows only inside an NWell of 3.0 µm or more. The NWell band of a CMOS slice is 3.47 µm high, so a slice wider than about 3.6 µm would get nBuLay, which still lies 1.0 µm inside its NWell and therefore further from a neighbour's TRANS than the NWell itself.
 
