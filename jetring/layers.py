@@ -7,18 +7,30 @@ import re
 from functools import lru_cache
 from pathlib import Path
 
-LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+KIT              = "ihp-sg13g2"
+LAYER_PROPERTIES = f"{KIT}/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 class LayerMapError(RuntimeError):
     pass
 
 
-def properties_file(pdk_root=None):
-    root = pdk_root or os.environ.get("PDK_ROOT")
+def pdk_root(given=None):
+    root = given or os.environ.get("PDK_ROOT")
     if not root:
-        raise LayerMapError("PDK_ROOT is not set, so the kit's layer properties can't be found")
-    path = Path(root) / LAYER_PROPERTIES
+        raise LayerMapError("PDK_ROOT is not set, so the kit can't be found")
+    return Path(root)
+
+
+def kit_root(given=None):
+    path = pdk_root(given) / KIT
+    if not path.is_dir():
+        raise LayerMapError(f"the kit is missing: {path}")
+    return path
+
+
+def properties_file(given=None):
+    path = pdk_root(given) / LAYER_PROPERTIES
     if not path.is_file():
         raise LayerMapError(f"the kit's layer properties are missing: {path}")
     return path
@@ -38,8 +50,8 @@ def parse(text):
 
 
 @lru_cache(maxsize=None)
-def kit_layers(pdk_root=None):
-    return parse(properties_file(pdk_root).read_text())
+def kit_layers(given=None):
+    return parse(properties_file(given).read_text())
 
 
 def layer(name, purpose="drawing"):

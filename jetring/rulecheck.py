@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -20,7 +19,7 @@ from . import rules
 from .devices.contacts import contacts
 from .devices.shapes import grown, put
 from .devices.ties import nwell_tie, substrate_tie
-from .layers import LayerMapError, layer
+from .layers import LayerMapError, kit_root, layer
 from .rules import GRID, snap, value
 
 # ----------------------------------------------------------------------------
@@ -37,7 +36,6 @@ TIMEOUT       = 600
 WIDE_METAL1   = 300
 LONG_RUN      = 2 * RUN
 
-KIT           = "ihp-sg13g2"
 KIT_LIBRARY   = "libs.ref/sg13g2_pr/gds/sg13g2_pr.gds"
 NPN           = "npn13G2"
 
@@ -172,10 +170,6 @@ def abutted_tie(cell):
 # Each function draws the structure of one deck category; short is 0 at the
 # table value and GRID below it.
 
-def nwell_width(cell, short):
-    put(cell, "NWell", db.Box(0, 0, value("NW.a") - short, RUN))
-
-
 def nwell_space(cell, short):
     width, space = value("NW.a"), value("NW.b") - short
     put(cell, "NWell", db.Box(0, 0, width, RUN))
@@ -208,12 +202,6 @@ def nwell_to_substrate_tie(cell, short):
     substrate_tie(cell, db.Box(left, 0, left + TIE_LENGTH, TIE_HEIGHT))
 
 
-def activ_width(cell, short):
-    width = value("Act.a") - short
-    put(cell, "Activ", db.Box(0, 0, width, length_for(width, "Act.d")))
-    tie_below(cell)
-
-
 def activ_space(cell, short):
     left = ACTIV_PAD + value("Act.b") - short
     put(cell, "Activ", db.Box(0, 0, ACTIV_PAD, ACTIV_PAD))
@@ -227,6 +215,28 @@ def activ_extension(cell, short):
     tie_below(cell)
 
 
+def width_structure(name, width_rule, area_rule=None, tied=False):
+    """One line of name, its width short, long enough for area_rule."""
+    def draw(cell, short):
+        width = value(width_rule) - short
+        length = length_for(width, area_rule) if area_rule else RUN
+        put(cell, name, db.Box(0, 0, width, length))
+        if tied:
+            tie_below(cell)
+    return draw
+
+
+def space_structure(name, width_rule, space_rule, area_rule=None):
+    """Two lines of name at least width wide, their space short."""
+    def draw(cell, short):
+        width = value(width_rule)
+        length = length_for(width, area_rule) if area_rule else RUN
+        left = width + value(space_rule) - short
+        put(cell, name, db.Box(0, 0, width, length))
+        put(cell, name, db.Box(left, 0, left + width, length))
+    return draw
+
+
 def area_structure(name, area_rule, tied=False):
     def draw(cell, short):
         width, height = area_sides(value(area_rule))
@@ -234,17 +244,6 @@ def area_structure(name, area_rule, tied=False):
         if tied:
             tie_below(cell)
     return draw
-
-
-def gatpoly_width(cell, short):
-    put(cell, "GatPoly", db.Box(0, 0, value("Gat.a") - short, RUN))
-
-
-def gatpoly_space(cell, short):
-    width = value("Gat.a")
-    left = width + value("Gat.b") - short
-    put(cell, "GatPoly", db.Box(0, 0, width, RUN))
-    put(cell, "GatPoly", db.Box(left, 0, left + width, RUN))
 
 
 def gatpoly_extension(cell, short):
@@ -258,19 +257,6 @@ def gatpoly_to_activ(cell, short):
     left = activ.right + value("Gat.d") - short
     put(cell, "GatPoly", db.Box(left, 0, left + value("Gat.a"), RUN))
     tie_below(cell)
-
-
-def psd_width(cell, short):
-    width = value("pSD.a") - short
-    put(cell, "pSD", db.Box(0, 0, width, length_for(width, "pSD.k")))
-
-
-def psd_space(cell, short):
-    width = value("pSD.a")
-    length = length_for(width, "pSD.k")
-    left = width + value("pSD.b") - short
-    put(cell, "pSD", db.Box(0, 0, width, length))
-    put(cell, "pSD", db.Box(left, 0, left + width, length))
 
 
 def psd_around_pactiv(cell, short):
@@ -320,14 +306,17 @@ def cont_width(cell, short):
     cut_with_pads(cell, "Cont", cut, size)
 
 
-def cont_space(cell, short):
-    size = value("Cnt.a")
-    left = size + value("Cnt.b") - short
-    cuts = [db.Box(0, 0, size, size), db.Box(left, 0, left + size, size)]
-    for cut in cuts:
-        put(cell, "Cont", cut)
-    put(cell, "GatPoly", grown(cuts[0] + cuts[1], value("Cnt.d")))
-    put(cell, "Metal1", grown(cuts[0] + cuts[1], value("M1.c1")))
+def cut_space(name, size_rule, space_rule, margins):
+    """Two cuts of name their space short, under pads with the margins {layer: rule}."""
+    def draw(cell, short):
+        size = value(size_rule)
+        left = size + value(space_rule) - short
+        cuts = db.Box(0, 0, size, size) + db.Box(left, 0, left + size, size)
+        put(cell, name, db.Box(0, 0, size, size))
+        put(cell, name, db.Box(left, 0, left + size, size))
+        for pad, margin_rule in margins.items():
+            put(cell, pad, grown(cuts, value(margin_rule)))
+    return draw
 
 
 def activ_around_cont(cell, short):
@@ -379,17 +368,6 @@ def psd_over_pcont(cell, short):
     cut_with_pads(cell, "Cont", cut, size, ("Metal1",))
 
 
-def metal1_width(cell, short):
-    put(cell, "Metal1", db.Box(0, 0, value("M1.a") - short, RUN))
-
-
-def metal1_space(cell, short):
-    width = value("M1.a")
-    left = width + value("M1.b") - short
-    put(cell, "Metal1", db.Box(0, 0, width, RUN))
-    put(cell, "Metal1", db.Box(left, 0, left + width, RUN))
-
-
 def metal1_endcap(cell, short):
     size = value("Cnt.a")
     cut = db.Box(0, 0, size, size)
@@ -404,17 +382,6 @@ def metal1_wide_space(cell, short):
     left = wide + value("M1.e") - short
     put(cell, "Metal1", db.Box(0, 0, wide, LONG_RUN))
     put(cell, "Metal1", db.Box(left, 0, left + value("M1.a"), LONG_RUN))
-
-
-def metal2_width(cell, short):
-    put(cell, "Metal2", db.Box(0, 0, value("M2.a") - short, RUN))
-
-
-def metal2_space(cell, short):
-    width = value("M2.a")
-    left = width + value("M2.b") - short
-    put(cell, "Metal2", db.Box(0, 0, width, RUN))
-    put(cell, "Metal2", db.Box(left, 0, left + width, RUN))
 
 
 def via_line(cell, metal, left, right, cap, area_rule):
@@ -442,16 +409,6 @@ def metal2_endcap(cell, short):
 def via1_width(cell, short):
     size = value("V1.a")
     cut_with_pads(cell, "Via1", db.Box(0, 0, size - short, size - short), size)
-
-
-def via1_space(cell, short):
-    size = value("V1.a")
-    left = size + value("V1.b") - short
-    cuts = [db.Box(0, 0, size, size), db.Box(left, 0, left + size, size)]
-    for cut in cuts:
-        put(cell, "Via1", cut)
-    put(cell, "Metal1", grown(cuts[0] + cuts[1], value("V1.c1")))
-    put(cell, "Metal2", grown(cuts[0] + cuts[1], value("M2.c1")))
 
 
 def metal1_around_via(cell, short):
@@ -482,23 +439,23 @@ def npn_to_nwell(cell, short):
 
 
 STRUCTURES = {
-    "NW.a":             nwell_width,
+    "NW.a":             width_structure("NWell", "NW.a"),
     "NW.b":             nwell_space,
     "NW.c":             nwell_around_pactiv,
     "NW.d":             nwell_to_nactiv,
     "NW.e":             nwell_around_tie,
     "NW.f":             nwell_to_substrate_tie,
-    "Act.a":            activ_width,
+    "Act.a":            width_structure("Activ", "Act.a", "Act.d", tied=True),
     "Act.b":            activ_space,
     "Act.c":            activ_extension,
     "Act.d":            area_structure("Activ", "Act.d", tied=True),
-    "Gat.a":            gatpoly_width,
-    "Gat.b":            gatpoly_space,
+    "Gat.a":            width_structure("GatPoly", "Gat.a"),
+    "Gat.b":            space_structure("GatPoly", "Gat.a", "Gat.b"),
     "Gat.c":            gatpoly_extension,
     "Gat.d":            gatpoly_to_activ,
     "Gat.e":            area_structure("GatPoly", "Gat.e"),
-    "pSD.a":            psd_width,
-    "pSD.b":            psd_space,
+    "pSD.a":            width_structure("pSD", "pSD.a", "pSD.k"),
+    "pSD.b":            space_structure("pSD", "pSD.a", "pSD.b", "pSD.k"),
     "pSD.c":            psd_around_pactiv,
     "pSD.c1":           psd_around_substrate_tie,
     "pSD.d":            psd_to_nactiv,
@@ -507,25 +464,25 @@ STRUCTURES = {
     "pSD.j":            psd_to_ngate,
     "pSD.k":            area_structure("pSD", "pSD.k"),
     "Cnt.a":            cont_width,
-    "Cnt.b":            cont_space,
+    "Cnt.b":            cut_space("Cont", "Cnt.a", "Cnt.b", {"GatPoly": "Cnt.d", "Metal1": "M1.c1"}),
     "Cnt.c":            activ_around_cont,
     "Cnt.d":            gatpoly_around_cont,
     "Cnt.e":            poly_cont_to_activ,
     "Cnt.f":            activ_cont_to_gate,
     "Cnt.g1":           psd_to_ncont,
     "Cnt.g2":           psd_over_pcont,
-    "M1.a":             metal1_width,
-    "M1.b":             metal1_space,
+    "M1.a":             width_structure("Metal1", "M1.a"),
+    "M1.b":             space_structure("Metal1", "M1.a", "M1.b"),
     "M1.c1":            metal1_endcap,
     "M1.d":             area_structure("Metal1", "M1.d"),
     "M1.e":             metal1_wide_space,
-    "M2.a":             metal2_width,
-    "M2.b":             metal2_space,
+    "M2.a":             width_structure("Metal2", "M2.a"),
+    "M2.b":             space_structure("Metal2", "M2.a", "M2.b"),
     "M2.c":             metal2_around_via,
     "M2.c1":            metal2_endcap,
     "M2.d":             area_structure("Metal2", "M2.d"),
     "V1.a":             via1_width,
-    "V1.b":             via1_space,
+    "V1.b":             cut_space("Via1", "V1.a", "V1.b", {"Metal1": "V1.c1", "Metal2": "M2.c1"}),
     "V1.c":             metal1_around_via,
     "V1.c1":            metal1_endcap_via,
     "npnG2.d.N_Activ":  npn_to_nactiv,
@@ -536,16 +493,6 @@ STRUCTURES = {
 # ----------------------------------------------------------------------------
 # npn13G2 from the kit
 # ----------------------------------------------------------------------------
-
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuleCheckError("PDK_ROOT is not set")
-    path = Path(root) / KIT
-    if not path.is_dir():
-        raise RuleCheckError(f"the kit is missing: {path}")
-    return path
-
 
 def npn13g2(layout):
     """The kit's npn13G2 cell tree, read once into layout."""

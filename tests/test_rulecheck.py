@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from jetring import rules, rulecheck
+from jetring.layers import LayerMapError
 from jetring.rulecheck import AT, BELOW, Deck, Report, RuleCheckError, Structure
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -151,7 +152,7 @@ def test_missing_deck_fails(tmp_path):
 
 def test_missing_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(RuleCheckError, match="PDK_ROOT"):
+    with pytest.raises(LayerMapError, match="PDK_ROOT"):
         rulecheck.run_decks(tmp_path / "empty.gds", tmp_path)
 
 
