@@ -1,6 +1,6 @@
-==================
+======================
 jetring slice template
-==================
+======================
 
 1. Design
 =========

@@ -8,13 +8,13 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .cells import CELLS
+from .slices import SLICES
 
 
 def write(name, folder):
     layout = db.Layout()
     layout.dbu = 0.001
-    CELLS[name].draw(layout)
+    SLICES[name].draw(layout)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.gds"
     layout.write(str(path))
@@ -23,13 +23,13 @@ def write(name, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jetring.build")
-    parser.add_argument("cells", nargs="*", help="cells to draw (default: all)")
+    parser.add_argument("slices", nargs="*", help="slices to draw (default: all)")
     parser.add_argument("--gds", default="build/gds", help="folder for CELL.gds")
     args = parser.parse_args(argv)
-    unknown = sorted(set(args.cells) - set(CELLS))
+    unknown = sorted(set(args.slices) - set(SLICES))
     if unknown:
         parser.error(f"no such cell: {', '.join(unknown)}")
-    for name in args.cells or CELLS:
+    for name in args.slices or SLICES:
         print(f"wrote {write(name, Path(args.gds))}")
     return 0
 

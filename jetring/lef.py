@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template
-from .cells import CELLS
+from .slices import SLICES
 from .layers import BOUNDARY, layer
 
 METALS = ("Metal1", "Metal2")
@@ -152,7 +152,7 @@ def main(argv=None):
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{template.SITE_NAME}.lef").write_text(site_lef(command))
-    for name, module in CELLS.items():
+    for name, module in SLICES.items():
         layout = db.Layout()
         layout.read(str(Path(args.gds) / f"{name}.gds"))
         text = cell_lef(layout.cell(name), module.PORTS, command, getattr(module, "LEF_CLASS", "CORE"))

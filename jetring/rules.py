@@ -15,12 +15,17 @@ class Rule:
     layers:  tuple
     section: str
     text:    str
+    wider:   int = 0
+    run:     int = 0
 
 
 # Kinds, with the layers they name:
 #   width      (A,)      least width of A
 #   exact      (A,)      width of a cut, least and greatest
 #   space      (A,)      least space between two shapes of A
+#   net space  (A,)      least space between shapes of A on different nets
+#   wide space (A,)      least space beside a line of A wider than `wider`,
+#                        over a parallel run longer than `run`
 #   distance   (A, B)    least space from A to B
 #   enclosure  (A, B)    least margin of A around B
 #   extension  (A, B)    least length of A beyond the edge of B
@@ -33,6 +38,7 @@ TABLE = (
     # 5.1 NWell
     Rule("NW.a",    620,    "width",     ("NWell",),                  "5.1",    "NWell width"),
     Rule("NW.b",    620,    "space",     ("NWell",),                  "5.1",    "NWell space, same net"),
+    Rule("NW.b1",   1800,   "net space", ("NWell",),                  "5.1",    "PWell width between NWell of different nets"),
     Rule("NW.c",    310,    "enclosure", ("NWell", "P+Activ"),        "5.1",    "NWell around P+Activ"),
     Rule("NW.d",    310,    "distance",  ("NWell", "N+Activ"),        "5.1",    "NWell to outside N+Activ"),
     Rule("NW.e",    240,    "enclosure", ("NWell", "NWellTie"),       "5.1",    "NWell around an NWell tie"),
@@ -77,7 +83,8 @@ TABLE = (
     Rule("M1.b",    180,    "space",     ("Metal1",),                 "5.16",   "Metal1 space"),
     Rule("M1.c1",   50,     "enclosure", ("Metal1", "Cont"),          "5.16",   "Metal1 end cap around Cont"),
     Rule("M1.d",    90000,  "area",      ("Metal1",),                 "5.16",   "Metal1 area"),
-    Rule("M1.e",    220,    "space",     ("Metal1",),                 "5.16",   "Metal1 space beside a line over 0.3 um wide, run over 1 um"),
+    Rule("M1.e",    220,    "wide space", ("Metal1",),                "5.16",   "Metal1 space beside a line over 0.3 um wide, run over 1 um",
+         wider=300, run=1000),
 
     # 5.17 Metal(n)
     Rule("M2.a",    200,    "width",     ("Metal2",),                 "5.17",   "Metal2 width"),
@@ -85,6 +92,8 @@ TABLE = (
     Rule("M2.c",    5,      "enclosure", ("Metal2", "Via1"),          "5.17",   "Metal2 around Via1"),
     Rule("M2.c1",   50,     "enclosure", ("Metal2", "Via1"),          "5.17",   "Metal2 end cap around Via1"),
     Rule("M2.d",    144000, "area",      ("Metal2",),                 "5.17",   "Metal2 area"),
+    Rule("M2.e",    240,    "wide space", ("Metal2",),                "5.17",   "Metal2 space beside a line over 0.39 um wide, run over 1 um",
+         wider=390, run=1000),
 
     # 5.19 Via1
     Rule("V1.a",    190,    "exact",     ("Via1",),                   "5.19",   "Via1 width"),

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template
-from .cells import CELLS
+from .slices import SLICES
 from .layers import BOUNDARY, kit_layers, layer
 
 DBU           = 0.001
@@ -37,9 +37,9 @@ class Slice:
         if abs(self.layout.dbu - DBU) > 1e-9:
             raise SliceError(f"{cell.name}: the database unit is {self.layout.dbu} um, not {DBU} um")
         if ports is None:
-            if cell.name not in CELLS:
-                raise SliceError(f"{cell.name} is no cell of jetring.cells, so its ports are unknown")
-            ports = CELLS[cell.name].PORTS
+            if cell.name not in SLICES:
+                raise SliceError(f"{cell.name} is no cell of jetring.slices, so its ports are unknown")
+            ports = SLICES[cell.name].PORTS
         self.ports = tuple(dict.fromkeys(tuple(RAILS) + tuple(ports)))
         self.outline = self.find_outline()
         self.width = self.outline.width()
@@ -252,7 +252,7 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     args = parser.parse_args(argv)
     status = 0
-    for name, module in CELLS.items():
+    for name, module in SLICES.items():
         try:
             layout = load(args.gds, name)
             violations = check(layout.cell(name), module.PORTS)

@@ -25,10 +25,6 @@ EDGE_INSET    = value("NW.b") // 2
 PSD_INSET     = rules.snap(value("pSD.b") // 2)
 METAL_INSET   = value("M1.b") // 2
 
-# The npn13G2 substrate tie reaches 900 nm beyond TRANS on every side, so a
-# tie placed at PSD_INSET keeps npnG2.d to a neighbour at EDGE_INSET.
-NPN_MARGIN    = rules.NPN13G2_TIE_PSD[3] - rules.NPN13G2_TRANS[3]
-
 
 # ----------------------------------------------------------------------------
 # Outline
@@ -42,11 +38,6 @@ def check_width(width):
 def outline(width):
     check_width(width)
     return db.Box(0, 0, width, HEIGHT)
-
-
-def inner(width, inset):
-    """The part of the slice that lies at least inset from every edge."""
-    return outline(width).enlarged(-inset, -inset)
 
 
 def vss_rail(width):

@@ -5,7 +5,7 @@
 import klayout.db as db
 import pytest
 
-from jetring.cells import CELLS
+from jetring.slices import SLICES
 
 
 @pytest.fixture
@@ -17,5 +17,5 @@ def copy():
         layout = db.Layout()
         layout.dbu = 0.001
         kept.append(layout)
-        return CELLS[name].draw(layout)
+        return SLICES[name].draw(layout)
     return draw

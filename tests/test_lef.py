@@ -9,8 +9,10 @@ import klayout.db as db
 import pytest
 
 from jetring import build, lef, template
-from jetring.cells import CELLS
-from jetring.layers import BOUNDARY, layer
+from jetring.layers import BOUNDARY
+from jetring.slices import SLICES
+
+from edits import labels, moved_boundary, region, second_boundary, shapes
 
 COMMITTED = Path(__file__).resolve().parents[1] / "lef"
 COMMAND   = "python -m jetring.lef"
@@ -22,7 +24,7 @@ NUMBER    = re.compile(r"-?(0|[1-9][0-9]*)(\.[0-9]*[1-9])?")
 # ----------------------------------------------------------------------------
 
 def abstract(cell):
-    module = CELLS[cell.name]
+    module = SLICES[cell.name]
     return lef.cell_lef(cell, module.PORTS, COMMAND, getattr(module, "LEF_CLASS", "CORE"))
 
 
@@ -51,40 +53,28 @@ def read_macro(text):
     return macro
 
 
-def region(cell, name, purpose="drawing"):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer(name, purpose))))
-
-
-def shapes(cell, name, purpose="drawing"):
-    return cell.shapes(cell.layout().layer(*layer(name, purpose)))
-
-
-def labels(cell, metal, port):
-    return [shape for shape in shapes(cell, metal, "text").each() if shape.text_string == port]
-
-
 # ----------------------------------------------------------------------------
 # Real cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_macro_names_the_site(copy, name):
     assert read_macro(abstract(copy(name)))["site"] == template.SITE_NAME
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_size_equals_the_boundary(copy, name):
     cell = copy(name)
     boundary = region(cell, *BOUNDARY).bbox()
     assert read_macro(abstract(cell))["size"] == (boundary.width(), boundary.height())
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_pins_follow_the_ports(copy, name):
-    assert read_macro(abstract(copy(name)))["pins"] == list(CELLS[name].PORTS)
+    assert read_macro(abstract(copy(name)))["pins"] == list(SLICES[name].PORTS)
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 @pytest.mark.parametrize("metal", lef.METALS)
 @pytest.mark.parametrize("purpose", ["drawing", "pin"])
 def test_metal_lies_under_pin_or_obs(copy, name, metal, purpose):
@@ -93,7 +83,7 @@ def test_metal_lies_under_pin_or_obs(copy, name, metal, purpose):
     assert (region(cell, metal, purpose) - covered).is_empty()
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_track_band_lies_under_pin_or_obs(copy, name):
     cell = copy(name)
     band = db.Region(template.track_band(region(cell, *BOUNDARY).bbox().width()))
@@ -106,7 +96,7 @@ def test_microns_drop_trailing_zeros(nm_value, text):
     assert lef.microns(nm_value) == text
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_numbers_print_without_trailing_zeros(copy, name):
     for word in abstract(copy(name)).split():
         if re.match(r"-?[0-9]", word):
@@ -121,7 +111,7 @@ def test_site_lef_gives_the_site_size():
 
 def test_committed_lef_equals_a_fresh_run(tmp_path):
     gds, out = tmp_path / "gds", tmp_path / "lef"
-    for name in CELLS:
+    for name in SLICES:
         build.write(name, gds)
     assert lef.main(["--gds", str(gds), "--out", str(out)]) == 0
     fresh = sorted(path.name for path in out.glob("*.lef"))
@@ -149,19 +139,9 @@ def port_without_label(cell):
         shapes(cell, "Metal2", "text").erase(shape)
 
 
-def second_boundary(cell):
-    shapes(cell, *BOUNDARY).insert(db.Box(0, 0, template.SITE_WIDTH, template.HEIGHT))
-
-
 def slanted_metal(cell):
     corners = [db.Point(1100, 1500), db.Point(1300, 1500), db.Point(1100, 1700)]
     shapes(cell, "Metal1").insert(db.Polygon(corners))
-
-
-def moved_boundary(cell):
-    boundary = shapes(cell, *BOUNDARY)
-    for shape in list(boundary.each()):
-        shape.box = shape.box.moved(template.SITE_WIDTH, 0)
 
 
 @pytest.mark.parametrize("garble, message", [(label_naming_no_port, "names no port"),

@@ -6,10 +6,12 @@ import klayout.db as db
 import pytest
 
 from jetring import build, template
-from jetring.cells import CELLS
-from jetring.layers import BOUNDARY, layer
+from jetring.layers import BOUNDARY
 from jetring.rules import GRID, value
 from jetring.slicecheck import EDGES, SIDES, SliceError, check, main
+from jetring.slices import SLICES
+
+from edits import labels, moved_boundary, outline, put, second_boundary, shapes
 
 HEIGHT  = template.HEIGHT
 PROBE   = 200
@@ -31,17 +33,6 @@ INSETS = {
 # Copies and mutations
 # ----------------------------------------------------------------------------
 
-def shapes(cell, name, purpose="drawing"):
-    return cell.shapes(cell.layout().layer(*layer(name, purpose)))
-
-
-def put(cell, name, box, purpose="drawing"):
-    shapes(cell, name, purpose).insert(box)
-
-
-def outline(cell):
-    return cell.bbox_per_layer(cell.layout().layer(*layer(*BOUNDARY)))
-
 
 def swap(cell, name, old, new, purposes=("drawing", "pin")):
     """Redraws the box old as new on each purpose of a kit layer."""
@@ -50,10 +41,6 @@ def swap(cell, name, old, new, purposes=("drawing", "pin")):
         assert found, f"no {name}.{purpose} box {old}"
         for shape in found:
             shape.box = new
-
-
-def labels(cell, metal, port):
-    return [shape for shape in shapes(cell, metal, "text").each() if shape.text_string == port]
 
 
 def erase(cell, name, purpose, found):
@@ -102,7 +89,8 @@ def ring_pin(cell, port):
 
 @pytest.mark.parametrize("width", [template.SITE_WIDTH, 5 * template.SITE_WIDTH])
 def test_check_width_takes_whole_sites(width):
-    template.check_width(width)
+    assert template.check_width(width) is None
+    assert template.outline(width).width() == width
 
 
 @pytest.mark.parametrize("width", [0, -template.SITE_WIDTH, template.SITE_WIDTH + GRID, 5 * template.SITE_WIDTH - GRID])
@@ -139,24 +127,29 @@ def test_ring_pin_refuses_another_side(side):
 # Real cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_real_cell_meets_the_template(copy, name):
     assert check(copy(name)) == []
-    assert check(copy(name), CELLS[name].PORTS) == []
+
+
+def test_given_ports_override_the_slice_table(copy):
+    cell = copy("tap_fill")
+    with pytest.raises(SliceError, match="no Metal2 label names the port A"):
+        check(cell, ("A",))
 
 
 def test_command_line_passes_the_real_cells(tmp_path, capsys):
-    for name in CELLS:
+    for name in SLICES:
         build.write(name, tmp_path)
     assert main(["--gds", str(tmp_path)]) == 0
-    assert capsys.readouterr().out.count("meets the slice template") == len(CELLS)
+    assert capsys.readouterr().out.count("meets the slice template") == len(SLICES)
 
 
 # ----------------------------------------------------------------------------
 # Site
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_width_off_the_site_grid(copy, name):
     cell = copy(name)
     width = outline(cell).width() + GRID
@@ -164,7 +157,7 @@ def test_width_off_the_site_grid(copy, name):
     assert check(cell) == [f"slice width {width} nm is no whole number of {template.SITE_WIDTH} nm sites"]
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SLICES))
 def test_width_on_the_site_grid(copy, name):
     cell = copy(name)
     stretch(cell, outline(cell).width() + template.SITE_WIDTH)
@@ -285,7 +278,7 @@ def test_pin_of_two_boxes(copy):
 
 def inset_cases():
     return [(name, layer_name, edge)
-            for name in sorted(CELLS)
+            for name in sorted(SLICES)
             for layer_name, (edges, _, _) in INSETS.items()
             for edge in edges]
 
@@ -372,10 +365,6 @@ def no_boundary(cell):
     shapes(cell, *BOUNDARY).clear()
 
 
-def second_boundary(cell):
-    put(cell, BOUNDARY[0], db.Box(0, 0, template.SITE_WIDTH, HEIGHT), BOUNDARY[1])
-
-
 def notched_boundary(cell):
     box = outline(cell)
     no_boundary(cell)
@@ -383,11 +372,6 @@ def notched_boundary(cell):
                         db.Point(box.right - PROBE, box.top - PROBE), db.Point(box.right - PROBE, box.top),
                         db.Point(0, box.top)])
     shapes(cell, *BOUNDARY).insert(notch)
-
-
-def moved_boundary(cell):
-    box = outline(cell)
-    swap(cell, BOUNDARY[0], box, box.moved(GRID, 0), purposes=(BOUNDARY[1],))
 
 
 def missing_rail(cell):
@@ -425,7 +409,7 @@ def test_garbled_cell_raises(copy, garble):
 
 def test_port_without_a_template_place_raises(copy):
     with pytest.raises(SliceError, match="Z"):
-        check(copy(), CELLS["cmos_inv"].PORTS + ("Z",))
+        check(copy(), SLICES["cmos_inv"].PORTS + ("Z",))
 
 
 def test_unknown_cell_without_ports_raises(copy):
@@ -440,7 +424,7 @@ def test_unknown_cell_without_ports_raises(copy):
 # ----------------------------------------------------------------------------
 
 def test_command_line_fails_on_a_violation(tmp_path, capsys):
-    for name in CELLS:
+    for name in SLICES:
         build.write(name, tmp_path)
     layout = db.Layout()
     layout.read(str(tmp_path / "cmos_inv.gds"))
@@ -458,7 +442,7 @@ def test_command_line_fails_on_a_missing_file(tmp_path, capsys):
 
 
 def test_command_line_fails_on_an_unreadable_file(tmp_path, capsys):
-    for name in CELLS:
+    for name in SLICES:
         build.write(name, tmp_path)
     (tmp_path / "tap_fill.gds").write_text("no stream here\n")
     assert main(["--gds", str(tmp_path)]) == 2

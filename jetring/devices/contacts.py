@@ -10,9 +10,7 @@ from .shapes import cut_array, grown, put
 CONT          = value("Cnt.a")
 CONT_SPACE    = value("Cnt.b")
 VIA1          = value("V1.a")
-VIA1_SPACE    = value("V1.b")
 METAL1_CAP    = value("M1.c1")
-VIA1_CAP      = max(value("V1.c1"), value("M2.c1"))
 
 
 def contacts(cell, area):

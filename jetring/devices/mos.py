@@ -24,7 +24,6 @@ class Mos:
     gates:       list = field(default_factory=list)
     diffusions:  list = field(default_factory=list)
     straps:      list = field(default_factory=list)
-    implant:     db.Box = None
 
 
 def activ_width(fingers, length=None):
@@ -71,5 +70,5 @@ def draw_mos(cell, kind, x, y, width, fingers=1, length=None, below=None, above=
     if kind == "sg13_lv_pmos":
         reach_x = value("pSD.c")
         reach_y = max(value("pSD.c"), value("pSD.i"))
-        device.implant = put(cell, "pSD", grown(activ, reach_x, reach_y))
+        put(cell, "pSD", grown(activ, reach_x, reach_y))
     return device
