@@ -18,7 +18,7 @@ import klayout.db as db
 from . import rules
 from .devices.contacts import contacts
 from .devices.shapes import grown, put
-from .devices.ties import nwell_tie, substrate_tie
+from .devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
 from .layers import LayerMapError, kit_root, layer
 from .rules import GRID, snap, value
 
@@ -76,7 +76,6 @@ def categories(rule):
 # Sizes
 # ----------------------------------------------------------------------------
 
-TIE_HEIGHT    = value("Cnt.a") + 2 * value("Cnt.c")
 TIE_LENGTH    = RUN
 
 

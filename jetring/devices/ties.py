@@ -6,6 +6,8 @@ from ..rules import value
 from .contacts import contacts
 from .shapes import grown, put
 
+TIE_HEIGHT = value("Cnt.a") + 2 * value("Cnt.c")
+
 
 def cont_area(activ):
     return grown(activ, -value("Cnt.c"))

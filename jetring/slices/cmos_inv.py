@@ -8,7 +8,7 @@ from .. import template
 from ..devices.contacts import poly_contact, via1
 from ..devices.mos import activ_width, draw_mos
 from ..devices.shapes import grown, put
-from ..devices.ties import nwell_tie, substrate_tie
+from ..devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
 from ..rules import value
 
 NAME          = "cmos_inv"
@@ -16,7 +16,6 @@ PORTS         = ("A", "Y", "VDD", "VSS")
 SITES         = 5
 NMOS_WIDTH    = 1000
 PMOS_WIDTH    = 2150
-TIE_HEIGHT    = value("Cnt.a") + 2 * value("Cnt.c")
 
 
 # ----------------------------------------------------------------------------

@@ -5,10 +5,9 @@
 import klayout.db as db
 
 from .. import rules, template
-from ..devices.ties import nwell_tie, substrate_tie
+from ..devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
 from ..devices.shapes import put
 from ..rules import value
-from .cmos_inv import TIE_HEIGHT
 
 NAME   = "tap_fill"
 PORTS  = ("VDD", "VSS")
