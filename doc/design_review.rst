@@ -5,7 +5,7 @@ jetring design review
 1. Scope
 ========
 
-This table follows the findings of the design review of the jetring plan (R1 to R13) and the cases of the second review of the plan (C1 to C3). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
+This table follows the findings of the design review of the jetring plan (R1 to R13), the cases of the second review of the plan (C1 to C3) and the findings of the review of the changed plan (D1 to D4). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
 
 2. Findings
 ===========
@@ -116,3 +116,38 @@ The cases of the second review are listed in the table below. Each was read agai
      - medium
      - The lowest-rate sweep and the hot idle bench also run at ff, 1.32 V and 125 °C, and the worst result is reported.
      - open, the rate sweep, pending row plan:case:slowest_rate_fast_hot
+
+4. Findings on the changed plan
+===============================
+
+The plan changed for C1 to C3, and a further review of the change gave the findings in the table below. They were read against the plan, and none has been simulated by the project yet, because the parts they concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The locked row tspc_div2_slowest is judged at 25 °C too, where a TSPC stage still counts at 50 kHz, so a list of rates that stops above that ends on a passing step and a linear sweep down to the failure does not fit the CI budget.
+     - high
+     - The lowest rate is found by bisection on the 2% grid between a stated floor and the maximum rate, confirmed by the edge count, and a divider that counts at the floor reports the floor as a bound.
+     - open, the rate sweep and its tests, pending row plan:case:slowest_rate_bisection
+   * - D2
+     - The prescaler is clocked by ring7_cmos, which only its own enable starts, and with both enables high two sources reach the pad.
+     - medium
+     - ring7_cmos runs when its own enable or the prescaler's is high, and its chain is gated by its own enable alone. A shuttle bench raises each enable alone and checks the pad rate.
+     - open, the shuttle bench, pending row plan:part:prescaler_enable
+   * - D3
+     - The kit's input pad has no pull resistor, so an open enable or MC pad reads high and starts every source at power-up.
+     - medium
+     - A pull-down on each input pad net, drawn outside the kit cell, and an idle bench case with every input pad open.
+     - open, the shuttle idle bench, pending row plan:part:input_pulldowns
+   * - D4
+     - A clamp on the storage node of the last divider stage held its output at only 0.41 V after 200 µs idle at ff, 1.32 V and 125 °C, because the stage before it drifts and half turns on its pull-up.
+     - low
+     - The last stage is a static stage, or its clock is held low while its enable is low, and the idle bench prints each last output's level.
+     - open, the shuttle idle bench, pending row plan:part:last_stage_at_rail
