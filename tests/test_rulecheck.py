@@ -2,36 +2,49 @@
 # test_rulecheck.py   rule table recomputation and its judging
 # ----------------------------------------------------------------------------
 
+import subprocess
+import sys
+from dataclasses import replace
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from jetring import rules, rulecheck
-from jetring.layers import LayerMapError
-from jetring.rulecheck import AT, BELOW, Deck, Report, RuleCheckError, Structure
+from jetring import rules
+from jetring.devices.shapes import put
+from jetring.layers import LayerMapError, layer
+from jetring.rulecheck import AT, BELOW, RuleCheckError
+from jetring.rulecheck.command import check
+from jetring.rulecheck.decks import DECKS, Deck, check_log, run_decks
+from jetring.rulecheck.judging import differences, judge, report_lines, summary, touches
+from jetring.rulecheck.reports import Marker, Report, read_report
+from jetring.rules import GRID
+from jetring.rulecheck.structures import (PATTERNS, Structure, area_sides, categories, place,
+                                          write_layout, write_structures)
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "rulecheck"
+WORK  = ROOT / "build" / "rulecheck_test"
 TABLE = (rules.RULES["Act.a"], rules.RULES["Gat.a"])
 
 # Extents in nm of the structures that the report cases refer to
 STRUCTURES = (
-    Structure("Act.a", "Act.a", AT,     (0,      0,      1000,   1000)),
-    Structure("Act.a", "Act.a", BELOW,  (100000, 0,      101000, 1000)),
-    Structure("Gat.a", "Gat.a", AT,     (0,      100000, 1000,   101000)),
-    Structure("Gat.a", "Gat.a", BELOW,  (100000, 100000, 101000, 101000)),
+    Structure("Act.a", AT,     (0,      0,      1000,   1000)),
+    Structure("Act.a", BELOW,  (100000, 0,      101000, 1000)),
+    Structure("Gat.a", AT,     (0,      100000, 1000,   101000)),
+    Structure("Gat.a", BELOW,  (100000, 100000, 101000, 101000)),
 )
 
 
-def judged(name, structures=STRUCTURES):
-    report = rulecheck.read_report(CASES / f"{name}.lyrdb", "main")
-    outcomes, stray = rulecheck.judge(structures, [report], TABLE)
+def judged(name, structures=STRUCTURES, table=TABLE):
+    report = read_report(CASES / f"{name}.lyrdb", "main")
+    outcomes, stray = judge(structures, [report], table)
     return {outcome.category: outcome for outcome in outcomes}, stray
 
 
 def verdict(name):
     outcomes, stray = judged(name)
-    return rulecheck.report_lines(list(outcomes.values()), stray)[1]
+    return report_lines(list(outcomes.values()), stray)[1]
 
 
 def fake_klayout(folder, body):
@@ -43,14 +56,218 @@ def fake_klayout(folder, body):
     return program, gds
 
 
+def doctored(entry, **fields):
+    return replace(rules.RULES[entry], **fields)
+
+
 # ----------------------------------------------------------------------------
 # Kit decks over every structure
 # ----------------------------------------------------------------------------
 
 def test_every_rule_holds():
-    lines, passed = rulecheck.check(ROOT / "build" / "rulecheck_test")
+    lines, passed = check(WORK / "all")
     assert passed, "\n".join(lines)
-    assert len(lines) == 2 + sum(len(rulecheck.categories(rule)) for rule in rules.TABLE)
+    assert len(lines) == 2 + sum(len(categories(rule)) for rule in rules.TABLE)
+
+
+def test_area_values_too_large_fail():
+    table = (doctored("Act.d", value=rules.value("Act.d") + 100),
+             doctored("pSD.k", value=rules.value("pSD.k") + GRID * GRID))
+    lines, passed = check(WORK / "area_raised", table)
+    assert not passed
+    for rule in table:
+        row = next(line for line in lines if line.startswith(rule.name + " "))
+        assert row.split()[1:4] == [str(rule.value), "clean", "missed"] and row.endswith("FAIL"), row
+
+
+# ----------------------------------------------------------------------------
+# Table entries against their structures
+# ----------------------------------------------------------------------------
+
+def test_table_matches_its_structures():
+    found = {category: differences(rule, category) for rule in rules.TABLE for category in categories(rule)}
+    assert {category: text for category, text in found.items() if text} == {}
+
+
+def judged_alone(rule):
+    """The outcome of rule with markers as if the decks had passed its structures."""
+    structures, markers = [], []
+    for index, category in enumerate(categories(rule)):
+        at = (0, index * 100000, 1000, index * 100000 + 1000)
+        below = (100000, index * 100000, 101000, index * 100000 + 1000)
+        structures += [Structure(category, AT, at), Structure(category, BELOW, below)]
+        markers.append(Marker("main", category, below))
+    report = Report("main", frozenset(categories(rule)), tuple(markers))
+    outcomes, stray = judge(structures, [report], (rule,))
+    return outcomes, report_lines(outcomes, stray)
+
+
+def test_judged_alone_passes_the_table_entry():
+    for name in ("NW.c", "Cnt.c", "M2.e", "npnG2.d"):
+        outcomes, (_, passed) = judged_alone(rules.RULES[name])
+        assert passed and all(outcome.passed for outcome in outcomes), name
+
+
+def test_wrong_kind_fails():
+    rule = doctored("NW.c", kind="distance", layers=("NWell", "N+Activ"))
+    outcomes, (lines, passed) = judged_alone(rule)
+    assert not passed and not outcomes[0].passed
+    assert lines[-2] == ("NW.c table entry states kind 'distance' where the structure tests 'enclosure', "
+                         "layers (NWell, N+Activ) where the structure tests (NWell, P+Activ)  FAIL")
+
+
+def test_wrong_layers_fail():
+    rule = doctored("Cnt.c", layers=("GatPoly", "Cont"))
+    outcomes, (lines, passed) = judged_alone(rule)
+    assert not passed and not outcomes[0].passed
+    assert lines[-2] == "Cnt.c table entry states layers (GatPoly, Cont) where the structure tests (Activ, Cont)  FAIL"
+
+
+@pytest.mark.parametrize("fields, text", [
+    ({"wider": 300},                "wider 300 where the structure tests 390"),
+    ({"wider": 395},                "wider 395 where the structure tests 390"),
+    ({"run": 995},                  "run 995 where the structure tests 1000"),
+    ({"run": 1005},                 "run 1005 where the structure tests 1000"),
+    ({"kind": "space", "wider": 0, "run": 0},
+     "kind 'space' where the structure tests 'wide space', wider 0 where the structure tests 390, "
+     "run 0 where the structure tests 1000"),
+])
+def test_wrong_wide_line_fields_fail(fields, text):
+    outcomes, (_, passed) = judged_alone(doctored("M2.e", **fields))
+    assert not passed and outcomes[0].differs == text
+
+
+def test_same_net_space_stated_as_net_space_fails():
+    rule = doctored("NW.b", kind="net space")
+    assert differences(rule, "NW.b") == "kind 'net space' where the structure tests 'space'"
+
+
+@pytest.mark.parametrize("layers, failing", [
+    (("TRANS", "NWell"),      ["npnG2.d.N_Activ"]),
+    (("Activ", "N+Activ"),    ["npnG2.d.N_Activ", "npnG2.d.NWell"]),
+])
+def test_wrong_layers_of_a_split_rule_fail(layers, failing):
+    outcomes, (_, passed) = judged_alone(doctored("npnG2.d", layers=layers))
+    assert not passed and [outcome.category for outcome in outcomes if outcome.differs] == failing
+
+
+def test_category_without_pattern_fails():
+    rule = doctored("NW.a", name="NW.z")
+    assert differences(rule, "NW.z") == "no structure states what it tests"
+    outcomes, (_, passed) = judged_alone(rule)
+    assert not passed and not outcomes[0].passed
+
+
+# ----------------------------------------------------------------------------
+# Area structures
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("area, sides", [
+    (90000,   (300, 300)),
+    (122000,  (305, 400)),
+    (122100,  (330, 370)),
+    (144000,  (360, 400)),
+    (250025,  (365, 685)),
+])
+def test_area_sides_are_exact_and_nearest_square(area, sides):
+    assert area_sides(area) == sides
+
+
+@pytest.mark.parametrize("area, reason", [
+    (122005,        "can't be drawn on the 5 nm grid"),
+    (122010,        "can't be drawn on the 5 nm grid"),
+    (0,             "can't be drawn on the 5 nm grid"),
+    (122025,        "no grid rectangle"),
+    (25 * 10007,    "no grid rectangle"),
+])
+def test_area_that_cannot_be_drawn_exactly_fails(area, reason):
+    with pytest.raises(RuleCheckError, match=reason):
+        area_sides(area)
+
+
+# The substrate tie beside the Activ structure lies below y = 0
+OVER_ORIGIN = db.Box(0, 0, 10000, 10000)
+
+
+def test_table_area_that_cannot_be_drawn_stops_the_check(tmp_path):
+    table = (doctored("Act.d", value=rules.value("Act.d") + GRID),)
+    with pytest.raises(RuleCheckError, match="structure of Act.d can't be drawn: an area of 122005 nm²"):
+        write_structures(tmp_path / "rulecheck.gds", table)
+
+
+@pytest.mark.parametrize("name", ["Act.d", "Gat.e", "pSD.k", "M1.d", "M2.d"])
+def test_area_structures_are_one_grid_square_apart(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    rule = rules.RULES[name]
+    found = []
+    for short in (0, GRID):
+        cell = layout.create_cell(f"{name}_{short}")
+        PATTERNS[name].draw(cell, rule, short)
+        region = db.Region(cell.begin_shapes_rec(layout.layer(*layer(rule.layers[0]))))
+        found.append(region & db.Region(OVER_ORIGIN))
+    at, below = found
+    assert at.area() == rule.value and below.area() == rule.value - GRID * GRID
+    assert below.bbox() == at.bbox() and (at - below).bbox().width() == GRID
+
+
+# ----------------------------------------------------------------------------
+# Wide lines side by side (M1.e and M2.e of the kit's main deck)
+# ----------------------------------------------------------------------------
+
+# Both lines wider than the threshold, at the least space of M1.b or M2.b,
+# and for comparison a narrow line at the same space beside a wide one
+WIDE_PAIRS = {
+    "M1.e":  ("Metal1", 310, 180),
+    "M2.e":  ("Metal2", 400, 210),
+}
+PAIR_RUN = 2000
+
+
+@pytest.fixture(scope="module")
+def wide_pairs():
+    """Markers of the main deck in each wide pair and its narrow comparison: {(rule, case): markers}."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    drawn = []
+    for name, (metal, width, space) in WIDE_PAIRS.items():
+        for case, second in (("both wide", width), ("one narrow", rules.value(name[:2] + ".a"))):
+            cell = layout.create_cell(f"{name}_{case}".replace(" ", "_").replace(".", "_"))
+            put(cell, metal, db.Box(0, 0, width, PAIR_RUN))
+            put(cell, metal, db.Box(width + space, 0, width + space + second, PAIR_RUN))
+            drawn.append((name, case, cell))
+    _, structures = place(layout, drawn)
+    folder = WORK / "wide_pairs"
+    write_layout(layout, folder / "wide_pairs.gds")
+    path = run_decks(folder / "wide_pairs.gds", folder, decks=DECKS[:1])["main"]
+    report = read_report(path, "main")
+    found = {(structure.category, structure.case): [marker for marker in report.markers
+                                                    if touches(marker.box, structure.extent)]
+             for structure in structures}
+    return report, found
+
+
+def test_wide_pair_run_is_sound(wide_pairs):
+    report, found = wide_pairs
+    assert {"M1.e", "M2.e", "M1.b", "M2.b"} <= report.declared
+    assert summary(found["M1.e", "one narrow"]) == "M1.e x1"
+    assert summary(found["M2.e", "one narrow"]) == "M2.e x1"
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the main deck finds no marker at all on two Metal1 lines 0.31 um wide, "
+                          "0.18 um apart over 2 um, although M1.e asks for 0.22 um")
+def test_two_wide_metal1_lines_flagged(wide_pairs):
+    _, found = wide_pairs
+    assert "M1.e x1" in summary(found["M1.e", "both wide"])
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the main deck finds no marker at all on two Metal2 lines 0.40 um wide, "
+                          "0.21 um apart over 2 um, although M2.e asks for 0.24 um")
+def test_two_wide_metal2_lines_flagged(wide_pairs):
+    _, found = wide_pairs
+    assert "M2.e x1" in summary(found["M2.e", "both wide"])
 
 
 # ----------------------------------------------------------------------------
@@ -107,17 +324,17 @@ def test_structure_order_does_not_matter(name):
 
 
 def test_report_order_does_not_matter():
-    report = rulecheck.read_report(CASES / "at_foreign.lyrdb", "main")
+    report = read_report(CASES / "at_foreign.lyrdb", "main")
     own = [marker for marker in report.markers if marker.category == "Act.a"]
     main = Report("main", report.declared, tuple(own))
     maximal = Report("maximal", report.declared, tuple(marker for marker in report.markers if marker not in own))
-    results = [rulecheck.judge(STRUCTURES, reports, TABLE)[0] for reports in ([main, maximal], [maximal, main])]
+    results = [judge(STRUCTURES, reports, TABLE)[0] for reports in ([main, maximal], [maximal, main])]
     assert results[0] == results[1]
     assert [outcome.passed for outcome in results[0]] == [False, True]
 
 
 def test_two_structures_for_one_case_fail():
-    outcomes, _ = judged("clean", STRUCTURES + (Structure("Gat.a", "Gat.a", AT, (0, 200000, 1000, 201000)),))
+    outcomes, _ = judged("clean", STRUCTURES + (Structure("Gat.a", AT, (0, 200000, 1000, 201000)),))
     assert not outcomes["Gat.a"].passed and outcomes["Act.a"].passed
 
 
@@ -128,51 +345,74 @@ def test_rule_that_no_deck_declares_fails():
 
 
 # ----------------------------------------------------------------------------
-# Checks that cannot run
+# Reports
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("name", ["two_values", "two_values_reversed"])
+def test_marker_spans_all_its_values_in_either_order(name):
+    report = read_report(CASES / f"{name}.lyrdb", "main")
+    assert report.markers[0] == Marker("main", "Act.a", (100200, 100, 100800, 950))
+
+
+def test_report_reads_without_layout_module_loaded_first():
+    program = ("from jetring.rulecheck.reports import read_report; "
+               f"print(read_report({str(CASES / 'clean.lyrdb')!r}, 'main').markers[0].box)")
+    result = subprocess.run([sys.executable, "-c", program], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.strip() == "(100200, 100, 100345, 900)"
+
+
 @pytest.mark.parametrize("name, reason", [
-    ("garbled",          "no readable report"),
+    ("garbled",          "no readable report: XML parser error: no element found"),
+    ("not_a_report",     "no readable report: Marker database has unknown format"),
     ("no_items",         "no items section"),
-    ("bad_coordinates",  "unreadable coordinate"),
+    ("no_categories",    "no categories section"),
+    ("bad_coordinates",  "no readable report: XML parser error: Expected '\\)'"),
+    ("nan_coordinate",   "unreadable coordinate"),
+    ("no_place",         "the marker of Act.a has no place"),
+    ("nested_category",  "category 'Act.a'.corner is not declared at the top level"),
     ("wrong_top",        "reports on cell 'cmos_inv'"),
     ("subcell",          "lies in cell 'Gat_a_below'"),
     ("absent",           "left no report"),
 ])
 def test_unreadable_report_fails(name, reason):
     with pytest.raises(RuleCheckError, match=reason):
-        rulecheck.read_report(CASES / f"{name}.lyrdb", "main")
+        read_report(CASES / f"{name}.lyrdb", "main")
 
+
+# ----------------------------------------------------------------------------
+# Checks that cannot run
+# ----------------------------------------------------------------------------
 
 def test_missing_deck_fails(tmp_path):
     deck = Deck("main", "libs.tech/klayout/tech/drc/absent.drc", "completed", ())
     with pytest.raises(RuleCheckError, match="deck is missing"):
-        rulecheck.run_decks(tmp_path / "empty.gds", tmp_path, decks=(deck,))
+        run_decks(tmp_path / "empty.gds", tmp_path, decks=(deck,))
 
 
 def test_missing_pdk_root_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(LayerMapError, match="PDK_ROOT"):
-        rulecheck.run_decks(tmp_path / "empty.gds", tmp_path)
+        run_decks(tmp_path / "empty.gds", tmp_path)
 
 
 def test_missing_klayout_fails(tmp_path):
     with pytest.raises(RuleCheckError, match="klayout is not found"):
-        rulecheck.run_decks(tmp_path / "empty.gds", tmp_path, klayout=str(tmp_path / "klayout"))
+        run_decks(tmp_path / "empty.gds", tmp_path, klayout=str(tmp_path / "klayout"))
 
 
 def test_log_without_completion_line_fails():
     with pytest.raises(RuleCheckError, match="did not complete"):
-        rulecheck.check_log(CASES / "unfinished_log.txt", rulecheck.DECKS[0])
+        check_log(CASES / "unfinished_log.txt", DECKS[0])
 
 
 def test_time_out_fails(tmp_path):
     program, gds = fake_klayout(tmp_path, "exec sleep 60")
     with pytest.raises(RuleCheckError, match="time-out"):
-        rulecheck.run_decks(gds, tmp_path, klayout=str(program), timeout=1)
+        run_decks(gds, tmp_path, klayout=str(program), timeout=1)
 
 
 def test_failed_deck_run_fails(tmp_path):
     program, gds = fake_klayout(tmp_path, "exit 3")
     with pytest.raises(RuleCheckError, match="exited with 3"):
-        rulecheck.run_decks(gds, tmp_path, klayout=str(program))
+        run_decks(gds, tmp_path, klayout=str(program))

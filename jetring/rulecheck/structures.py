@@ -1,0 +1,456 @@
+# ----------------------------------------------------------------------------
+# structures.py   test structures at and below each table value
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .. import rules
+from ..devices.contacts import contacts
+from ..devices.npn13g2 import npn13g2
+from ..devices.shapes import grown, put
+from ..devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
+from ..rules import GRID, snap, value
+from . import AT, BELOW, TOP, RuleCheckError
+from .context import (ACTIV_PAD, METAL1_PAD, RUN, TIE_LENGTH, abutted_tie, area_sides, centred,
+                      cut_with_pads, length_for, nwell_around, tie_below, tied_nwell, transistor,
+                      via_line)
+
+# ----------------------------------------------------------------------------
+# Values
+# ----------------------------------------------------------------------------
+
+SEPARATION    = 50000
+
+CASES         = ((AT, 0), (BELOW, GRID))
+
+# Table rules that the decks report under several names. The table names the
+# layers of the first; the others check the same value against a further
+# layer that the table names only in its text.
+DECK_CATEGORIES = {
+    "npnG2.d":  ("npnG2.d.N_Activ", "npnG2.d.NWell"),
+}
+
+
+def categories(rule):
+    return DECK_CATEGORIES.get(rule.name, (rule.name,))
+
+
+# ----------------------------------------------------------------------------
+# Patterns
+# ----------------------------------------------------------------------------
+
+# A pattern states what its structure tests in the terms of the rule table
+# and draws it. draw(cell, rule, short) takes the value under test from the
+# table entry rule; short is 0 at the table value and GRID below it.
+
+@dataclass(frozen=True)
+class Pattern:
+    kind:    str
+    layers:  tuple
+    draw:    object
+    wider:   int = 0
+    run:     int = 0
+
+
+def width_pattern(name, area_rule=None, tied=False):
+    """One line of name, its width short, long enough for area_rule."""
+    def draw(cell, rule, short):
+        width = rule.value - short
+        length = length_for(width, area_rule) if area_rule else RUN
+        put(cell, name, db.Box(0, 0, width, length))
+        if tied:
+            tie_below(cell)
+    return Pattern("width", (name,), draw)
+
+
+def space_pattern(name, width_rule, area_rule=None):
+    """Two lines of name at least width wide, their space short."""
+    def draw(cell, rule, short):
+        width = value(width_rule)
+        length = length_for(width, area_rule) if area_rule else RUN
+        left = width + rule.value - short
+        put(cell, name, db.Box(0, 0, width, length))
+        put(cell, name, db.Box(left, 0, left + width, length))
+    return Pattern("space", (name,), draw)
+
+
+def area_pattern(name, tied=False):
+    """A rectangle of exactly the table area, below it the same with one grid square cut from a corner."""
+    def draw(cell, rule, short):
+        width, height = area_sides(rule.value)
+        notch = db.Box(width - short, height - short, width, height)
+        put(cell, name, db.Region(db.Box(0, 0, width, height)) - db.Region(notch))
+        if tied:
+            tie_below(cell)
+    return Pattern("area", (name,), draw)
+
+
+def wide_space_pattern(name, width_rule, wider, run):
+    """A line of name just wider than the rule's threshold beside a narrow one, over a run just past the rule's."""
+    def draw(cell, rule, short):
+        wide, length = rule.wider + GRID, rule.run + GRID
+        left = wide + rule.value - short
+        put(cell, name, db.Box(0, 0, wide, length))
+        put(cell, name, db.Box(left, 0, left + value(width_rule), length))
+    return Pattern("wide space", (name,), draw, wider, run)
+
+
+def cut_space_pattern(name, size_rule, margins):
+    """Two cuts of name their space short, under pads with the margins {layer: rule}."""
+    def draw(cell, rule, short):
+        size = value(size_rule)
+        left = size + rule.value - short
+        cuts = db.Box(0, 0, size, size) + db.Box(left, 0, left + size, size)
+        put(cell, name, db.Box(0, 0, size, size))
+        put(cell, name, db.Box(left, 0, left + size, size))
+        for pad, margin_rule in margins.items():
+            put(cell, pad, grown(cuts, value(margin_rule)))
+    return Pattern("space", (name,), draw)
+
+
+def cut_width_pattern(name):
+    """One cut of name, its side short, with a pad on both layers it joins."""
+    def draw(cell, rule, short):
+        cut_with_pads(cell, name, db.Box(0, 0, rule.value - short, rule.value - short), rule.value)
+    return Pattern("exact", (name,), draw)
+
+
+# ----------------------------------------------------------------------------
+# Structures of single rules
+# ----------------------------------------------------------------------------
+
+def nwell_space(cell, rule, short):
+    width, space = value("NW.a"), rule.value - short
+    put(cell, "NWell", db.Box(0, 0, width, RUN))
+    put(cell, "NWell", db.Box(width + space, 0, 2 * width + space, RUN))
+    put(cell, "NWell", db.Box(0, -width, 2 * width + space, 0))
+
+
+# The main deck builds the NWell nets for NW.b1 whenever it runs its FEOL
+# rules, which it does unless told otherwise, so it needs no switch.
+
+def nwell_net_space(cell, rule, short):
+    reach = value("NW.e")
+    first = tied_nwell(cell, 0, reach)
+    tied_nwell(cell, first.right + rule.value - short, reach)
+
+
+def nwell_around_pactiv(cell, rule, short):
+    activ = put(cell, "Activ", db.Box(0, 0, ACTIV_PAD, ACTIV_PAD))
+    implant = put(cell, "pSD", grown(activ, value("pSD.c")))
+    nwell_around(cell, activ, rule.value - short, implant)
+
+
+def nwell_to_nactiv(cell, rule, short):
+    nwell = put(cell, "NWell", db.Box(0, 0, value("NW.a"), RUN))
+    left = nwell.right + rule.value - short
+    put(cell, "Activ", db.Box(left, 0, left + ACTIV_PAD, ACTIV_PAD))
+    tie_below(cell)
+
+
+def nwell_around_tie(cell, rule, short):
+    tie = db.Box(0, 0, TIE_LENGTH, TIE_HEIGHT)
+    nwell_tie(cell, tie)
+    put(cell, "NWell", grown(tie, rule.value - short))
+
+
+def nwell_to_substrate_tie(cell, rule, short):
+    nwell = put(cell, "NWell", db.Box(0, 0, value("NW.a"), RUN))
+    left = nwell.right + rule.value - short
+    substrate_tie(cell, db.Box(left, 0, left + TIE_LENGTH, TIE_HEIGHT))
+
+
+def activ_space(cell, rule, short):
+    left = ACTIV_PAD + rule.value - short
+    put(cell, "Activ", db.Box(0, 0, ACTIV_PAD, ACTIV_PAD))
+    put(cell, "Activ", db.Box(left, 0, left + ACTIV_PAD, ACTIV_PAD))
+    tie_below(cell)
+
+
+def activ_extension(cell, rule, short):
+    extension = rule.value - short
+    transistor(cell, left=extension, right=extension)
+    tie_below(cell)
+
+
+def gatpoly_extension(cell, rule, short):
+    cap = rule.value - short
+    transistor(cell, below=cap, above=cap)
+    tie_below(cell)
+
+
+def gatpoly_to_activ(cell, rule, short):
+    activ = put(cell, "Activ", db.Box(0, 0, ACTIV_PAD, ACTIV_PAD))
+    left = activ.right + rule.value - short
+    put(cell, "GatPoly", db.Box(left, 0, left + value("Gat.a"), RUN))
+    tie_below(cell)
+
+
+def psd_around_pactiv(cell, rule, short):
+    activ = put(cell, "Activ", db.Box(0, 0, ACTIV_PAD, ACTIV_PAD))
+    implant = put(cell, "pSD", grown(activ, rule.value - short))
+    nwell_around(cell, activ, value("NW.c"), implant)
+
+
+def psd_around_substrate_tie(cell, rule, short):
+    activ = put(cell, "Activ", db.Box(0, 0, TIE_LENGTH, TIE_HEIGHT))
+    put(cell, "pSD", grown(activ, rule.value - short))
+    contacts(cell, grown(activ, -value("Cnt.c")))
+
+
+def psd_to_nactiv(cell, rule, short):
+    activ = put(cell, "Activ", db.Box(0, 0, ACTIV_PAD, ACTIV_PAD))
+    left = activ.right + rule.value - short + value("pSD.c1")
+    substrate_tie(cell, db.Box(left, 0, left + TIE_LENGTH, TIE_HEIGHT))
+
+
+def psd_to_nwell_tie(cell, rule, short):
+    tie = db.Box(0, 0, TIE_LENGTH, TIE_HEIGHT)
+    nwell_tie(cell, tie)
+    left = tie.right + rule.value - short
+    width = value("pSD.a")
+    implant = put(cell, "pSD", db.Box(left, 0, left + width, length_for(width, "pSD.k")))
+    put(cell, "NWell", grown(tie + implant, value("NW.e")))
+
+
+def psd_around_pgate(cell, rule, short):
+    activ, _ = transistor(cell)
+    reach = rule.value - short
+    implant = put(cell, "pSD", db.Box(activ.left - value("pSD.c"), activ.bottom - reach,
+                                      activ.right + value("pSD.c"), activ.top + reach))
+    nwell_around(cell, activ, value("NW.c"), implant)
+
+
+def psd_to_ngate(cell, rule, short):
+    activ, _ = transistor(cell)
+    bottom = activ.top + rule.value - short + value("pSD.c1")
+    substrate_tie(cell, db.Box(activ.left, bottom, activ.left + TIE_LENGTH, bottom + TIE_HEIGHT))
+
+
+def activ_around_cont(cell, rule, short):
+    margin, size = rule.value - short, value("Cnt.a")
+    cut = db.Box(0, 0, size, size)
+    activ = put(cell, "Activ", db.Box(-margin, -margin, TIE_LENGTH - margin, size + margin))
+    put(cell, "pSD", grown(activ, value("pSD.c1")))
+    put(cell, "Cont", cut)
+    put(cell, "Metal1", centred(cut, size, METAL1_PAD))
+
+
+def gatpoly_around_cont(cell, rule, short):
+    margin, size = rule.value - short, value("Cnt.a")
+    cut = db.Box(0, 0, size, size)
+    put(cell, "GatPoly", db.Box(-margin, -margin, RUN - margin, size + margin))
+    cut_with_pads(cell, "Cont", cut, size, ("Metal1",))
+
+
+def poly_cont_to_activ(cell, rule, short):
+    size, margin = value("Cnt.a"), value("Cnt.d")
+    space = rule.value - short
+    activ, _ = transistor(cell, length=size + 2 * margin, above=space + size + margin)
+    cut = db.Box(margin, activ.top + space, margin + size, activ.top + space + size)
+    cut_with_pads(cell, "Cont", cut, size, ("Metal1",))
+    tie_below(cell)
+
+
+def activ_cont_to_gate(cell, rule, short):
+    size, space = value("Cnt.a"), rule.value - short
+    activ, _ = transistor(cell, left=space + size + value("Cnt.c"))
+    cut = db.Box(-space - size, value("Cnt.c"), -space, value("Cnt.c") + size)
+    cut_with_pads(cell, "Cont", cut, size, ("Metal1",))
+    tie_below(cell)
+
+
+def psd_to_ncont(cell, rule, short):
+    size = value("Cnt.a")
+    _, edge = abutted_tie(cell)
+    left = edge + rule.value - short
+    cut = db.Box(left, value("Cnt.c"), left + size, value("Cnt.c") + size)
+    cut_with_pads(cell, "Cont", cut, size, ("Metal1",))
+
+
+def psd_over_pcont(cell, rule, short):
+    size = value("Cnt.a")
+    _, edge = abutted_tie(cell)
+    right = edge - rule.value + short
+    cut = db.Box(right - size, value("Cnt.c"), right, value("Cnt.c") + size)
+    cut_with_pads(cell, "Cont", cut, size, ("Metal1",))
+
+
+def metal1_endcap(cell, rule, short):
+    size = value("Cnt.a")
+    cut = db.Box(0, 0, size, size)
+    cut_with_pads(cell, "Cont", cut, size, ("GatPoly",))
+    cap = rule.value - short
+    width = max(value("M1.a"), size)
+    put(cell, "Metal1", db.Box(0, -cap, width, length_for(width, "M1.d") - cap))
+
+
+# Below the value the via moves sideways, so that the line keeps its width
+# and M2.a stays out of the way.
+
+def metal2_around_via(cell, rule, short):
+    side = rule.value
+    via_line(cell, "Metal2", side - short, side + short, value("M2.c1"), "M2.d")
+
+
+def metal2_endcap(cell, rule, short):
+    side = value("M2.c")
+    via_line(cell, "Metal2", side, side, rule.value - short, "M2.d")
+
+
+def metal1_around_via(cell, rule, short):
+    side = rule.value
+    via_line(cell, "Metal1", side - short, side + short, value("V1.c1"), "M1.d")
+
+
+def metal1_endcap_via(cell, rule, short):
+    side = value("V1.c")
+    via_line(cell, "Metal1", side, side, rule.value - short, "M1.d")
+
+
+# The lone npn13G2 is clean in both decks, substrate tie without Cont
+# included, so its structures add nothing around the device.
+
+def npn_to_nactiv(cell, rule, short):
+    trans = db.Box(*rules.NPN13G2_TRANS)
+    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
+    left = trans.right + rule.value - short
+    put(cell, "Activ", db.Box(left, trans.bottom, left + ACTIV_PAD, trans.bottom + ACTIV_PAD))
+
+
+def npn_to_nwell(cell, rule, short):
+    trans = db.Box(*rules.NPN13G2_TRANS)
+    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
+    left = trans.right + rule.value - short
+    put(cell, "NWell", db.Box(left, trans.bottom, left + value("NW.a"), trans.bottom + RUN))
+
+
+# ----------------------------------------------------------------------------
+# Catalogue
+# ----------------------------------------------------------------------------
+
+# The wide-line thresholds and runs are those of the SG13G2 Layout Rules,
+# sections 5.16 and 5.17, stated here so that a table entry can be held
+# against them. The structures themselves are drawn from the table entry.
+
+PATTERNS = {
+    "NW.a":             width_pattern("NWell"),
+    "NW.b":             Pattern("space",      ("NWell",),                 nwell_space),
+    "NW.b1":            Pattern("net space",  ("NWell",),                 nwell_net_space),
+    "NW.c":             Pattern("enclosure",  ("NWell", "P+Activ"),       nwell_around_pactiv),
+    "NW.d":             Pattern("distance",   ("NWell", "N+Activ"),       nwell_to_nactiv),
+    "NW.e":             Pattern("enclosure",  ("NWell", "NWellTie"),      nwell_around_tie),
+    "NW.f":             Pattern("distance",   ("NWell", "SubstrateTie"),  nwell_to_substrate_tie),
+    "Act.a":            width_pattern("Activ", "Act.d", tied=True),
+    "Act.b":            Pattern("space",      ("Activ",),                 activ_space),
+    "Act.c":            Pattern("extension",  ("Activ", "GatPoly"),       activ_extension),
+    "Act.d":            area_pattern("Activ", tied=True),
+    "Gat.a":            width_pattern("GatPoly"),
+    "Gat.b":            space_pattern("GatPoly", "Gat.a"),
+    "Gat.c":            Pattern("extension",  ("GatPoly", "Activ"),       gatpoly_extension),
+    "Gat.d":            Pattern("distance",   ("GatPoly", "Activ"),       gatpoly_to_activ),
+    "Gat.e":            area_pattern("GatPoly"),
+    "pSD.a":            width_pattern("pSD", "pSD.k"),
+    "pSD.b":            space_pattern("pSD", "pSD.a", "pSD.k"),
+    "pSD.c":            Pattern("enclosure",  ("pSD", "P+Activ"),         psd_around_pactiv),
+    "pSD.c1":           Pattern("enclosure",  ("pSD", "SubstrateTie"),    psd_around_substrate_tie),
+    "pSD.d":            Pattern("distance",   ("pSD", "N+Activ"),         psd_to_nactiv),
+    "pSD.d1":           Pattern("distance",   ("pSD", "NWellTie"),        psd_to_nwell_tie),
+    "pSD.i":            Pattern("enclosure",  ("pSD", "PFET"),            psd_around_pgate),
+    "pSD.j":            Pattern("distance",   ("pSD", "NFET"),            psd_to_ngate),
+    "pSD.k":            area_pattern("pSD"),
+    "Cnt.a":            cut_width_pattern("Cont"),
+    "Cnt.b":            cut_space_pattern("Cont", "Cnt.a", {"GatPoly": "Cnt.d", "Metal1": "M1.c1"}),
+    "Cnt.c":            Pattern("enclosure",  ("Activ", "Cont"),          activ_around_cont),
+    "Cnt.d":            Pattern("enclosure",  ("GatPoly", "Cont"),        gatpoly_around_cont),
+    "Cnt.e":            Pattern("distance",   ("Cont", "Activ"),          poly_cont_to_activ),
+    "Cnt.f":            Pattern("distance",   ("Cont", "GatPoly"),        activ_cont_to_gate),
+    "Cnt.g1":           Pattern("distance",   ("pSD", "Cont"),            psd_to_ncont),
+    "Cnt.g2":           Pattern("enclosure",  ("pSD", "Cont"),            psd_over_pcont),
+    "M1.a":             width_pattern("Metal1"),
+    "M1.b":             space_pattern("Metal1", "M1.a"),
+    "M1.c1":            Pattern("enclosure",  ("Metal1", "Cont"),         metal1_endcap),
+    "M1.d":             area_pattern("Metal1"),
+    "M1.e":             wide_space_pattern("Metal1", "M1.a", wider=300, run=1000),
+    "M2.a":             width_pattern("Metal2"),
+    "M2.b":             space_pattern("Metal2", "M2.a"),
+    "M2.c":             Pattern("enclosure",  ("Metal2", "Via1"),         metal2_around_via),
+    "M2.c1":            Pattern("enclosure",  ("Metal2", "Via1"),         metal2_endcap),
+    "M2.d":             area_pattern("Metal2"),
+    "M2.e":             wide_space_pattern("Metal2", "M2.a", wider=390, run=1000),
+    "V1.a":             cut_width_pattern("Via1"),
+    "V1.b":             cut_space_pattern("Via1", "V1.a", {"Metal1": "V1.c1", "Metal2": "M2.c1"}),
+    "V1.c":             Pattern("enclosure",  ("Metal1", "Via1"),         metal1_around_via),
+    "V1.c1":            Pattern("enclosure",  ("Metal1", "Via1"),         metal1_endcap_via),
+    "npnG2.d.N_Activ":  Pattern("distance",   ("TRANS", "N+Activ"),       npn_to_nactiv),
+    "npnG2.d.NWell":    Pattern("distance",   ("TRANS", "NWell"),         npn_to_nwell),
+}
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Structure:
+    category:  str
+    case:      str
+    extent:    tuple
+
+
+def cell_name(category, case):
+    return re.sub(r"\W", "_", f"{category}_{case}")
+
+
+def draw_cells(layout, table=rules.TABLE, patterns=PATTERNS):
+    """A cell a deck category and case of every table entry: [(category, case, cell)]."""
+    drawn = []
+    for rule in table:
+        for category in categories(rule):
+            pattern = patterns.get(category)
+            if pattern is None:
+                raise RuleCheckError(f"no structure is drawn for {category} of rule {rule.name}")
+            for case, short in CASES:
+                cell = layout.create_cell(cell_name(category, case))
+                try:
+                    pattern.draw(cell, rule, short)
+                except RuleCheckError as error:
+                    raise RuleCheckError(f"the structure of {category} can't be drawn: {error}") from None
+                drawn.append((category, case, cell))
+    return drawn
+
+
+def place(layout, drawn):
+    """The drawn cells on a square grid under one top cell: (top cell, [Structure])."""
+    top = layout.create_cell(TOP)
+    pitch = max(max(cell.bbox().width(), cell.bbox().height()) for *_, cell in drawn) + SEPARATION
+    pitch = -(-pitch // RUN) * RUN
+    columns = math.isqrt(len(drawn) - 1) + 1
+    structures = []
+    for index, (category, case, cell) in enumerate(drawn):
+        row, column = divmod(index, columns)
+        centre = cell.bbox().center()
+        shift = db.Vector(column * pitch - snap(centre.x), row * pitch - snap(centre.y))
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(shift)))
+        extent = cell.bbox().moved(shift)
+        structures.append(Structure(category, case, (extent.left, extent.bottom, extent.right, extent.top)))
+    return top, structures
+
+
+def write_layout(layout, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+
+
+def write_structures(path, table=rules.TABLE):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    _, structures = place(layout, draw_cells(layout, table))
+    write_layout(layout, path)
+    return structures
