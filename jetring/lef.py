@@ -4,15 +4,21 @@
 
 import argparse
 import sys
+from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 import klayout.db as db
 
 from . import template
 from .slices import SLICES
-from .layers import BOUNDARY, layer
+from .layers import BOUNDARY, LayerMapError, kit_root, layer
 
-METALS = ("Metal1", "Metal2")
+METALS         = ("Metal1", "Metal2")
+RAIL_USES      = ("POWER", "GROUND")
+TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+PAD_CUT        = "Via2"
+PAD_METAL      = "Metal2"
+VIA_WORDS      = ("LAYER", "RECT", "RESISTANCE")
 
 PIN_KINDS = {
     "A":   ("INPUT",  "SIGNAL"),
@@ -29,6 +35,10 @@ PIN_KINDS = {
 class AbstractError(RuntimeError):
     pass
 
+
+# ----------------------------------------------------------------------------
+# Pins and obstructions
+# ----------------------------------------------------------------------------
 
 def microns(nm):
     return f"{nm / 1000:.3f}".rstrip("0").rstrip(".")
@@ -47,6 +57,13 @@ def boxes(region):
                 raise AbstractError(f"the shape at {piece.bbox()} is not Manhattan")
             found.append(piece.bbox())
     return sorted(found, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def region_of_boxes(found):
+    region = db.Region()
+    for box in found:
+        region.insert(box)
+    return region
 
 
 def region_of(cell, name, purpose="drawing"):
@@ -74,12 +91,30 @@ def pins(cell, ports):
     return found
 
 
-def obstructions(cell, found, width):
-    """{metal: Region} of all metal outside the pins, and the ring track band on Metal2."""
+def is_rail(port):
+    return PIN_KINDS[port][1] in RAIL_USES
+
+
+def nets(cell, found):
+    """{port: {metal: Region}} of the rail pin shapes, and of all drawn metal joined to each signal pin."""
+    reached = {}
+    for port, metals in found.items():
+        reached[port] = {}
+        for metal, shapes in metals.items():
+            if is_rail(port):
+                reached[port][metal] = shapes.merged()
+            else:
+                drawn = (region_of(cell, metal) + region_of(cell, metal, "pin")).merged()
+                reached[port][metal] = drawn.interacting(shapes).merged()
+    return reached
+
+
+def obstructions(cell, reached, width):
+    """{metal: Region} of all metal and the ring track band on Metal2, less the pins."""
     blocked = {}
     for metal in METALS:
         taken = db.Region()
-        for metals in found.values():
+        for metals in reached.values():
             taken += metals.get(metal, db.Region())
         drawn = region_of(cell, metal)
         if metal == "Metal2":
@@ -88,14 +123,144 @@ def obstructions(cell, found, width):
     return blocked
 
 
-def macro(cell, ports, site=template.SITE_NAME, kind="CORE"):
+# ----------------------------------------------------------------------------
+# Via2 pad of the technology LEF
+# ----------------------------------------------------------------------------
+
+def technology_lef():
+    try:
+        return kit_root() / TECHNOLOGY_LEF
+    except LayerMapError as error:
+        raise AbstractError(str(error)) from error
+
+
+def lef_nm(word, where):
+    try:
+        value = Decimal(word) * 1000
+    except InvalidOperation:
+        raise AbstractError(f"{where}: '{word}' is no number") from None
+    if not value.is_finite():
+        raise AbstractError(f"{where}: '{word}' is no number")
+    if value != value.to_integral_value():
+        raise AbstractError(f"{where}: {word} um is no whole number of nanometres")
+    return int(value)
+
+
+def via_pads(text, where="the technology LEF"):
+    """(width, height) in nm of the Metal2 pad of every fixed via with a Via2 cut."""
+    pads, via, metal = [], None, None
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split("#")[0].split()
+        spot = f"{where}, line {number}"
+        if not words:
+            continue
+        keyword = words[0].upper()
+        if via is None:
+            if keyword == "VIA":
+                if len(words) < 2:
+                    raise AbstractError(f"{spot}: a VIA has no name")
+                via, metal = {"name": words[1], "rects": {}}, None
+            continue
+
+        # Inside one VIA
+        if keyword == "END":
+            if words[1:] != [via["name"]]:
+                raise AbstractError(f"{spot}: the VIA {via['name']} ends as '{line.strip()}'")
+            if PAD_CUT in via["rects"]:
+                if PAD_METAL not in via["rects"]:
+                    raise AbstractError(f"{spot}: the VIA {via['name']} has a {PAD_CUT} cut and no {PAD_METAL} pad")
+                pad = region_of_boxes(via["rects"][PAD_METAL]).bbox()
+                pads.append((pad.width(), pad.height()))
+            via = None
+        elif keyword not in VIA_WORDS:
+            raise AbstractError(f"{spot}: unreadable line in the VIA {via['name']}: '{line.strip()}'")
+        elif keyword == "LAYER":
+            if len(words) != 3 or words[2] != ";":
+                raise AbstractError(f"{spot}: unreadable LAYER line '{line.strip()}'")
+            metal = words[1]
+        elif keyword == "RECT":
+            if metal is None or len(words) != 6 or words[5] != ";":
+                raise AbstractError(f"{spot}: unreadable RECT line '{line.strip()}'")
+            left, bottom, right, top = (lef_nm(word, spot) for word in words[1:5])
+            if right <= left or top <= bottom:
+                raise AbstractError(f"{spot}: the RECT '{line.strip()}' is empty")
+            via["rects"].setdefault(metal, []).append(db.Box(left, bottom, right, top))
+    if via is not None:
+        raise AbstractError(f"{where}: the VIA {via['name']} has no END")
+    return pads
+
+
+def smallest_pad(pads):
+    return min(pads, key=lambda pad: (pad[0] * pad[1], max(pad), pad))
+
+
+def via2_pad(path=None):
+    """The smallest Metal2 pad of a Via2 in the technology LEF, as (width, height) in nm."""
+    path = Path(path) if path else technology_lef()
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise AbstractError(f"the technology LEF can't be read: {error}") from error
+    pads = via_pads(text, str(path))
+    if not pads:
+        raise AbstractError(f"the technology LEF {path} defines no via with a {PAD_CUT} cut")
+    return smallest_pad(pads)
+
+
+# ----------------------------------------------------------------------------
+# Checks of the abstract
+# ----------------------------------------------------------------------------
+
+def fits(region, pad):
+    """True if a box of the pad's size, in either orientation, lies inside the region."""
+    # Eroding by one unit less than half the pad, on doubled coordinates, leaves
+    # area exactly when the pad fits, also when it fits with no room to spare.
+    doubled = region.transformed(db.ICplxTrans(2.0, 0.0, False, 0, 0))
+    width, height = pad
+    for across, up in ((width, height), (height, width)):
+        if not doubled.sized(-(across - 1), -(up - 1), 2).is_empty():
+            return True
+    return False
+
+
+def check(name, ports, blocked, pad):
+    """Raises if an obstruction or another pin overlaps a pin, or a signal pin has no room for the pad."""
+    width, height = (microns(size) for size in pad)
+    for port, metals in ports.items():
+        for metal, region in metals.items():
+            if not (region & blocked.get(metal, db.Region())).is_empty():
+                raise AbstractError(f"{name}: an obstruction on {metal} overlaps the pin {port}")
+            for other, others in ports.items():
+                if other != port and not (region & others.get(metal, db.Region())).is_empty():
+                    raise AbstractError(f"{name}: the pins {port} and {other} share metal on {metal}")
+        if not is_rail(port) and not fits(metals.get(PAD_METAL, db.Region()), pad):
+            raise AbstractError(f"{name}: the pin {port} has no room for a {width} x {height} um {PAD_METAL} pad of {PAD_CUT}")
+
+
+# ----------------------------------------------------------------------------
+# LEF text
+# ----------------------------------------------------------------------------
+
+def macro(cell, ports, site=template.SITE_NAME, kind="CORE", pad=None):
     boundary = region_of(cell, *BOUNDARY)
     if boundary.count() != 1 or not boundary.is_box():
         raise AbstractError(f"{cell.name}: the boundary is not one box")
     outline = boundary.bbox()
     if outline.p1 != db.Point(0, 0):
         raise AbstractError(f"{cell.name}: the boundary does not start at the origin")
-    found = pins(cell, ports)
+    for port in ports:
+        if port not in PIN_KINDS:
+            raise AbstractError(f"{cell.name}: no direction is known for the port {port}")
+    reached = nets(cell, pins(cell, ports))
+    port_boxes = {port: {metal: boxes(region) for metal, region in metals.items()} for port, metals in reached.items()}
+    blocked_boxes = {metal: boxes(region) for metal, region in obstructions(cell, reached, outline.width()).items()}
+
+    # Written shapes checked
+    check(cell.name,
+          {port: {metal: region_of_boxes(found) for metal, found in metals.items()} for port, metals in port_boxes.items()},
+          {metal: region_of_boxes(found) for metal, found in blocked_boxes.items()},
+          pad or via2_pad())
+
     lines = [f"MACRO {cell.name}",
              f"  CLASS {kind} ;",
              "  ORIGIN 0 0 ;",
@@ -104,22 +269,20 @@ def macro(cell, ports, site=template.SITE_NAME, kind="CORE"):
              "  SYMMETRY X Y ;",
              f"  SITE {site} ;"]
     for port in ports:
-        if port not in PIN_KINDS:
-            raise AbstractError(f"{cell.name}: no direction is known for the port {port}")
         direction, use = PIN_KINDS[port]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
+        if is_rail(port):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
-        for metal, region in found[port].items():
+        for metal, found in port_boxes[port].items():
             lines.append(f"      LAYER {metal} ;")
-            lines += [f"        {rect(box)}" for box in boxes(region)]
+            lines += [f"        {rect(box)}" for box in found]
         lines += ["    END", f"  END {port}"]
     lines.append("  OBS")
-    for metal, region in obstructions(cell, found, outline.width()).items():
-        if not region.is_empty():
+    for metal, found in blocked_boxes.items():
+        if found:
             lines.append(f"    LAYER {metal} ;")
-            lines += [f"      {rect(box)}" for box in boxes(region)]
+            lines += [f"      {rect(box)}" for box in found]
     lines += ["  END", f"END {cell.name}"]
     return lines
 
@@ -139,8 +302,8 @@ def site_lef(command):
     return "\n".join(lines)
 
 
-def cell_lef(cell, ports, command, kind="CORE"):
-    return "\n".join(header(command) + macro(cell, ports, kind=kind) + ["", "END LIBRARY", ""])
+def cell_lef(cell, ports, command, kind="CORE", pad=None):
+    return "\n".join(header(command) + macro(cell, ports, kind=kind, pad=pad) + ["", "END LIBRARY", ""])
 
 
 def main(argv=None):
@@ -151,11 +314,12 @@ def main(argv=None):
     command = "python -m jetring.lef"
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    pad = via2_pad()
     (out / f"{template.SITE_NAME}.lef").write_text(site_lef(command))
     for name, module in SLICES.items():
         layout = db.Layout()
         layout.read(str(Path(args.gds) / f"{name}.gds"))
-        text = cell_lef(layout.cell(name), module.PORTS, command, getattr(module, "LEF_CLASS", "CORE"))
+        text = cell_lef(layout.cell(name), module.PORTS, command, getattr(module, "LEF_CLASS", "CORE"), pad)
         (out / f"{name}.lef").write_text(text)
         print(f"wrote {out / name}.lef")
     return 0

@@ -1,0 +1,7 @@
+# A Metal2 RECT with a word for a number
+VIA Via2_XX DEFAULT
+  LAYER Metal2 ;
+    RECT -0.145 -0.105 0.145 top ;
+  LAYER Via2 ;
+    RECT -0.095 -0.095 0.095 0.095 ;
+END Via2_XX
