@@ -25,7 +25,7 @@ The values are listed in the table below with the reason for each. All distances
      - 0.48 µm is the Metal2 pitch of the kit's technology LEF
    * - slice height H
      - 7.56 µm
-     - 18 Metal1 pitches of 0.42 µm and two rows of the kit's CoreSite, and room for the npn13G2 of section 3
+     - 18 Metal1 pitches of 0.42 µm and two rows of the kit's CoreSite, and room for the npn13G2 of section 4
    * - slice width
      - a whole number of 0.48 µm sites
      - the site
@@ -38,28 +38,52 @@ The values are listed in the table below with the reason for each. All distances
    * - ring track
      - Metal2, 0.20 µm wide, centred on y = 3.78 µm
      - M2.a, and a 0.19 µm Via1 fits with M2.c above and below
-   * - input and output pins
-     - Metal2 on the ring track, 0.72 µm long, at least 0.105 µm from the sides
-     - M2.d sets the length, half of M2.b sets the inset, so the pins of two neighbours keep M2.b
+   * - pin slots
+     - Metal2 boxes on the ring track, 0.72 µm long, repeating every 0.96 µm, inputs counted from the left side and outputs from the right side, the first of each at the inner Metal2 inset from its side
+     - M2.d sets the length. The pitch is the least whole number of sites that keeps M2.b between slots, so that each slot meets one vertical Metal3 track of the kit's OpenROAD platform (pitch 0.48 µm from offset 0, so on every site edge of a row that starts on that grid) 0.375 µm from its outer end, far enough from both ends of the slot for any Via2 pad of the technology LEF
+   * - ring pins
+     - each input and output pin fills one slot of its own kind exactly, one pin a slot, and the Metal2 joined to a pin stays within its slot inside the Metal2 band
+     - pins in neighbouring slots keep M2.b. An input slot and an output slot in use must keep M2.b too, which one input and one output do from 4 sites and two inputs and one output from 6 sites
    * - Metal2 band
      - the track and 0.21 µm on each side, obstruction in every slice LEF
      - keeps router wires and straps off the ring track (design review finding R8)
    * - NWell and N+ Activ
      - at least 0.31 µm inside every edge
-     - half of NW.b between neighbours, and npnG2.d to a neighbour's npn13G2 (section 3)
+     - half of NW.b between neighbours, and npnG2.d to a neighbour's npn13G2 (section 4)
    * - pSD
      - at least 0.155 µm inside every edge
      - half of pSD.b, so no pSD edge lies on a slice side and neighbours never need to agree
-   * - inner Metal1
-     - at least 0.09 µm from the sides
-     - half of M1.b between neighbours
+   * - GatPoly
+     - at least 0.09 µm inside every edge
+     - half of Gat.b between neighbours and between rows that share a rail
+   * - inner Metal1, all but the rails
+     - at least 0.09 µm from the sides, and 0.13 µm for a part wider than 0.30 µm whose run along that side exceeds 1.0 µm
+     - half of M1.b between neighbours. A wide part keeps M1.e of 0.22 µm to a neighbour's narrow line at 0.09 µm, and to a wide one. Half of M1.e would leave 0.20 µm, which the kit's deck flags. At the top and bottom the rails cover both margins
+   * - inner Metal2, all but the ring pins
+     - at least 0.105 µm inside every edge, and 0.135 µm for a part wider than 0.39 µm whose run along that edge exceeds 1.0 µm
+     - half of M2.b, and M2.e of 0.24 µm less the narrow inset, as for Metal1. Metal2 has no rail, so rows that share a rail need the margins at the top and bottom too
    * - NWell band of CMOS slices
      - from y = 3.78 µm to y = H − 0.31 µm
      - the ring track divides the NMOS and PMOS halves
+   * - ties of CMOS slices
+     - a substrate tie of P+ Activ 0.185 µm inside the bottom and the sides, and an NWell tie of N+ Activ NW.e inside the top and sides of the NWell band, each one Cont row high or taller where Act.d needs it and strapped across its length to its rail
+     - one template function draws both ties and the NWell band for every CMOS slice. The substrate tie lies at the pSD inset plus pSD.c1
+   * - NWell on VDD
+     - every NWell region holds an NWell tie, N+ Activ in the NWell outside pSD and GatPoly, joined to the VDD rail through Cont, Metal1, Via1 and Metal2
+     - the NWell inset keeps NW.b only between NWell regions of one net. NWell regions on different nets need NW.b1 of 1.80 µm
 
 The two rails are the only shapes that reach beyond the outline, by half their width. A single row therefore has rails of the full 0.44 µm width, and two rows that share a rail draw it twice in the same place.
 
-3. Slice height and the npn13G2
+3. Pins
+=======
+
+The LEF abstract of a slice gives each signal pin all the drawn metal of its net on the pin's layer, which is the labelled pin shape and every shape joined to it on that layer. The input and output pins of a CMOS slice therefore hold the ring pin on the track and the 0.29 µm × 0.29 µm Metal2 landing pad of the Via1 beside it. The rails keep their labelled Metal1 shapes.
+
+All other Metal1 and Metal2 of the slice is written as obstruction, and so is the Metal2 band of section 2, both less the pins. No obstruction overlaps a pin, so a router may land anywhere on a pin.
+
+A router reaches a signal pin from Metal3 through a Via2, whose Metal2 pad must lie inside the pin. The smallest Via2 Metal2 pad of the kit's technology LEF is 0.29 µm × 0.21 µm. It does not fit on the ring track, so the router lands on the Via1 landing pad. The LEF writer ``jetring/lef.py`` reads the pad sizes from the technology LEF each time it runs. It stops with an error if an obstruction overlaps a pin, if two pins share metal, or if a signal pin has no place for the smallest pad in either orientation.
+
+4. Slice height and the npn13G2
 ===============================
 
 The kit's predefined npn13G2 (library sg13g2_pr, Nx = 1) has a TRANS region of 4.90 µm × 5.31 µm inside a substrate tie whose pSD reaches 0.90 µm beyond TRANS on every side, 6.70 µm × 7.11 µm in all. Rule npnG2.d keeps unrelated N+ Activ, NWell, PWell:block, nBuLay and nSD:block 1.21 µm from TRANS.
@@ -68,7 +92,7 @@ A slice that holds the device inside its outline therefore needs H ≥ 5.31 µm 
 
 The generated nBuLay of the kit's DRC deck grows only inside an NWell of 3.0 µm or more. The NWell band of a CMOS slice is 3.47 µm high, so a slice wider than about 3.6 µm would get nBuLay, which still lies 1.0 µm inside its NWell and therefore further from a neighbour's TRANS than the NWell itself.
 
-4. Verification
+5. Verification
 ===============
 
 The template is checked by ``jetring/slicecheck.py`` on every drawn slice, and the rule table by ``jetring/rulecheck.py`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.

@@ -5,6 +5,8 @@
 import klayout.db as db
 
 from . import rules
+from .devices import ties
+from .devices.shapes import put
 from .layers import BOUNDARY, layer
 from .rules import value
 
@@ -12,18 +14,32 @@ from .rules import value
 # Values
 # ----------------------------------------------------------------------------
 
-SITE_NAME     = "jetring_slice"
-SITE_WIDTH    = 480
-METAL1_PITCH  = 420
-HEIGHT        = 18 * METAL1_PITCH
-RAIL_WIDTH    = 440
-TRACK_Y       = HEIGHT // 2
-TRACK_WIDTH   = value("M2.a")
-TRACK_SPACE   = value("M2.b")
-PIN_INSET     = value("M2.b") // 2
-EDGE_INSET    = value("NW.b") // 2
-PSD_INSET     = rules.snap(value("pSD.b") // 2)
-METAL_INSET   = value("M1.b") // 2
+SITE_NAME           = "jetring_slice"
+SITE_WIDTH          = 480
+METAL1_PITCH        = 420
+HEIGHT              = 18 * METAL1_PITCH
+RAIL_WIDTH          = 440
+TRACK_Y             = HEIGHT // 2
+TRACK_WIDTH         = value("M2.a")
+TRACK_BOTTOM        = TRACK_Y - TRACK_WIDTH // 2
+TRACK_TOP           = TRACK_BOTTOM + TRACK_WIDTH
+TRACK_SPACE         = value("M2.b")
+EDGE_INSET          = value("NW.b") // 2
+PSD_INSET           = rules.snap(value("pSD.b") // 2)
+TIE_INSET           = PSD_INSET + value("pSD.c1")
+GATE_INSET          = rules.snap(value("Gat.b") // 2)
+METAL1_INSET        = rules.snap(value("M1.b") // 2)
+METAL2_INSET        = rules.snap(value("M2.b") // 2)
+
+# A wide line keeps the wide-line space from a neighbour's narrow line at its narrow inset
+METAL1_WIDE_INSET   = value("M1.e") - METAL1_INSET
+METAL2_WIDE_INSET   = value("M2.e") - METAL2_INSET
+
+PIN_INSET           = METAL2_INSET
+PIN_LENGTH          = rules.snap(-(-value("M2.d") // TRACK_WIDTH))
+
+# Slots repeat on whole sites, so that each sits alike on the vertical Metal3 tracks
+SLOT_PITCH          = -(-(PIN_LENGTH + TRACK_SPACE) // SITE_WIDTH) * SITE_WIDTH
 
 
 # ----------------------------------------------------------------------------
@@ -54,16 +70,65 @@ def track_band(width):
     return db.Box(0, TRACK_Y - reach, width, TRACK_Y + reach)
 
 
-def ring_pin(width, side):
-    """The Metal2 pin of a ring input ('left') or output ('right') on the track."""
-    length = rules.snap(-(-value("M2.d") // TRACK_WIDTH))
+# ----------------------------------------------------------------------------
+# Pin slots
+# ----------------------------------------------------------------------------
+
+def pin_slots(width, side):
+    """Slots of ring inputs ('left') or outputs ('right') on the track, nearest their edge first."""
+    check_width(width)
+    room = width - 2 * PIN_INSET - PIN_LENGTH
+    steps = range(0, room + 1, SLOT_PITCH)
     if side == "left":
-        x0 = PIN_INSET
+        starts = [PIN_INSET + step for step in steps]
     elif side == "right":
-        x0 = width - PIN_INSET - length
+        starts = [width - PIN_INSET - PIN_LENGTH - step for step in steps]
     else:
-        raise ValueError(f"a ring pin is on the left or the right, not '{side}'")
-    return db.Box(x0, TRACK_Y - TRACK_WIDTH // 2, x0 + length, TRACK_Y + TRACK_WIDTH // 2)
+        raise ValueError(f"pin slots are on the left or the right, not '{side}'")
+    return [db.Box(x, TRACK_BOTTOM, x + PIN_LENGTH, TRACK_TOP) for x in starts]
+
+
+def pin_slot(width, side, index):
+    slots = pin_slots(width, side)
+    if not 0 <= index < len(slots):
+        raise ValueError(f"a slice {width} nm wide has {len(slots)} pin slots on the {side}, none of index {index}")
+    return slots[index]
+
+
+def ring_pin(width, side):
+    """The Metal2 pin of a ring input ('left') or output ('right') in the slot nearest its edge."""
+    return pin_slot(width, side, 0)
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+def nwell_band(width):
+    return db.Box(EDGE_INSET, TRACK_Y, width - EDGE_INSET, HEIGHT - EDGE_INSET)
+
+
+def substrate_tie_activ(width):
+    length = width - 2 * TIE_INSET
+    return db.Box(TIE_INSET, TIE_INSET, width - TIE_INSET, TIE_INSET + ties.tie_height(length))
+
+
+def nwell_tie_activ(width):
+    band = nwell_band(width)
+    left, right, top = band.left + value("NW.e"), band.right - value("NW.e"), band.top - value("NW.e")
+    return db.Box(left, top - ties.tie_height(right - left), right, top)
+
+
+def draw_ties(cell, width):
+    """The substrate tie on VSS, the NWell band and its NWell tie on VDD; returns the substrate tie strap."""
+    check_width(width)
+    _, vss_strap = ties.substrate_tie(cell, substrate_tie_activ(width))
+    if vss_strap.bottom > vss_rail(width).top:
+        raise ValueError("the substrate tie strap misses the VSS rail")
+    put(cell, "NWell", nwell_band(width))
+    vdd_strap = ties.nwell_tie(cell, nwell_tie_activ(width))
+    put(cell, "Metal1", db.Box(vdd_strap.left, vdd_strap.top, vdd_strap.right, vdd_rail(width).bottom))
+    return vss_strap
 
 
 # ----------------------------------------------------------------------------

@@ -21,6 +21,14 @@ def put(cell, name, box, purpose="drawing"):
     shapes(cell, name, purpose).insert(box)
 
 
+def cut(cell, name, box, purpose="drawing"):
+    """Removes whatever of a kit layer lies inside box."""
+    found = shapes(cell, name, purpose)
+    kept = db.Region(found) - db.Region(box)
+    found.clear()
+    found.insert(kept)
+
+
 def labels(cell, metal, port):
     return [shape for shape in shapes(cell, metal, "text").each() if shape.text_string == port]
 

@@ -2,16 +2,19 @@
 # test_template.py   slice template and its checks on real and mutated cells
 # ----------------------------------------------------------------------------
 
+import re
+
 import klayout.db as db
 import pytest
 
 from jetring import build, template
-from jetring.layers import BOUNDARY
-from jetring.rules import GRID, value
+from jetring.devices.ties import TIE_HEIGHT, tie_height
+from jetring.layers import BOUNDARY, kit_root
+from jetring.rules import GRID, RULES, value
 from jetring.slicecheck import EDGES, SIDES, SliceError, check, main
 from jetring.slices import SLICES
 
-from edits import labels, moved_boundary, outline, put, second_boundary, shapes
+from edits import cut, labels, moved_boundary, outline, put, second_boundary, shapes
 
 HEIGHT  = template.HEIGHT
 PROBE   = 200
@@ -19,20 +22,31 @@ PROBE   = 200
 # Probes on the sides sit below the ring track, clear of pSD and of the pins
 LOW_Y   = 2000
 
+# Second probes on the sides sit above the Metal2 band
+HIGH_Y  = 4200
+
 # Layers the inset rules read, with the limit and the name in the violation
 INSETS = {
-    "NWell":   (EDGES, template.EDGE_INSET,  "NWell"),
-    "Activ":   (EDGES, template.EDGE_INSET,  "N+Activ"),
-    "pSD":     (EDGES, template.PSD_INSET,   "pSD"),
-    "Metal1":  (SIDES, template.METAL_INSET, "inner Metal1"),
-    "Metal2":  (SIDES, template.PIN_INSET,   "inner Metal2"),
+    "NWell":   (EDGES, template.EDGE_INSET,   "NWell"),
+    "Activ":   (EDGES, template.EDGE_INSET,   "N+Activ"),
+    "pSD":     (EDGES, template.PSD_INSET,    "pSD"),
+    "GatPoly": (EDGES, template.GATE_INSET,   "GatPoly"),
+    "Metal1":  (SIDES, template.METAL1_INSET, "inner Metal1"),
+    "Metal2":  (EDGES, template.METAL2_INSET, "inner Metal2"),
 }
+
+# Metals with a wide-line rule: edges, wide inset, narrow inset and the rule
+WIDE = {
+    "Metal1":  (SIDES, template.METAL1_WIDE_INSET, template.METAL1_INSET, RULES["M1.e"]),
+    "Metal2":  (EDGES, template.METAL2_WIDE_INSET, template.METAL2_INSET, RULES["M2.e"]),
+}
+
+TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 
 # ----------------------------------------------------------------------------
 # Copies and mutations
 # ----------------------------------------------------------------------------
-
 
 def swap(cell, name, old, new, purposes=("drawing", "pin")):
     """Redraws the box old as new on each purpose of a kit layer."""
@@ -48,18 +62,27 @@ def erase(cell, name, purpose, found):
         shapes(cell, name, purpose).erase(shape)
 
 
-def probe(cell, edge, distance):
-    """A PROBE square distance inside one edge of the slice, or beyond it when distance is negative."""
+def erase_box(cell, name, box):
+    found = [shape for shape in shapes(cell, name).each() if shape.is_box() and shape.box == box]
+    assert found, f"no {name} box {box}"
+    erase(cell, name, "drawing", found)
+
+
+def probe(cell, edge, distance, across=PROBE, along=PROBE, y=LOW_Y):
+    """A box distance inside one edge of the slice, or beyond it when distance is negative.
+
+    across is its size away from the edge, along its size along the edge.
+    """
     box = outline(cell)
-    middle = box.center().x - PROBE // 2
-    return {"left":   db.Box(distance, LOW_Y, distance + PROBE, LOW_Y + PROBE),
-            "right":  db.Box(box.right - distance - PROBE, LOW_Y, box.right - distance, LOW_Y + PROBE),
-            "bottom": db.Box(middle, distance, middle + PROBE, distance + PROBE),
-            "top":    db.Box(middle, box.top - distance - PROBE, middle + PROBE, box.top - distance)}[edge]
+    middle = box.center().x - along // 2
+    return {"left":   db.Box(distance, y, distance + across, y + along),
+            "right":  db.Box(box.right - distance - across, y, box.right - distance, y + along),
+            "bottom": db.Box(middle, distance, middle + along, distance + across),
+            "top":    db.Box(middle, box.top - distance - across, middle + along, box.top - distance)}[edge]
 
 
-def put_probe(cell, name, edge, distance):
-    box = probe(cell, edge, distance)
+def put_probe(cell, name, edge, distance, **size):
+    box = probe(cell, edge, distance, **size)
     put(cell, name, box)
 
     # Keep an Activ probe N+ where a substrate tie's pSD lies over it
@@ -68,6 +91,10 @@ def put_probe(cell, name, edge, distance):
         region = db.Region(implant) - db.Region(box)
         implant.clear()
         implant.insert(region)
+
+    # Join an NWell probe to the tied NWell band, so that it adds no NWell without a tie
+    if name == "NWell" and box.top < template.TRACK_Y:
+        put(cell, name, db.Box(box.left, box.top, box.right, template.TRACK_Y))
 
 
 def stretch(cell, width, height=HEIGHT):
@@ -81,6 +108,41 @@ def stretch(cell, width, height=HEIGHT):
 def ring_pin(cell, port):
     side = "left" if port == "A" else "right"
     return template.ring_pin(outline(cell).width(), side)
+
+
+def move_pin(cell, port, old, new):
+    swap(cell, "Metal2", old, new)
+    for shape in labels(cell, "Metal2", port):
+        shape.text_pos = new.center()
+
+
+def framed(layout, width, pins):
+    """A bare slice of the template with Metal2 pins {port: (side, slot)}."""
+    cell = layout.create_cell("framed")
+    template.draw_frame(cell, width)
+    for port, (side, index) in pins.items():
+        template.draw_pin(cell, "Metal2", template.pin_slot(width, side, index), port)
+    return cell
+
+
+def framed_check(width, pins):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return check(framed(layout, width, pins), tuple(pins))
+
+
+def via2_pad_reach():
+    """Half the longest side of the Metal2 pad of any one-cut Via2 of the kit's technology LEF."""
+    text = (kit_root() / TECHNOLOGY_LEF).read_text()
+    reach = []
+    for body in re.findall(r"^Via\s+Via2_\w+ DEFAULT(.*?)END", text, re.M | re.S):
+        cuts = re.findall(r"LAYER Via2 ;", body)
+        pad = re.search(r"LAYER Metal2 ;\s*RECT ([-\d.]+) ([-\d.]+) ([-\d.]+) ([-\d.]+) ;", body)
+        if len(cuts) == 1 and pad:
+            left, bottom, right, top = (round(float(word) * 1000) for word in pad.groups())
+            reach.append(max(right - left, top - bottom) // 2)
+    assert reach, "the technology LEF defines no one-cut Via2"
+    return max(reach)
 
 
 # ----------------------------------------------------------------------------
@@ -105,6 +167,27 @@ def test_outline_is_one_box_from_the_origin():
         template.outline(5 * template.SITE_WIDTH + GRID)
 
 
+@pytest.mark.parametrize("inset, rule", [(template.EDGE_INSET, "NW.b"), (template.PSD_INSET, "pSD.b"),
+                                         (template.GATE_INSET, "Gat.b"), (template.METAL1_INSET, "M1.b"),
+                                         (template.METAL2_INSET, "M2.b")])
+def test_insets_keep_the_space_between_neighbours(inset, rule):
+    assert inset % GRID == 0
+    assert 2 * inset >= value(rule)
+    assert 2 * (inset - GRID) < value(rule)
+
+
+@pytest.mark.parametrize("metal", sorted(WIDE))
+def test_wide_inset_keeps_the_wide_space_to_any_neighbour(metal):
+    _, wide, narrow, rule = WIDE[metal]
+    assert wide % GRID == 0
+    assert wide + narrow == rule.value
+    assert 2 * wide >= rule.value
+
+
+# ----------------------------------------------------------------------------
+# Pin slots
+# ----------------------------------------------------------------------------
+
 @pytest.mark.parametrize("side", ["left", "right"])
 def test_ring_pin_lies_on_the_track(side):
     width = 5 * template.SITE_WIDTH
@@ -121,6 +204,102 @@ def test_ring_pin_lies_on_the_track(side):
 def test_ring_pin_refuses_another_side(side):
     with pytest.raises(ValueError):
         template.ring_pin(5 * template.SITE_WIDTH, side)
+
+
+@pytest.mark.parametrize("sites, count", [(1, 0), (2, 1), (3, 1), (4, 2), (6, 3), (10, 5)])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_slots_fill_the_track_from_their_edge(sites, count, side):
+    width = sites * template.SITE_WIDTH
+    slots = template.pin_slots(width, side)
+    assert len(slots) == count
+    for index, slot in enumerate(slots):
+        assert slot == template.pin_slot(width, side, index)
+        assert (slot.bottom, slot.top) == (template.TRACK_BOTTOM, template.TRACK_TOP)
+        assert slot.width() == template.PIN_LENGTH
+        assert slot.left >= template.PIN_INSET and slot.right <= width - template.PIN_INSET
+        room = slot.left if side == "left" else width - slot.right
+        assert room == template.PIN_INSET + index * template.SLOT_PITCH
+    for near, far in zip(slots, slots[1:]):
+        assert abs(far.center().x - near.center().x) - template.PIN_LENGTH >= template.TRACK_SPACE
+
+
+def test_first_slots_hold_the_ring_pins():
+    width = 5 * template.SITE_WIDTH
+    assert template.pin_slot(width, "left", 0) == template.ring_pin(width, "left")
+    assert template.pin_slot(width, "right", 0) == template.ring_pin(width, "right")
+    assert template.ring_pin(width, "left").left == template.PIN_INSET
+    assert template.ring_pin(width, "right").right == width - template.PIN_INSET
+
+
+@pytest.mark.parametrize("sites", [2, 5, 6, 9])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_a_vertical_metal3_track_crosses_each_slot_with_room_for_a_via2(sites, side):
+    # The platform's vertical Metal3 tracks lie on every site edge of a row that starts on their grid
+    width = sites * template.SITE_WIDTH
+    reach = via2_pad_reach()
+    for slot in template.pin_slots(width, side):
+        tracks = [x for x in range(0, width + 1, template.SITE_WIDTH)
+                  if slot.left + reach <= x <= slot.right - reach]
+        assert len(tracks) == 1, f"slot {slot} meets the tracks {tracks}"
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_slot_past_the_last_raises(side):
+    width = 6 * template.SITE_WIDTH
+    count = len(template.pin_slots(width, side))
+    assert template.pin_slot(width, side, count - 1)
+    for index in (count, -1):
+        with pytest.raises(ValueError, match="none of index"):
+            template.pin_slot(width, side, index)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_slice_too_narrow_for_a_slot_raises(side):
+    assert template.pin_slots(template.SITE_WIDTH, side) == []
+    with pytest.raises(ValueError, match="0 pin slots"):
+        template.pin_slot(template.SITE_WIDTH, side, 0)
+    with pytest.raises(ValueError, match="sites"):
+        template.pin_slot(5 * template.SITE_WIDTH + GRID, side, 0)
+
+
+# ----------------------------------------------------------------------------
+# Ties
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("sites", [3, 5, 8])
+def test_ties_sit_inside_the_template(sites):
+    width = sites * template.SITE_WIDTH
+    band = template.nwell_band(width)
+    substrate = template.substrate_tie_activ(width)
+    nwell_tie = template.nwell_tie_activ(width)
+    assert band == db.Box(template.EDGE_INSET, template.TRACK_Y, width - template.EDGE_INSET,
+                          HEIGHT - template.EDGE_INSET)
+    assert substrate.left == substrate.bottom == template.PSD_INSET + value("pSD.c1")
+    assert (nwell_tie.left, nwell_tie.right, nwell_tie.top) == (band.left + value("NW.e"), band.right - value("NW.e"),
+                                                                band.top - value("NW.e"))
+    for activ in (substrate, nwell_tie):
+        assert activ.height() >= TIE_HEIGHT
+        assert activ.area() >= value("Act.d")
+
+
+@pytest.mark.parametrize("length, height", [(TIE_HEIGHT, 410), (340, 360), (405, 305), (410, TIE_HEIGHT),
+                                            (1000, TIE_HEIGHT)])
+def test_tie_height_meets_the_activ_area(length, height):
+    assert tie_height(length) == height
+    assert length * tie_height(length) >= value("Act.d")
+    assert length * (tie_height(length) - GRID) < value("Act.d") or tie_height(length) == TIE_HEIGHT
+
+
+def test_tie_too_short_for_a_cont_raises():
+    with pytest.raises(ValueError, match="holds no Cont"):
+        tie_height(TIE_HEIGHT - GRID)
+
+
+@pytest.mark.parametrize("sites", [1, 2])
+def test_slice_too_narrow_for_the_ties_raises(sites):
+    layout = db.Layout()
+    with pytest.raises(ValueError, match="holds no Cont"):
+        template.draw_ties(layout.create_cell("narrow"), sites * template.SITE_WIDTH)
 
 
 # ----------------------------------------------------------------------------
@@ -157,10 +336,21 @@ def test_width_off_the_site_grid(copy, name):
     assert check(cell) == [f"slice width {width} nm is no whole number of {template.SITE_WIDTH} nm sites"]
 
 
-@pytest.mark.parametrize("name", sorted(SLICES))
-def test_width_on_the_site_grid(copy, name):
-    cell = copy(name)
+def test_width_on_the_site_grid(copy):
+    cell = copy("tap_fill")
     stretch(cell, outline(cell).width() + template.SITE_WIDTH)
+    assert check(cell) == []
+
+
+def test_width_on_the_site_grid_with_the_output_moved_along(copy):
+    cell = copy()
+    width = outline(cell).width()
+    stretch(cell, width + template.SITE_WIDTH)
+    old, new = template.ring_pin(width, "right"), template.ring_pin(width + template.SITE_WIDTH, "right")
+    move_pin(cell, "Y", old, new)
+    landing = value("V1.a") + 2 * value("M2.c1")
+    pad = db.Box(old.right - landing, template.TRACK_Y - landing // 2, old.right, template.TRACK_Y + landing // 2)
+    swap(cell, "Metal2", pad, pad.moved(new.right - old.right, 0), purposes=("drawing",))
     assert check(cell) == []
 
 
@@ -243,26 +433,87 @@ def test_pin_narrower_than_the_track(copy, port, steps):
     assert check(cell) == (found if steps else [])
 
 
-@pytest.mark.parametrize("port, side, shift", [("A", "left", -GRID), ("Y", "right", GRID)])
+@pytest.mark.parametrize("port, kind", [("A", "input"), ("Y", "output")])
+@pytest.mark.parametrize("shift", [GRID, -GRID])
 @pytest.mark.parametrize("steps", [1, 0])
-def test_pin_inset(copy, port, side, shift, steps):
+def test_pin_off_its_slot(copy, port, kind, shift, steps):
     cell = copy()
     pin = ring_pin(cell, port)
-    swap(cell, "Metal2", pin, pin.moved(steps * shift, 0))
-    inset = template.PIN_INSET - steps * GRID
-    found = [f"pin {port} lies {inset} nm inside the {side} edge, less than {template.PIN_INSET} nm"]
+    moved = pin.moved(steps * shift, 0)
+    move_pin(cell, port, pin, moved)
+    found = [f"pin {port} spans x = {moved.left}..{moved.right} nm, which is no {kind} slot"]
     assert check(cell) == (found if steps else [])
 
 
-@pytest.mark.parametrize("port, other, message", [("A", "Y", "input A lies in the right half of the slice"),
-                                                  ("Y", "A", "output Y lies in the left half of the slice")])
-def test_pin_on_the_wrong_side(copy, port, other, message):
+@pytest.mark.parametrize("port, other, message", [("A", "Y", "input A lies in output slot 0"),
+                                                  ("Y", "A", "output Y lies in input slot 0")])
+def test_pin_in_a_slot_of_the_other_kind(copy, port, other, message):
     cell = copy()
-    pin, target = ring_pin(cell, port), ring_pin(cell, other)
-    swap(cell, "Metal2", pin, target)
-    for shape in labels(cell, "Metal2", port):
-        shape.text_pos = target.center()
+    move_pin(cell, port, ring_pin(cell, port), ring_pin(cell, other))
     assert check(cell) == [message]
+
+
+def test_two_pins_in_one_slot(copy):
+    cell = copy()
+    put(cell, "Metal2", db.Text("EN", db.Trans(ring_pin(cell, "A").center())), "text")
+    assert check(cell, SLICES["cmos_inv"].PORTS + ("EN",)) == ["pins A and EN share input slot 0"]
+
+
+@pytest.mark.parametrize("sites, pins", [
+    (4, {"A": ("left", 0), "Y": ("right", 0)}),
+    (6, {"A": ("left", 0), "EN": ("left", 1), "Y": ("right", 0)}),
+    (6, {"CK": ("left", 0), "Q": ("right", 0)}),
+    (6, {"CK": ("left", 0), "MC": ("left", 1), "Q": ("right", 0)}),
+    (8, {"CK": ("left", 1), "MC": ("left", 0), "Q": ("right", 1)}),
+])
+def test_pins_in_their_slots_pass(sites, pins):
+    assert framed_check(sites * template.SITE_WIDTH, pins) == []
+
+
+@pytest.mark.parametrize("sites, pins, crowded", [
+    (3, {"A": ("left", 0), "Y": ("right", 0)}, ("A", "Y")),
+    (5, {"A": ("left", 0), "EN": ("left", 1), "Y": ("right", 0)}, ("EN", "Y")),
+    (7, {"CK": ("left", 0), "MC": ("left", 1), "Q": ("right", 1)}, ("MC", "Q")),
+])
+def test_slots_overlapping_in_a_narrow_slice_fail(sites, pins, crowded):
+    width = sites * template.SITE_WIDTH
+    entry, exit_ = crowded
+    left, right = template.pin_slot(width, *pins[entry]), template.pin_slot(width, *pins[exit_])
+    assert framed_check(width, pins) == [
+        f"input slot {pins[entry][1]} at x = {left.left}..{left.right} nm and output slot {pins[exit_][1]} "
+        f"at x = {right.left}..{right.right} nm lie closer than {template.TRACK_SPACE} nm",
+        f"Metal2 joined to pin {entry} spans x = {left.left}..{right.right} nm, "
+        f"beyond its slot at x = {left.left}..{left.right} nm",
+        f"Metal2 joined to pin {exit_} spans x = {left.left}..{right.right} nm, "
+        f"beyond its slot at x = {right.left}..{right.right} nm"]
+
+
+def test_pin_in_a_slice_without_slots():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = framed(layout, template.SITE_WIDTH, {})
+    pin = db.Box(template.PIN_INSET, template.TRACK_BOTTOM,
+                 template.SITE_WIDTH - template.PIN_INSET, template.TRACK_TOP)
+    template.draw_pin(cell, "Metal2", pin, "A")
+    assert check(cell, ("A",)) == [f"pin A spans x = {pin.left}..{pin.right} nm, which is no input slot"]
+
+
+@pytest.mark.parametrize("port, side", [("A", "right"), ("Y", "left")])
+@pytest.mark.parametrize("steps", [1, 0])
+def test_pin_metal_beyond_its_slot(copy, port, side, steps):
+    cell = copy()
+    pin = ring_pin(cell, port)
+    reach = steps * GRID
+    if side == "right":
+        spur = db.Box(pin.right - PROBE, pin.bottom - PROBE // 4, pin.right + reach, pin.top + PROBE // 4)
+        spans = (pin.left, spur.right)
+    else:
+        spur = db.Box(pin.left - reach, pin.bottom - PROBE // 4, pin.left + PROBE, pin.top + PROBE // 4)
+        spans = (spur.left, pin.right)
+    put(cell, "Metal2", spur)
+    found = [f"Metal2 joined to pin {port} spans x = {spans[0]}..{spans[1]} nm, "
+             f"beyond its slot at x = {pin.left}..{pin.right} nm"]
+    assert check(cell) == (found if steps else [])
 
 
 def test_pin_of_two_boxes(copy):
@@ -309,6 +560,177 @@ def test_inset_names_the_nearest_shape(copy, layer_name, order):
     assert check(cell) == [f"{what} lies {limit - 2 * GRID} nm inside the left edge, less than {limit} nm"]
 
 
+def test_gatpoly_near_the_side_of_tap_fill_fails(copy):
+    cell = copy("tap_fill")
+    put(cell, "GatPoly", db.Box(40, LOW_Y, 40 + value("Gat.a"), LOW_Y + PROBE))
+    assert check(cell) == [f"GatPoly lies 40 nm inside the left edge, less than {template.GATE_INSET} nm"]
+
+
+# ----------------------------------------------------------------------------
+# Wide lines
+# ----------------------------------------------------------------------------
+
+def wide_cases():
+    return [(name, metal, edge) for name in sorted(SLICES) for metal, (edges, *_) in WIDE.items() for edge in edges]
+
+
+def wide_message(metal, edge, distance, run):
+    limit = WIDE[metal][1]
+    return f"wide inner {metal} lies {distance} nm inside the {edge} edge over a run of {run} nm, less than {limit} nm"
+
+
+@pytest.mark.parametrize("name, metal, edge", wide_cases())
+@pytest.mark.parametrize("steps", [1, 0])
+def test_wide_line_at_the_wide_inset(copy, name, metal, edge, steps):
+    _, wide, _, rule = WIDE[metal]
+    cell = copy(name)
+    distance, run = wide - steps * GRID, rule.run + GRID
+    put_probe(cell, metal, edge, distance, across=rule.wider + GRID, along=run)
+    assert check(cell) == ([wide_message(metal, edge, distance, run)] if steps else [])
+
+
+@pytest.mark.parametrize("name, metal, edge", wide_cases())
+def test_line_of_the_wide_width_at_the_narrow_inset_passes(copy, name, metal, edge):
+    _, _, narrow, rule = WIDE[metal]
+    cell = copy(name)
+    put_probe(cell, metal, edge, narrow, across=rule.wider, along=rule.run + GRID)
+    assert check(cell) == []
+
+
+@pytest.mark.parametrize("name, metal, edge", wide_cases())
+@pytest.mark.parametrize("steps", [1, 0])
+def test_wide_run_at_the_narrow_inset(copy, name, metal, edge, steps):
+    _, _, narrow, rule = WIDE[metal]
+    cell = copy(name)
+    run = rule.run + steps * GRID
+    put_probe(cell, metal, edge, narrow, across=rule.wider + GRID, along=run)
+    assert check(cell) == ([wide_message(metal, edge, narrow, run)] if steps else [])
+
+
+@pytest.mark.parametrize("metal", sorted(WIDE))
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_wide_inset_names_the_nearest_part(copy, metal, order):
+    _, wide, _, rule = WIDE[metal]
+    cell = copy()
+    for steps, y in zip(order, (LOW_Y, HIGH_Y)):
+        put_probe(cell, metal, "left", wide - steps * GRID, across=rule.wider + GRID, along=rule.run + GRID, y=y)
+    assert check(cell) == [wide_message(metal, "left", wide - 2 * GRID, rule.run + GRID)]
+
+
+def test_wide_metal1_line_at_the_narrow_inset_fails(copy):
+    # A 0.31 um line at 90 nm from a side meets a neighbour's line at 90 nm, 0.18 um away
+    cell = copy()
+    run = RULES["M1.e"].run + PROBE
+    put(cell, "Metal1", db.Box(template.METAL1_INSET, LOW_Y, template.METAL1_INSET + RULES["M1.e"].wider + 2 * GRID,
+                               LOW_Y + run))
+    assert check(cell) == [wide_message("Metal1", "left", template.METAL1_INSET, run)]
+
+
+# ----------------------------------------------------------------------------
+# NWell ties
+# ----------------------------------------------------------------------------
+
+def well_place(box):
+    return f"the NWell at x = {box.left}..{box.right} nm, y = {box.bottom}..{box.top} nm"
+
+
+def square(center, size):
+    return db.Box(center.x - size // 2, center.y - size // 2, center.x + size // 2, center.y + size // 2)
+
+
+def nwell_tie_path(cell, nwell, activ):
+    """An NWell island with a tie, Cont and Metal1 strap; returns the strap."""
+    put(cell, "NWell", nwell)
+    put(cell, "Activ", activ)
+    cont = put_box(cell, "Cont", square(activ.center(), value("Cnt.a")))
+    return put_box(cell, "Metal1", cont.enlarged(value("M1.c1"), value("M1.c1")))
+
+
+def put_box(cell, name, box):
+    put(cell, name, box)
+    return box
+
+
+# A second island in the lower half of tap_fill, with room for a tie
+ISLAND        = db.Box(template.EDGE_INSET, 800, 3 * template.SITE_WIDTH - template.EDGE_INSET, 1700)
+ISLAND_TIE    = db.Box(550, 900, 890, 1260)
+
+
+@pytest.mark.parametrize("name", sorted(SLICES))
+def test_tie_strap_cut_from_the_rail(copy, name):
+    cell = copy(name)
+    width = outline(cell).width()
+    cut(cell, "Metal1", db.Box(0, template.nwell_tie_activ(width).top, width, template.vdd_rail(width).bottom))
+    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie joined to the VDD rail"]
+
+
+@pytest.mark.parametrize("name", sorted(SLICES))
+def test_nwell_without_a_tie(copy, name):
+    cell = copy(name)
+    width = outline(cell).width()
+    erase_box(cell, "Activ", template.nwell_tie_activ(width))
+    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie"]
+
+
+@pytest.mark.parametrize("name", sorted(SLICES))
+def test_tie_without_cont(copy, name):
+    cell = copy(name)
+    width = outline(cell).width()
+    cut(cell, "Cont", template.nwell_tie_activ(width))
+    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie joined to the VDD rail"]
+
+
+def test_nwell_tie_under_gatpoly_is_no_tie(copy):
+    cell = copy("tap_fill")
+    width = outline(cell).width()
+    put(cell, "GatPoly", template.nwell_tie_activ(width))
+    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie"]
+
+
+def test_second_island_without_a_tie(copy):
+    cell = copy("tap_fill")
+    put(cell, "NWell", ISLAND)
+    assert check(cell) == [f"{well_place(ISLAND)} holds no NWell tie"]
+
+
+def test_second_island_with_an_unjoined_tie(copy):
+    cell = copy("tap_fill")
+    nwell_tie_path(cell, ISLAND, ISLAND_TIE)
+    assert check(cell) == [f"{well_place(ISLAND)} holds no NWell tie joined to the VDD rail"]
+
+
+def test_second_island_joined_through_metal1(copy):
+    cell = copy("tap_fill")
+    strap = nwell_tie_path(cell, ISLAND, ISLAND_TIE)
+    put(cell, "Metal1", db.Box(strap.left, strap.top, strap.right, template.vdd_rail(outline(cell).width()).bottom))
+    assert check(cell) == []
+
+
+@pytest.mark.parametrize("vias, found", [(2, []),
+                                         (1, [f"{well_place(ISLAND)} holds no NWell tie joined to the VDD rail"])])
+def test_second_island_joined_through_metal2(copy, vias, found):
+    cell = copy("tap_fill")
+    strap = nwell_tie_path(cell, ISLAND, ISLAND_TIE)
+
+    # The upper Via1 lands on the Metal1 that joins the band's tie to the rail
+    rail = template.vdd_rail(outline(cell).width())
+    cuts = [square(strap.center(), value("V1.a")),
+            square(db.Point(strap.center().x, rail.bottom - PROBE), value("V1.a"))]
+    for via in cuts[:vias]:
+        put(cell, "Via1", via)
+    put(cell, "Metal2", (cuts[0] + cuts[1]).enlarged(value("M2.c1"), value("M2.c1")))
+    assert check(cell) == found
+
+
+def test_each_island_is_named_once(copy):
+    cell = copy("tap_fill")
+    width = outline(cell).width()
+    put(cell, "NWell", ISLAND)
+    erase_box(cell, "Activ", template.nwell_tie_activ(width))
+    assert check(cell) == [f"{well_place(ISLAND)} holds no NWell tie",
+                           f"{well_place(template.nwell_band(width))} holds no NWell tie"]
+
+
 # ----------------------------------------------------------------------------
 # Outline
 # ----------------------------------------------------------------------------
@@ -316,14 +738,14 @@ def test_inset_names_the_nearest_shape(copy, layer_name, order):
 @pytest.mark.parametrize("edge", EDGES)
 def test_shape_beyond_the_outline(copy, edge):
     cell = copy()
-    put_probe(cell, "GatPoly", edge, -GRID)
-    assert check(cell) == [f"GatPoly.drawing reaches {GRID} nm beyond the {edge} edge"]
+    put_probe(cell, "Cont", edge, -GRID)
+    assert check(cell) == [f"Cont.drawing reaches {GRID} nm beyond the {edge} edge"]
 
 
 @pytest.mark.parametrize("edge", EDGES)
 def test_shape_on_the_outline(copy, edge):
     cell = copy()
-    put_probe(cell, "GatPoly", edge, 0)
+    put_probe(cell, "Cont", edge, 0)
     assert check(cell) == []
 
 
@@ -331,8 +753,8 @@ def test_shape_on_the_outline(copy, edge):
 def test_outline_names_the_furthest_reach(copy, order):
     cell = copy()
     for steps in order:
-        put_probe(cell, "GatPoly", "left", -steps * GRID)
-    assert check(cell) == [f"GatPoly.drawing reaches {2 * GRID} nm beyond the left edge"]
+        put_probe(cell, "Cont", "left", -steps * GRID)
+    assert check(cell) == [f"Cont.drawing reaches {2 * GRID} nm beyond the left edge"]
 
 
 @pytest.mark.parametrize("edge", ["bottom", "top"])

@@ -2,11 +2,18 @@
 # ties.py   substrate and NWell ties
 # ----------------------------------------------------------------------------
 
-from ..rules import value
+from ..rules import snap, value
 from .contacts import contacts
 from .shapes import grown, put
 
 TIE_HEIGHT = value("Cnt.a") + 2 * value("Cnt.c")
+
+
+def tie_height(length):
+    """Least height of a tie Activ of this length: one Cont row, and the area Act.d."""
+    if length < TIE_HEIGHT:
+        raise ValueError(f"a tie of {length} nm holds no Cont, which needs {TIE_HEIGHT} nm")
+    return snap(max(TIE_HEIGHT, -(-value("Act.d") // length)))
 
 
 def cont_area(activ):

@@ -8,7 +8,6 @@ from .. import template
 from ..devices.contacts import poly_contact, via1
 from ..devices.mos import activ_width, draw_mos
 from ..devices.shapes import grown, put
-from ..devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
 from ..rules import value
 
 NAME          = "cmos_inv"
@@ -22,19 +21,16 @@ PMOS_WIDTH    = 2150
 # Vertical plan
 # ----------------------------------------------------------------------------
 
-def vertical_plan():
+def vertical_plan(width):
     """Activ edges from the bottom rail to the top rail, each set by the rule that binds it."""
     plan = {}
-    plan["tie_bottom"]   = template.PSD_INSET + value("pSD.c1")
-    plan["tie_top"]      = plan["tie_bottom"] + TIE_HEIGHT
-    plan["nwell_bottom"] = template.TRACK_Y
+    plan["tie_top"]      = template.substrate_tie_activ(width).top
+    plan["nwell_bottom"] = template.nwell_band(width).bottom
     plan["nmos_top"]     = plan["nwell_bottom"] - value("NW.d")
     plan["nmos_bottom"]  = plan["nmos_top"] - NMOS_WIDTH
     plan["pmos_bottom"]  = plan["nwell_bottom"] + value("NW.c")
     plan["pmos_top"]     = plan["pmos_bottom"] + PMOS_WIDTH
-    plan["nwell_top"]    = template.HEIGHT - template.EDGE_INSET
-    plan["ntie_top"]     = plan["nwell_top"] - value("NW.e")
-    plan["ntie_bottom"]  = plan["ntie_top"] - TIE_HEIGHT
+    plan["ntie_bottom"]  = template.nwell_tie_activ(width).bottom
 
     tie_implant_top = plan["tie_top"] + value("pSD.c1")
     lowest_nmos = max(tie_implant_top + value("pSD.j"),
@@ -56,16 +52,11 @@ def draw(layout):
     width = SITES * template.SITE_WIDTH
     cell = layout.create_cell(NAME)
     template.draw_frame(cell, width)
-    plan = vertical_plan()
+    plan = vertical_plan(width)
     x = (width - activ_width(1)) // 2
 
     # Ties
-    tie = db.Box(template.PSD_INSET + value("pSD.c1"), plan["tie_bottom"],
-                 width - template.PSD_INSET - value("pSD.c1"), plan["tie_top"])
-    _, vss_strap = substrate_tie(cell, tie)
-    nwell = put(cell, "NWell", db.Box(template.EDGE_INSET, plan["nwell_bottom"], width - template.EDGE_INSET, plan["nwell_top"]))
-    ntie = db.Box(nwell.left + value("NW.e"), plan["ntie_bottom"], nwell.right - value("NW.e"), plan["ntie_top"])
-    vdd_strap = nwell_tie(cell, ntie)
+    vss_strap = template.draw_ties(cell, width)
 
     # Transistors
     poly_reach = (plan["pmos_bottom"] - plan["nmos_top"]) + value("Gat.c")
@@ -78,8 +69,6 @@ def draw(layout):
     put(cell, "Metal1", db.Box(down.left, vss_strap.top - value("M1.a"), down.right, down.bottom))
     up = pmos.straps[source]
     put(cell, "Metal1", db.Box(up.left, up.top, up.right, template.vdd_rail(width).bottom))
-    if vdd_strap.bottom > template.vdd_rail(width).bottom:
-        raise ValueError("the NWell tie strap lies inside the VDD rail")
 
     # Output Y
     pin_y = template.ring_pin(width, "right")
