@@ -95,4 +95,6 @@ The generated nBuLay of the kit's DRC deck grows only inside an NWell of 3.0 µm
 5. Verification
 ===============
 
-The template is checked by ``jetring/slicecheck.py`` on every drawn slice, and the rule table by ``jetring/rulecheck.py`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.
+The template is checked by ``jetring/slicecheck.py`` on every drawn slice, and the rule table by the package ``jetring/rulecheck`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.
+
+The kit's main deck does not flag two wide lines that come closer than M1.e or M2.e. Two Metal1 lines 0.31 µm wide and 0.18 µm apart, and two Metal2 lines 0.40 µm wide and 0.21 µm apart, each over a run of 2 µm, gave no marker, while a narrow line at the same space beside a wide one gave one. The wide-line insets of section 2 are therefore held by ``jetring/slicecheck.py`` alone across a slice edge. The two structures stay in ``tests/test_rulecheck.py`` as listed misses, and ``signoff/pending`` carries the gap.
