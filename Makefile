@@ -41,6 +41,7 @@ lef-update: lef
 
 extract: draw
 	signoff extract $(CONFIG)
+	signoff extract signoff/kit_inv.toml
 
 # ----------------------------------------------------------------------------
 # Checks of the project's own
