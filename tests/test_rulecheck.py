@@ -254,20 +254,17 @@ def test_wide_pair_run_is_sound(wide_pairs):
     assert summary(found["M2.e", "one narrow"]) == "M2.e x1"
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the main deck finds no marker at all on two Metal1 lines 0.31 um wide, "
-                          "0.18 um apart over 2 um, although M1.e asks for 0.22 um")
-def test_two_wide_metal1_lines_flagged(wide_pairs):
-    _, found = wide_pairs
-    assert "M1.e x1" in summary(found["M1.e", "both wide"])
+def wide_pair_miss(rule, metal, wide, space, value):
+    reason = (f"the main deck finds no marker at all on two {metal} lines {wide} um wide, {space} um apart "
+              f"over 2 um, although {rule} asks for {value} um")
+    return pytest.param(rule, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the main deck finds no marker at all on two Metal2 lines 0.40 um wide, "
-                          "0.21 um apart over 2 um, although M2.e asks for 0.24 um")
-def test_two_wide_metal2_lines_flagged(wide_pairs):
+@pytest.mark.parametrize("rule", [wide_pair_miss("M1.e", "Metal1", "0.31", "0.18", "0.22"),
+                                  wide_pair_miss("M2.e", "Metal2", "0.40", "0.21", "0.24")])
+def test_two_wide_lines_flagged(wide_pairs, rule):
     _, found = wide_pairs
-    assert "M2.e x1" in summary(found["M2.e", "both wide"])
+    assert f"{rule} x1" in summary(found[rule, "both wide"])
 
 
 # ----------------------------------------------------------------------------
