@@ -103,6 +103,8 @@ TABLE = (
 
     # 6.1.3 npn13G2
     Rule("npnG2.d", 1210,   "distance",  ("TRANS", "N+Activ"),        "6.1.3",  "TRANS to unrelated N+Activ, NWell, nBuLay, nSD:block"),
+    Rule("npnG2.d1", 900,   "distance",  ("TRANS", "GatPoly"),        "6.1.3",  "TRANS to unrelated GatPoly"),
+    Rule("npnG2.e", 270,    "distance",  ("TRANS", "Cont"),           "6.1.3",  "TRANS to unrelated Cont"),
 )
 
 RULES = {rule.name: rule for rule in TABLE}
@@ -118,10 +120,98 @@ def snap(length):
 
 
 # ----------------------------------------------------------------------------
-# npn13G2 outline
+# npn13G2 geometry
 # ----------------------------------------------------------------------------
 
-# Read off the kit's predefined npn13G2 layout (library sg13g2_pr, Nx = 1),
-# in that cell's own coordinates. The device itself is drawn in a later part.
-NPN13G2_TRANS       = (-2450, -2430, 2450, 2880)
-NPN13G2_TIE_PSD     = (-3350, -3330, 3350, 3780)
+# Read off the kit's predefined npn13G2 layout, library sg13g2_pr, Nx = 1, in
+# the coordinates of each of its two cells. The SG13G2 Layout Rules, section
+# 6.1, keep the bipolar rules undisclosed and allow no change to this layout.
+
+@dataclass(frozen=True)
+class Label:
+    layer:     tuple
+    text:      str
+    x:         int
+    y:         int
+    rotation:  int
+    size:      int
+    halign:    str
+    valign:    str
+
+
+# Boxes are (left, bottom, right, top), polygons their points in order.
+# The tie rings are single polygons cut open along x = 2650 and x = 2450.
+NPN13G2_DEVICE_SHAPES = (
+    (("Activ",      "drawing"),  ((-3150, -3130), (-3150,  3580), ( 2650,  3580), ( 2650,  3080), (-2650,  3080),
+                                  (-2650, -2630), ( 2650, -2630), ( 2650,  3580), ( 3150,  3580), ( 3150, -3130))),
+    (("pSD",        "drawing"),  ((-3350, -3330), (-3350,  3780), ( 2450,  3780), ( 2450,  2880), (-2450,  2880),
+                                  (-2450, -2430), ( 2450, -2430), ( 2450,  3780), ( 3350,  3780), ( 3350, -3330))),
+    (("TRANS",      "drawing"),  (-2450, -2430,  2450,  2880)),
+    (("Metal1",     "pin"),      ( -965, -1260,   975, -1020)),
+    (("Metal1",     "pin"),      ( -915,  1010,   925,  1250)),
+    (("Metal2",     "pin"),      ( -745,  -780,   745,   770)),
+)
+
+NPN13G2_DEVICE_LABELS = (
+    #     layer                 text                     x      y   rotation  size  halign    valign
+    Label(("TEXT", "drawing"),  "Ae=1*1*0.07*0.90",  -1977, -2546,  90,       350,  "left",   "bottom"),
+    Label(("TEXT", "drawing"),  "E",                     0,    -5,   0,       745,  "centre", "centre"),
+    Label(("TEXT", "drawing"),  "B",                     5, -1140,   0,       120,  "centre", "centre"),
+    Label(("TEXT", "drawing"),  "C",                     5,  1130,   0,       120,  "centre", "centre"),
+)
+
+# The core sits at the device origin, mirrored about the x axis
+NPN13G2_CORE_AT         = (0, 0)
+NPN13G2_CORE_MIRRORED   = True
+
+# The emitter window is drawn twice in the kit's layout, and so here
+NPN13G2_CORE_SHAPES = (
+    (("Activ",      "drawing"),  ( -925, -1280,   925,  -980)),
+    (("Activ",      "mask"),     (( -925,  -980), ( -925,   620), ( -445,   620), ( -235,   830), (  235,   830),
+                                  (  445,   620), (  925,   620), (  925,  -980))),
+    (("nSD",        "block"),    (( -305,  -940), ( -555,  -690), ( -555,   480), ( -975,   900), ( -975,  2430),
+                                  (  975,  2430), (  975,   900), (  555,   480), (  555,  -690), (  305,  -940))),
+    (("EmWind",     "drawing"),  (  -35,  -450,    35,   450)),
+    (("EmWind",     "drawing"),  (  -35,  -450,    35,   450)),
+    (("HeatTrans",  "drawing"),  (  -85,  -500,    85,   500)),
+    (("Cont",       "drawing"),  ( -760,  1060,   760,  1220)),
+    (("Cont",       "drawing"),  ( -825, -1210,   825, -1050)),
+    (("Via1",       "drawing"),  (  110,   530,   300,   720)),
+    (("Via1",       "drawing"),  ( -300,   530,  -110,   720)),
+    (("Via1",       "drawing"),  (  110,   120,   300,   310)),
+    (("Via1",       "drawing"),  ( -300,   120,  -110,   310)),
+    (("Via1",       "drawing"),  (  110,  -290,   300,  -100)),
+    (("Via1",       "drawing"),  ( -300,  -290,  -110,  -100)),
+    (("Via1",       "drawing"),  (  110,  -700,   300,  -510)),
+    (("Via1",       "drawing"),  ( -300,  -700,  -110,  -510)),
+    (("Metal1",     "drawing"),  ( -975,  1020,   975,  1260)),
+    (("Metal1",     "drawing"),  ( -925, -1250,   925, -1010)),
+    (("Metal1",     "drawing"),  ( -350,  -770,   350,   785)),
+    (("Metal2",     "drawing"),  ( -925,  -770,   925,   785)),
+)
+
+NPN13G2_CORE_LABELS = (
+    #     layer                      text                x      y    rotation size  halign    valign
+    Label(("TEXT",      "drawing"),  "npn13G2",         15, -2310,   0,       350,  "centre", "centre"),
+    Label(("HeatTrans", "drawing"),  "npn13G2_base",     0,     0,   0,         1,  "centre", "centre"),
+)
+
+
+def extent(shape):
+    """(left, bottom, right, top) of a box or of a polygon's points."""
+    if not isinstance(shape[0], tuple):
+        return shape
+    xs, ys = zip(*shape)
+    return min(xs), min(ys), max(xs), max(ys)
+
+
+def device_shape(name, purpose="drawing"):
+    """The one shape of the npn13G2 device level on a kit layer."""
+    found = [shape for key, shape in NPN13G2_DEVICE_SHAPES if key == (name, purpose)]
+    if len(found) != 1:
+        raise ValueError(f"the npn13G2 device level has {len(found)} shapes on {name}.{purpose}, not one")
+    return found[0]
+
+
+NPN13G2_TRANS       = extent(device_shape("TRANS"))
+NPN13G2_TIE_PSD     = extent(device_shape("pSD"))

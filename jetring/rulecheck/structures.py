@@ -329,6 +329,24 @@ def npn_to_nwell(cell, rule, short):
     put(cell, "NWell", db.Box(left, trans.bottom, left + value("NW.a"), trans.bottom + RUN))
 
 
+def npn_to_gatpoly(cell, rule, short):
+    trans = db.Box(*rules.NPN13G2_TRANS)
+    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
+    left = trans.right + rule.value - short
+    put(cell, "GatPoly", db.Box(left, trans.bottom, left + value("Gat.a"), trans.bottom + RUN))
+
+
+# The tie's Activ begins 0.2 um from TRANS, so a Cont on it nearer than the
+# table value also lacks Cnt.c below it.
+
+def npn_to_cont(cell, rule, short):
+    trans = db.Box(*rules.NPN13G2_TRANS)
+    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
+    left = trans.right + rule.value - short
+    size = value("Cnt.a")
+    cut_with_pads(cell, "Cont", db.Box(left, 0, left + size, size), size, ("Metal1",))
+
+
 # ----------------------------------------------------------------------------
 # Catalogue
 # ----------------------------------------------------------------------------
@@ -388,6 +406,8 @@ PATTERNS = {
     "V1.c1":            Pattern("enclosure",  ("Metal1", "Via1"),         metal1_endcap_via),
     "npnG2.d.N_Activ":  Pattern("distance",   ("TRANS", "N+Activ"),       npn_to_nactiv),
     "npnG2.d.NWell":    Pattern("distance",   ("TRANS", "NWell"),         npn_to_nwell),
+    "npnG2.d1":         Pattern("distance",   ("TRANS", "GatPoly"),       npn_to_gatpoly),
+    "npnG2.e":          Pattern("distance",   ("TRANS", "Cont"),          npn_to_cont),
 }
 
 
