@@ -164,6 +164,10 @@ def gate_inset(drawn):
     return inset(drawn, "GatPoly", drawn.region("GatPoly"), EDGES, template.GATE_INSET)
 
 
+def trans_inset(drawn):
+    return inset(drawn, "TRANS", drawn.region("TRANS"), EDGES, template.TRANS_INSET)
+
+
 def margin(drawn, region, edge, limit):
     """The part of region closer than limit to an edge, or beyond it."""
     reach = region.bbox() + drawn.outline
@@ -390,7 +394,8 @@ def nwell_ties(drawn):
     return found
 
 
-CHECKS = (site_fit, rails, ring_pins, well_inset, implant_inset, gate_inset, metal_inset, nwell_ties, outline_reach)
+CHECKS = (site_fit, rails, ring_pins, well_inset, implant_inset, gate_inset, trans_inset, metal_inset, nwell_ties,
+          outline_reach)
 
 
 def check(cell, ports=None):

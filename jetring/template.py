@@ -35,6 +35,9 @@ METAL2_INSET        = rules.snap(value("M2.b") // 2)
 METAL1_WIDE_INSET   = value("M1.e") - METAL1_INSET
 METAL2_WIDE_INSET   = value("M2.e") - METAL2_INSET
 
+# A neighbour's NWell and N+ Activ lie at least EDGE_INSET beyond the edge
+TRANS_INSET         = value("npnG2.d") - EDGE_INSET
+
 PIN_INSET           = METAL2_INSET
 PIN_LENGTH          = rules.snap(-(-value("M2.d") // TRACK_WIDTH))
 
@@ -119,16 +122,49 @@ def nwell_tie_activ(width):
     return db.Box(left, top - ties.tie_height(right - left), right, top)
 
 
-def draw_ties(cell, width):
-    """The substrate tie on VSS, the NWell band and its NWell tie on VDD; returns the substrate tie strap."""
+def draw_ties(cell, width, part=None):
+    """The substrate tie on VSS, the NWell band and its NWell tie on VDD; returns the substrate tie strap.
+
+    A slice that holds more than CMOS devices gives the width of its CMOS part,
+    which starts at the left edge and keeps the edge insets at its right end too.
+    """
     check_width(width)
-    _, vss_strap = ties.substrate_tie(cell, substrate_tie_activ(width))
+    part = part or width
+    if not 0 < part <= width:
+        raise ValueError(f"a CMOS part of {part} nm does not fit a slice {width} nm wide")
+    _, vss_strap = ties.substrate_tie(cell, substrate_tie_activ(part))
     if vss_strap.bottom > vss_rail(width).top:
         raise ValueError("the substrate tie strap misses the VSS rail")
-    put(cell, "NWell", nwell_band(width))
-    vdd_strap = ties.nwell_tie(cell, nwell_tie_activ(width))
+    put(cell, "NWell", nwell_band(part))
+    vdd_strap = ties.nwell_tie(cell, nwell_tie_activ(part))
     put(cell, "Metal1", db.Box(vdd_strap.left, vdd_strap.top, vdd_strap.right, vdd_rail(width).bottom))
     return vss_strap
+
+
+# ----------------------------------------------------------------------------
+# Transistor rows
+# ----------------------------------------------------------------------------
+
+def row_plan(part, nmos_width, pmos_width):
+    """Activ edges of one NMOS row under the NWell band and one PMOS row in it, each set by the rule that binds it."""
+    plan = {}
+    plan["tie_top"]      = substrate_tie_activ(part).top
+    plan["nwell_bottom"] = nwell_band(part).bottom
+    plan["nmos_top"]     = plan["nwell_bottom"] - value("NW.d")
+    plan["nmos_bottom"]  = plan["nmos_top"] - nmos_width
+    plan["pmos_bottom"]  = plan["nwell_bottom"] + value("NW.c")
+    plan["pmos_top"]     = plan["pmos_bottom"] + pmos_width
+    plan["ntie_bottom"]  = nwell_tie_activ(part).bottom
+
+    tie_implant_top = plan["tie_top"] + value("pSD.c1")
+    lowest_nmos = max(tie_implant_top + value("pSD.j"), plan["tie_top"] + value("Gat.d") + value("Gat.c"))
+    pmos_implant_top = plan["pmos_top"] + value("pSD.i")
+    if plan["nmos_bottom"] < lowest_nmos:
+        raise ValueError(f"an NMOS row of {nmos_width} nm does not fit below the NWell")
+    if pmos_implant_top + value("pSD.d1") > plan["ntie_bottom"] or \
+       plan["pmos_top"] + value("Gat.c") + value("Gat.d") > plan["ntie_bottom"]:
+        raise ValueError(f"a PMOS row of {pmos_width} nm does not fit below the NWell tie")
+    return plan
 
 
 # ----------------------------------------------------------------------------

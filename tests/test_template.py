@@ -14,7 +14,7 @@ from jetring.rules import GRID, RULES, value
 from jetring.slicecheck import EDGES, SIDES, SliceError, check, main
 from jetring.slices import SLICES
 
-from edits import cut, labels, moved_boundary, outline, put, second_boundary, shapes
+from edits import cut, labels, moved_boundary, outline, put, region, second_boundary, shapes
 
 HEIGHT  = template.HEIGHT
 PROBE   = 200
@@ -31,6 +31,7 @@ INSETS = {
     "Activ":   (EDGES, template.EDGE_INSET,   "N+Activ"),
     "pSD":     (EDGES, template.PSD_INSET,    "pSD"),
     "GatPoly": (EDGES, template.GATE_INSET,   "GatPoly"),
+    "TRANS":   (EDGES, template.TRANS_INSET,  "TRANS"),
     "Metal1":  (SIDES, template.METAL1_INSET, "inner Metal1"),
     "Metal2":  (EDGES, template.METAL2_INSET, "inner Metal2"),
 }
@@ -74,11 +75,23 @@ def probe(cell, edge, distance, across=PROBE, along=PROBE, y=LOW_Y):
     across is its size away from the edge, along its size along the edge.
     """
     box = outline(cell)
-    middle = box.center().x - along // 2
+    middle = cmos_middle(cell) - along // 2
     return {"left":   db.Box(distance, y, distance + across, y + along),
             "right":  db.Box(box.right - distance - across, y, box.right - distance, y + along),
             "bottom": db.Box(middle, distance, middle + along, distance + across),
             "top":    db.Box(middle, box.top - distance - across, middle + along, box.top - distance)}[edge]
+
+
+def cmos_part(cell):
+    """Width of the slice's CMOS part, which holds the NWell band and the ties."""
+    return region(cell, "NWell").bbox().right + template.EDGE_INSET
+
+
+def cmos_middle(cell):
+    """Probes at the top and bottom sit in the middle of the CMOS part, or of a slice with no NWell."""
+    if region(cell, "NWell").is_empty():
+        return outline(cell).center().x
+    return cmos_part(cell) // 2
 
 
 def put_probe(cell, name, edge, distance, **size):
@@ -527,11 +540,19 @@ def test_pin_of_two_boxes(copy):
 # Insets
 # ----------------------------------------------------------------------------
 
+# The npn13G2 tie of bicmos_inv covers its right edge zone with pSD, so that an
+# N+ Activ or NWell probe there is no probe of the CMOS part
+DEVICE_EDGES = {("bicmos_inv", "NWell", "right"), ("bicmos_inv", "Activ", "right")}
+
+
 def inset_cases():
+    """Every slice, layer and edge where a probe fits, which for TRANS needs a slice wider than both insets."""
     return [(name, layer_name, edge)
             for name in sorted(SLICES)
-            for layer_name, (edges, _, _) in INSETS.items()
-            for edge in edges]
+            for layer_name, (edges, limit, _) in INSETS.items()
+            for edge in edges
+            if (name, layer_name, edge) not in DEVICE_EDGES
+            and SLICES[name].SITES * template.SITE_WIDTH >= 2 * limit + PROBE]
 
 
 @pytest.mark.parametrize("name, layer_name, edge", inset_cases())
@@ -659,25 +680,25 @@ ISLAND_TIE    = db.Box(550, 900, 890, 1260)
 @pytest.mark.parametrize("name", sorted(SLICES))
 def test_tie_strap_cut_from_the_rail(copy, name):
     cell = copy(name)
-    width = outline(cell).width()
-    cut(cell, "Metal1", db.Box(0, template.nwell_tie_activ(width).top, width, template.vdd_rail(width).bottom))
-    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie joined to the VDD rail"]
+    width, part = outline(cell).width(), cmos_part(cell)
+    cut(cell, "Metal1", db.Box(0, template.nwell_tie_activ(part).top, width, template.vdd_rail(width).bottom))
+    assert check(cell) == [f"{well_place(template.nwell_band(part))} holds no NWell tie joined to the VDD rail"]
 
 
 @pytest.mark.parametrize("name", sorted(SLICES))
 def test_nwell_without_a_tie(copy, name):
     cell = copy(name)
-    width = outline(cell).width()
-    erase_box(cell, "Activ", template.nwell_tie_activ(width))
-    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie"]
+    width, part = outline(cell).width(), cmos_part(cell)
+    erase_box(cell, "Activ", template.nwell_tie_activ(part))
+    assert check(cell) == [f"{well_place(template.nwell_band(part))} holds no NWell tie"]
 
 
 @pytest.mark.parametrize("name", sorted(SLICES))
 def test_tie_without_cont(copy, name):
     cell = copy(name)
-    width = outline(cell).width()
-    cut(cell, "Cont", template.nwell_tie_activ(width))
-    assert check(cell) == [f"{well_place(template.nwell_band(width))} holds no NWell tie joined to the VDD rail"]
+    width, part = outline(cell).width(), cmos_part(cell)
+    cut(cell, "Cont", template.nwell_tie_activ(part))
+    assert check(cell) == [f"{well_place(template.nwell_band(part))} holds no NWell tie joined to the VDD rail"]
 
 
 def test_nwell_tie_under_gatpoly_is_no_tie(copy):
@@ -869,3 +890,27 @@ def test_command_line_fails_on_an_unreadable_file(tmp_path, capsys):
     (tmp_path / "tap_fill.gds").write_text("no stream here\n")
     assert main(["--gds", str(tmp_path)]) == 2
     assert "tap_fill" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Transistor rows
+# ----------------------------------------------------------------------------
+
+# Room in a 5-site slice: the NMOS from the substrate tie's pSD plus pSD.j up to
+# NW.d below the NWell, the PMOS from NW.c up to pSD.i and pSD.d1 below the NWell tie
+ROOM = {"nmos": 2655, "pmos": 2290}
+
+
+@pytest.mark.parametrize("kind, message", [("nmos", "NMOS row"), ("pmos", "PMOS row")])
+@pytest.mark.parametrize("steps", [0, 1])
+def test_row_plan_at_and_past_the_room(kind, message, steps):
+    width, other = 5 * template.SITE_WIDTH, 1000
+    size = ROOM[kind] + steps * GRID
+    sizes = (size, other) if kind == "nmos" else (other, size)
+    if steps:
+        with pytest.raises(ValueError, match=message):
+            template.row_plan(width, *sizes)
+    else:
+        plan = template.row_plan(width, *sizes)
+        assert plan["nmos_top"] == template.TRACK_Y - value("NW.d")
+        assert plan["pmos_bottom"] == template.TRACK_Y + value("NW.c")

@@ -18,33 +18,6 @@ PMOS_WIDTH    = 2150
 
 
 # ----------------------------------------------------------------------------
-# Vertical plan
-# ----------------------------------------------------------------------------
-
-def vertical_plan(width):
-    """Activ edges from the bottom rail to the top rail, each set by the rule that binds it."""
-    plan = {}
-    plan["tie_top"]      = template.substrate_tie_activ(width).top
-    plan["nwell_bottom"] = template.nwell_band(width).bottom
-    plan["nmos_top"]     = plan["nwell_bottom"] - value("NW.d")
-    plan["nmos_bottom"]  = plan["nmos_top"] - NMOS_WIDTH
-    plan["pmos_bottom"]  = plan["nwell_bottom"] + value("NW.c")
-    plan["pmos_top"]     = plan["pmos_bottom"] + PMOS_WIDTH
-    plan["ntie_bottom"]  = template.nwell_tie_activ(width).bottom
-
-    tie_implant_top = plan["tie_top"] + value("pSD.c1")
-    lowest_nmos = max(tie_implant_top + value("pSD.j"),
-                      plan["tie_top"] + value("Gat.d") + value("Gat.c"))
-    pmos_implant_top = plan["pmos_top"] + value("pSD.i")
-    if plan["nmos_bottom"] < lowest_nmos:
-        raise ValueError("NMOS_WIDTH does not fit below the NWell")
-    if pmos_implant_top + value("pSD.d1") > plan["ntie_bottom"] or \
-       plan["pmos_top"] + value("Gat.c") + value("Gat.d") > plan["ntie_bottom"]:
-        raise ValueError("PMOS_WIDTH does not fit below the NWell tie")
-    return plan
-
-
-# ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
 
@@ -52,7 +25,7 @@ def draw(layout):
     width = SITES * template.SITE_WIDTH
     cell = layout.create_cell(NAME)
     template.draw_frame(cell, width)
-    plan = vertical_plan(width)
+    plan = template.row_plan(width, NMOS_WIDTH, PMOS_WIDTH)
     x = (width - activ_width(1)) // 2
 
     # Ties
