@@ -6,12 +6,13 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/jetring.toml
+STRESS     := signoff/stress.toml
 NGSPICE    := ngspice
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff sizing clean
+.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff sizing ring-schematic clean
 
 all: draw lef signoff
 
@@ -62,11 +63,17 @@ test: setup
 
 signoff: draw lef
 	signoff run $(CONFIG)
+	signoff run $(STRESS)
 
 sizing:
 	mkdir -p build/sizing
 	cd build/sizing && cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit . && \
 	  $(NGSPICE) -b $(CURDIR)/benches/cmos_inv_sizing.sp | grep '^ratio'
+
+ring-schematic:
+	mkdir -p build/ring_schematic
+	cd build/ring_schematic && cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit . && \
+	  $(NGSPICE) -b $(CURDIR)/benches/ring_schematic.sp | sed -n '/^ring /,/^input_capacitance_ff cmos_inv/p'
 
 clean:
 	rm -rf build spec
