@@ -5,7 +5,7 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv and tap_fill. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
 
 2. cmos_inv
 ===========
@@ -102,12 +102,170 @@ The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand f
      - 1.100
      - 1.034
 
-3. tap_fill
+3. bicmos_inv
+=============
+
+3.1 Function and ports
+----------------------
+
+bicmos_inv is the minimum-area inverter of the BiMOS driver report, sections 4.5 and 5.3, re-sized for the npn13G2 and sg13_lv devices at 1.2 V, with Y = !A. Its ports are those of cmos_inv in section 2.1, in the same places.
+
+3.2 Circuit
+-----------
+
+A PMOS XMPB drives the base of the npn13G2 XQ1, whose collector is on VDD and whose emitter drives Y. The NMOS XMNP pulls Y down, and the NMOS XMND discharges the base into Y, so that the emitter-base junction is never reversed by more than the charge left on Y (design review finding R1). At 1.2 V the follower alone lifts Y only to VDD less VBE, so the PMOS XMPF from VDD to Y finishes the swing to the rail. The devices are listed in the table below, with L = 0.13 µm for every MOS device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - from, to
+     - fingers × width (µm)
+   * - XQ1
+     - npn13G2, Nx = 1
+     - collector VDD, base ``base``, emitter Y
+     - one 0.07 × 0.90 µm emitter
+   * - XMPB
+     - sg13_lv_pmos
+     - VDD to ``base``
+     - 2 × 2.2
+   * - XMPF
+     - sg13_lv_pmos
+     - VDD to Y
+     - 4 × 2.2
+   * - XMND
+     - sg13_lv_nmos
+     - ``base`` to Y
+     - 1 × 2.4
+   * - XMNP
+     - sg13_lv_nmos
+     - Y to VSS
+     - 5 × 2.4
+
+The sizes come from a schematic sweep run while the cell was designed, whose scripts are not kept in the repository. It covered about 340 sizings at 1.32 V on the kit's models within the limits of the layout, one finger width a row, at most 2.4 µm for NMOS and 2.2 µm for PMOS, and six gate columns. Each ran as a 7-stage ring at the typical corner, unloaded and with 100 fF on every stage, and at the slow and fast processes at −40 °C. The finalists ran at all three processes at −40 °C and 125 °C with both loads. In a ring every stage is driven by the one before it with its real load. The chosen sizing gives the shortest period at 100 fF among those whose npn13G2 carries a real share of the current. A sizing with one more finisher finger and one fewer base-drive finger was 7% faster, but its npn13G2 peaked at 0.03 mA and did no work. The finger count of XMPB sets the collector current, which must stay at or below 3.5 mA per emitter at the fast corner, while the finger widths barely move it. With XQ1 removed from the chosen circuit, the rings of section 3.4 took 1000 ps at 100 fF and 403 ps unloaded, so the npn13G2 pays only where the load is heavy. Forward VBC stayed at or below 0.16 V in every run of the chosen sizing, so the npn13G2 does not saturate and the time-step hazard of a saturated npn13G2 does not apply. Near 1.32 V and 125 °C the follower's VDD less VBE lies close to the switching threshold, and the chosen sizing's gain at its mid-point falls to 1.3 at the fast process, against about 15 at the typical corner. It still started at every corner, while sizings with more base drive or a weaker finisher did not. The plain circuit of the report, without XMPF and with XMND to VSS, does not oscillate at 1.2 V, as section 3.5 shows.
+
+3.3 Layout
+----------
+
+The slice is 12.48 µm wide (26 sites) and 7.56 µm high, 94.35 µm². Its CMOS part at the left holds one NMOS row and one PMOS row of 2.4 µm and 2.2 µm fingers on a common column pitch of 0.51 µm, with the template's ties and NWell band. The npn13G2 sits at the right, drawn as in ``doc/template.rst``, section 4, with TRANS centred in height. The PMOS row is shifted so that its first base column lies over the NMOS base column, and the base joins the device's base strip on Metal1. Y leaves the CMOS part on Metal2 along the ring track to the emitter, and reaches the output pin on Metal1 below the emitter's Metal2, so that the pin's Metal2 stays in its slot. The collector strip joins the VDD rail on Metal1 across the device's substrate tie, and the lower side of that tie carries Cont and Metal1 to VSS. The generator ``jetring/slices/bicmos_inv.py`` sets the slice width from the finger counts, so a change of size redraws the slice and the LVS check of the sign-off holds it to ``cells/bicmos_inv.spice``.
+
+The table below sets the size of bicmos_inv beside those of cmos_inv and of the kit's sg13g2_inv_1, from the SIZE of each LEF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size (µm)
+     - area (µm²)
+     - input capacitance (fF)
+   * - bicmos_inv
+     - 12.48 × 7.56
+     - 94.35
+     - 49.96
+   * - cmos_inv
+     - 2.40 × 7.56
+     - 18.14
+     - 6.26
+   * - sg13g2_inv_1
+     - 1.44 × 3.78
+     - 5.44
+     - see section 5
+
+The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 5 gives the extracted figures of cmos_inv and the kit's inverters.
+
+3.4 Schematic ring period
+-------------------------
+
+The deck ``benches/ring_schematic.sp``, run by ``make ring-schematic`` at the typical corner (tt, 1.2 V, 25 °C) on the schematics ``cells/bicmos_inv.spice`` and ``cells/cmos_inv.spice``, runs 7-stage rings of each cell, unloaded and with 100 fF on every stage. Each ring holds its first node at VDD until 1 ns, as ring_en will while EN is low. The period is the mean interval between rising crossings of VDD/2 over ten periods after the first five. As a second figure, the deck measures tpHL and tpLH of one stage in an open chain of the same cells with the same loads, each stage driven by one of its own kind, and prints 14 times their mean. The results are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - period (ps)
+     - 14 × stage delay (ps)
+     - period over stage figure
+   * - bicmos_inv, unloaded
+     - 410.8
+     - 408.9
+     - 1.005
+   * - bicmos_inv, 100 fF
+     - 946.0
+     - 945.0
+     - 1.001
+   * - cmos_inv, unloaded
+     - 375.4
+     - 374.3
+     - 1.003
+   * - cmos_inv, 100 fF
+     - 4274.1
+     - 4271.6
+     - 1.001
+
+The bicmos_inv ring's period is 1.094 times that of the cmos_inv ring unloaded and 0.221 times at 100 fF. These are rings of equal stage count, not of equal input capacitance or area, since bicmos_inv has eight times the input capacitance of cmos_inv and five times its area. The period agrees with the stage figure within 0.5%, so a period taken from the wrong edge or off by a factor of 2 would show. The ring benches of the architecture, section 9.1, will compare the rings on extracted netlists once ring_en, cap_load and the tiler exist.
+
+3.5 The plain inverter, a negative case
+---------------------------------------
+
+The report's inverter without the full-swing path, with XMND discharging the base to VSS and the sizes of section 3.2 otherwise, does not oscillate at 1.2 V. The follower cannot lift Y above VDD less VBE, and the ring settles where the plain inverter's transfer curve crosses the diagonal. The test ``tests/test_plain_inverter_ring.py`` runs the deck ``tests/cases/plain_inverter/ring7.sp``, two 7-stage rings of that circuit at the typical corner, one unloaded and one with 100 fF on every stage, each started as in section 3.4. It requires every node of both rings to lie between 0.40 V and 0.60 V and to move by less than 5 mV peak to peak over the last 5 ns of a 20 ns run. In the run every node settled at 0.439 V. The same deck with XMPF added and XMND to Y oscillates from rail to rail, which the test requires too.
+
+3.6 Stress
+----------
+
+The configuration ``signoff/stress.toml`` judges the npn13G2 of bicmos_inv against the specification's device limits, the locked rows of ``signoff/stress.limits.toml``, at the typical, slow and fast corners, each at 1.32 V and at −40 °C and 125 °C. Its bench ``benches/bicmos_inv_stress.sp`` drives the cell under test from a bicmos_inv that is itself driven by a bicmos_inv, never from an ideal ramp, in two cases. In the light case the cell under test drives one unloaded bicmos_inv, and in the heavy case it and its driver each carry 100 fF besides the next stage. Five full cycles run at a maximum step of 1 ps. The post script ``python3 -m jetring.measure.stress`` reads the waveforms of the cell under test and prints, for each case, the highest VCE, the highest reverse VEB and the highest collector current per emitter, and then the worst of both cases. The table below lists the worst figures on the extracted netlist at 1.32 V, printed by ``signoff run signoff/stress.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temperature (°C)
+     - VCE (V)
+     - reverse VEB (V)
+     - collector current (mA per emitter)
+   * - typ_1p20V_25C
+     - −40
+     - 1.408
+     - 0.044
+     - 1.50
+   * - typ_1p20V_25C
+     - 125
+     - 1.383
+     - 0.037
+     - 2.23
+   * - slow_1p08V_125C
+     - −40
+     - 1.420
+     - 0.044
+     - 1.15
+   * - slow_1p08V_125C
+     - 125
+     - 1.390
+     - 0.038
+     - 1.79
+   * - fast_1p32V_m40C
+     - −40
+     - 1.3997
+     - 0.045
+     - 2.05
+   * - fast_1p32V_m40C
+     - 125
+     - 1.381
+     - 0.038
+     - 2.88
+
+The limits are VCE below 1.4 V, reverse VEB at most 0.9 V and 3.5 mA per emitter.
+
+VCE exceeds 1.4 V at −40 °C on the typical and slow processes, in the light case. The falling edge of A couples through the gate-drain capacitance of the cell's MOS devices into Y, which dips up to 0.10 V below VSS while the collector sits on VDD. The 50 mV budget for that undershoot holds only with 100 fF on Y. In the schematic sweep of section 3.2 the unloaded ring at the slow process and −40 °C dipped by 71 mV to 133 mV. The sizings that stayed within 80 mV all had three or four base-drive fingers and one finisher finger. Their periods at 100 fF were two to three times that of the chosen sizing, most of them drew more than 3.5 mA per emitter at the fast corner, and the one run at every corner did not start at 125 °C. cmos_inv in the same conditions dips by 0.10 V too. The row bicmos_inv_vce therefore stands on ``signoff/pending`` with the measured values. Reverse VEB stays below 0.05 V, because XMND ties the base to Y. The collector current peaks in the heavy case.
+
+The row bicmos_inv_ic_hand of ``signoff/stress.toml`` checks the collector current against the load. In the heavy case the post script takes the load capacitance from the charge into the 100 fF and the next stage over each rising edge of Y, divided by the swing, about 145 fF, and prints the peak collector current over that capacitance times the slope of Y at the same instant. XMPF supplies the rest of the load current, so the ratio lies well below one. At each corner's own supply and temperature it was 0.394 at typ_1p20V_25C, 0.401 at slow_1p08V_125C and 0.462 at fast_1p32V_m40C, and the row bounds it between 0.35 and 0.70. A collector current off by a factor of 2, or taken on the falling edge, where the ratio turns negative, leaves that band at every corner.
+
+4. tap_fill
 ===========
 
 tap_fill is a 1.44 µm wide slice (3 sites, 10.89 µm²) with a substrate tie under VSS and an NWell tie in its own NWell under VDD. It has no logic. Its ports are VDD and VSS on the Metal1 rails. Its stated bench, tap_fill_supply, prints the supply current of the extracted cell alone at each corner, and the row tap_fill_idd bounds it at 1 nA. That bench stands in for the logic and arcs checks, which a cell without logic cannot have. The extracted netlist holds only wiring capacitance, so the row shows that the rails are apart and no more.
 
-4. Comparison with the kit's inverters
+5. Comparison with the kit's inverters
 ======================================
 
 The kit's sg13g2_inv_1 and sg13g2_inv_2 run in the bench of section 2.3 beside cmos_inv, each in a chain of its own kind, with the same measurements. signoff extracts them from the kit's layout for each run, as it does for any kit cell that a deck instantiates, so nothing of the kit is copied into the project. The fixture configuration ``signoff/kit_inv.toml`` writes the same netlists to ``build/extracted`` for reading, through ``make extract``.

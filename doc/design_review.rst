@@ -25,17 +25,17 @@ The findings of the first review are listed in the table below.
      - The pull-up npn13G2 base discharged to VSS while the load holds the emitter high reverses VEB beyond BVEBO of 1.0 V.
      - high
      - The base discharges into Y, and a locked stress row bounds reverse VEB at 0.9 V.
-     - open, bicmos_inv and the stress rows bicmos_inv_veb and pad_drv_veb
+     - bicmos_inv discharges the base into Y through XMND (``cells/bicmos_inv.spice``). The row bicmos_inv_veb of ``signoff/stress.toml`` is met at all three corners, with reverse VEB below 0.05 V on the extracted netlist (``doc/datasheet.rst``, section 3.6). pad_drv_veb is open until bicmos_pad_drv exists.
    * - R2
      - Gate-drain coupling pushes the output below VSS so that VCE exceeds 1.4 V at 1.32 V, and the verdict depends on the input edge.
      - high
      - Stress benches drive each cell from a preceding cell of its kind with its real load, and undershoot is budgeted at 50 mV.
-     - open, the stress rows bicmos_inv_vce and pad_drv_vce
+     - ``benches/bicmos_inv_stress.sp`` drives bicmos_inv from a bicmos_inv with its real load, unloaded and at 100 fF. The row bicmos_inv_vce fails at −40 °C on the typical and slow processes, where Y dips 0.10 V below VSS in the light case, and stands on ``signoff/pending`` with the values. The 50 mV budget held with 100 fF only (``doc/datasheet.rst``, section 3.6). pad_drv_vce is open until bicmos_pad_drv exists.
    * - R3
      - Collector current reaches 3.6 mA at the fast corner, which a cells configuration never runs.
      - high
      - The stress rows live in signoff/stress.toml with typical, slow and fast corners.
-     - open, signoff/stress.toml
+     - ``signoff/stress.toml`` judges the stress rows at the typical, slow and fast corners, at 1.32 V and at −40 °C and 125 °C. The collector current of bicmos_inv peaks at 2.9 mA per emitter at the fast process and 125 °C, and the row bicmos_inv_ic_hand compares it with C dV/dt of the load.
    * - R4
      - With EN low the divider output drifts to mid-rail and both pad-driver paths conduct.
      - high
@@ -75,12 +75,12 @@ The findings of the first review are listed in the table below.
      - A neighbour's NWell or N+ Activ beside a shared rail lands 1.20 µm from TRANS, short of npnG2.d.
      - medium
      - Every slice keeps NWell and N+ Activ at least 0.31 µm inside every edge, which holds H at 7.56 µm.
-     - The inset of every slice is checked by ``jetring/slicecheck.py`` in ``tests/test_template.py``, npnG2.d itself by ``jetring/rulecheck.py``, and every pair of slices in every flip by the abutment check of ``signoff run signoff/jetring.toml``.
+     - The inset of every slice is checked by ``jetring/slicecheck.py`` in ``tests/test_template.py``, with TRANS at least 0.90 µm inside every edge, and npnG2.d itself by the package ``jetring/rulecheck``. bicmos_inv holds an npn13G2 in a 7.56 µm slice and passes drc, and the abutment check of ``signoff run signoff/jetring.toml`` passes it beside cmos_inv and tap_fill in every pair and flip.
    * - R12
      - Only the Nx = 1 npn13G2 exists as a predefined layout, and the pull-down collector of the pad driver sits on Y.
      - medium
      - More current comes from parallel Nx = 1 devices, and both collector cases are stated.
-     - open, the stress benches
+     - ``jetring/devices/npn13g2.py`` draws only the Nx = 1 device, compared with the kit's by ``tests/test_npn13g2.py``, and ``jetring/measure/stress.py`` judges every npn13G2 of a bench per emitter. bicmos_inv needs one device, whose collector is on VDD. The pad driver's two collector cases are open until bicmos_pad_drv exists.
    * - R13
      - The CI budget held only on 8 cores.
      - high

@@ -86,15 +86,30 @@ A router reaches a signal pin from Metal3 through a Via2, whose Metal2 pad must 
 4. Slice height and the npn13G2
 ===============================
 
-The kit's predefined npn13G2 (library sg13g2_pr, Nx = 1) has a TRANS region of 4.90 µm × 5.31 µm inside a substrate tie whose pSD reaches 0.90 µm beyond TRANS on every side, 6.70 µm × 7.11 µm in all. Rule npnG2.d keeps unrelated N+ Activ, NWell, PWell:block, nBuLay and nSD:block 1.21 µm from TRANS.
+4.1 The drawn device
+--------------------
 
-A slice that holds the device inside its outline therefore needs H ≥ 5.31 µm + 2 × 0.90 µm = 7.11 µm. With H = 7.56 µm and TRANS centred in height, TRANS lies 1.125 µm from the top and bottom edges, and the tie keeps 0.225 µm inside them. A neighbour's NWell or N+ Activ lies at least 0.31 µm beyond a shared edge, so its distance to TRANS is at least 1.435 µm. A slice that holds the device keeps its tie at least the pSD inset of 0.155 µm from a side edge, so TRANS lies at least 1.055 µm from that edge and the neighbour's shapes at least 1.365 µm from TRANS. Both exceed the 1.21 µm of npnG2.d, so H = 7.56 µm is kept and the fallback of 7.98 µm is not needed. The height is fixed from here on.
+The SG13G2 Layout Rules, section 6.1, keep the bipolar rules undisclosed, forbid any change to a predefined device and any flattening of it, and allow no shape in TRANS but metal for connections. jetring therefore draws the npn13G2 (Nx = 1) itself, with ``jetring/devices/npn13g2.py``, from a geometry table in ``jetring/rules.py`` whose values were read once off the kit's predefined device (library sg13g2_pr). The device is a cell ``npn13g2_device`` over a core cell ``npn13g2_core``, placed mirrored about the x axis, as in the kit's layout. Both cells carry the kit's layers and TEXT labels, since device recognition uses TRANS together with the label npn13G2.
+
+The test ``tests/test_npn13g2.py`` compares the drawn tree with the kit's cell layer by layer, both flattened and level by level, and requires an empty XOR, equal shape counts and equal labels. A slice places the device unflattened and adds only Metal1 and Metal2 over TRANS, which ``tests/test_bicmos_inv.py`` checks on bicmos_inv. The slice joins the device at the pins of its layout, the Metal1 strips of the collector and the base and the Metal2 of the emitter, and puts Cont and Metal1 on the lower side of the device's substrate tie, at least 0.27 µm from TRANS (npnG2.e), to join it to VSS.
+
+4.2 Height
+----------
+
+The device has a TRANS region of 4.90 µm × 5.31 µm inside a substrate tie whose pSD reaches 0.90 µm beyond TRANS on every side, 6.70 µm × 7.11 µm in all. Rule npnG2.d keeps unrelated N+ Activ, NWell, PWell:block, nBuLay and nSD:block 1.21 µm from TRANS.
+
+A slice that holds the device inside its outline therefore needs H ≥ 5.31 µm + 2 × 0.90 µm = 7.11 µm. With H = 7.56 µm and TRANS centred in height, TRANS lies 1.125 µm from the top and bottom edges, and the tie keeps 0.225 µm inside them. A neighbour's NWell or N+ Activ lies at least 0.31 µm beyond a shared edge, so its distance to TRANS is at least 1.435 µm. A slice that holds the device keeps its tie at least the pSD inset of 0.155 µm from a side edge, so TRANS lies at least 1.055 µm from that edge and the neighbour's shapes at least 1.365 µm from TRANS. Both exceed the 1.21 µm of npnG2.d, so H = 7.56 µm is kept and the fallback of 7.98 µm is not needed. The template check holds TRANS at least 0.90 µm inside every edge, which is npnG2.d less the NWell inset.
 
 The generated nBuLay of the kit's DRC deck grows only inside an NWell of 3.0 µm or more. The NWell band of a CMOS slice is 3.47 µm high, so a slice wider than about 3.6 µm would get nBuLay, which still lies 1.0 µm inside its NWell and therefore further from a neighbour's TRANS than the NWell itself.
+
+4.3 A slice with a device beside its CMOS part
+----------------------------------------------
+
+A slice that holds an npn13G2 puts its CMOS devices, its NWell band and its ties in a CMOS part at the left and the device at the right. The right end of the CMOS part counts as a slice edge for the insets of section 2, and lies where its NWell and N+ Activ keep npnG2.d from TRANS and its pSD keeps pSD.b from the device's tie. The device's tie sits at the pSD inset from the right edge.
 
 5. Verification
 ===============
 
-The template is checked by ``jetring/slicecheck.py`` on every drawn slice, and the rule table by the package ``jetring/rulecheck`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.
+The template is checked by ``jetring/slicecheck.py`` on every drawn slice, including the TRANS inset of section 4.2, and the rule table by the package ``jetring/rulecheck`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.
 
 The kit's main deck does not flag two wide lines that come closer than M1.e or M2.e. Two Metal1 lines 0.31 µm wide and 0.18 µm apart, and two Metal2 lines 0.40 µm wide and 0.21 µm apart, each over a run of 2 µm, gave no marker, while a narrow line at the same space beside a wide one gave one. The wide-line insets of section 2 are therefore held by ``jetring/slicecheck.py`` alone across a slice edge. The two structures stay in ``tests/test_rulecheck.py`` as listed misses, and ``signoff/pending`` carries the gap.
