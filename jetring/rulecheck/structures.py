@@ -315,24 +315,25 @@ def metal1_endcap_via(cell, rule, short):
 # The lone npn13G2 is clean in both decks, substrate tie without Cont
 # included, so its structures add nothing around the device.
 
-def npn_to_nactiv(cell, rule, short):
+def beside_npn(cell, rule, short):
+    """Places the device; returns TRANS and the left end of a shape at the rule's distance to its right."""
     trans = db.Box(*rules.NPN13G2_TRANS)
     cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
-    left = trans.right + rule.value - short
+    return trans, trans.right + rule.value - short
+
+
+def npn_to_nactiv(cell, rule, short):
+    trans, left = beside_npn(cell, rule, short)
     put(cell, "Activ", db.Box(left, trans.bottom, left + ACTIV_PAD, trans.bottom + ACTIV_PAD))
 
 
 def npn_to_nwell(cell, rule, short):
-    trans = db.Box(*rules.NPN13G2_TRANS)
-    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
-    left = trans.right + rule.value - short
+    trans, left = beside_npn(cell, rule, short)
     put(cell, "NWell", db.Box(left, trans.bottom, left + value("NW.a"), trans.bottom + RUN))
 
 
 def npn_to_gatpoly(cell, rule, short):
-    trans = db.Box(*rules.NPN13G2_TRANS)
-    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
-    left = trans.right + rule.value - short
+    trans, left = beside_npn(cell, rule, short)
     put(cell, "GatPoly", db.Box(left, trans.bottom, left + value("Gat.a"), trans.bottom + RUN))
 
 
@@ -340,9 +341,7 @@ def npn_to_gatpoly(cell, rule, short):
 # table value also lacks Cnt.c below it.
 
 def npn_to_cont(cell, rule, short):
-    trans = db.Box(*rules.NPN13G2_TRANS)
-    cell.insert(db.CellInstArray(npn13g2(cell.layout()).cell_index(), db.Trans()))
-    left = trans.right + rule.value - short
+    _, left = beside_npn(cell, rule, short)
     size = value("Cnt.a")
     cut_with_pads(cell, "Cont", db.Box(left, 0, left + size, size), size, ("Metal1",))
 
