@@ -66,9 +66,10 @@ def columns():
     indexes = range(min(0, shift), max(len(nmos), shift + len(pmos)))
     grid = {index: (nmos[index] if 0 <= index < len(nmos) else None,
                     pmos[index - shift] if 0 <= index - shift < len(pmos) else None) for index in indexes}
-    for index, (low, high) in grid.items():
-        if low == "base" and high not in ("base", None) or high == "base" and low is not None and low != "base":
-            raise ValueError(f"a base column meets {low or high} at column {index}")
+    for index, nets in grid.items():
+        others = set(nets) - {"base", None}
+        if "base" in nets and others:
+            raise ValueError(f"a base column meets {others.pop()} at column {index}")
     return grid, shift
 
 
