@@ -113,7 +113,7 @@ bicmos_inv is the minimum-area inverter of the BiMOS driver report, sections 4.5
 3.2 Circuit
 -----------
 
-A PMOS XMPB drives the base of the npn13G2 XQ1, whose collector is on VDD and whose emitter drives Y. The NMOS XMNP pulls Y down, and the NMOS XMND discharges the base into Y, so that the emitter-base junction is never reversed by more than the charge left on Y (design review finding R1). At 1.2 V the follower alone lifts Y only to VDD less VBE, so the PMOS XMPF from VDD to Y finishes the swing to the rail. The devices are listed in the table below, with L = 0.13 µm for every MOS device.
+A PMOS XMPB drives the base of the npn13G2 XQ1, whose collector is on VDD and whose emitter drives Y. The NMOS XMNP pulls Y down, and the NMOS XMND discharges the base into Y rather than VSS, so that the base follows the emitter down and the emitter-base junction is not reversed while the load still holds Y high (design review finding R1). At 1.2 V the follower alone lifts Y only to VDD less VBE, so the PMOS XMPF from VDD to Y finishes the swing to the rail. The devices are listed in the table below, with L = 0.13 µm for every MOS device.
 
 .. list-table::
    :header-rows: 1
