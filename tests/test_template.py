@@ -677,28 +677,34 @@ ISLAND        = db.Box(template.EDGE_INSET, 800, 3 * template.SITE_WIDTH - templ
 ISLAND_TIE    = db.Box(550, 900, 890, 1260)
 
 
-@pytest.mark.parametrize("name", sorted(SLICES))
-def test_tie_strap_cut_from_the_rail(copy, name):
-    cell = copy(name)
-    width, part = outline(cell).width(), cmos_part(cell)
+def strap_cut_from_the_rail(cell, width, part):
     cut(cell, "Metal1", db.Box(0, template.nwell_tie_activ(part).top, width, template.vdd_rail(width).bottom))
-    assert check(cell) == [f"{well_place(template.nwell_band(part))} holds no NWell tie joined to the VDD rail"]
 
 
-@pytest.mark.parametrize("name", sorted(SLICES))
-def test_nwell_without_a_tie(copy, name):
-    cell = copy(name)
-    width, part = outline(cell).width(), cmos_part(cell)
+def tie_activ_erased(cell, width, part):
     erase_box(cell, "Activ", template.nwell_tie_activ(part))
-    assert check(cell) == [f"{well_place(template.nwell_band(part))} holds no NWell tie"]
 
 
+def tie_cont_cut(cell, width, part):
+    cut(cell, "Cont", template.nwell_tie_activ(part))
+
+
+# Each damage to the band's NWell tie, and what the check says of the band
+TIE_DAMAGE = {
+    "strap cut from the rail":  (strap_cut_from_the_rail, "holds no NWell tie joined to the VDD rail"),
+    "tie Activ erased":         (tie_activ_erased,        "holds no NWell tie"),
+    "tie Cont cut":             (tie_cont_cut,            "holds no NWell tie joined to the VDD rail"),
+}
+
+
+@pytest.mark.parametrize("damage", sorted(TIE_DAMAGE))
 @pytest.mark.parametrize("name", sorted(SLICES))
-def test_tie_without_cont(copy, name):
+def test_damaged_nwell_tie(copy, name, damage):
     cell = copy(name)
     width, part = outline(cell).width(), cmos_part(cell)
-    cut(cell, "Cont", template.nwell_tie_activ(part))
-    assert check(cell) == [f"{well_place(template.nwell_band(part))} holds no NWell tie joined to the VDD rail"]
+    mutation, finding = TIE_DAMAGE[damage]
+    mutation(cell, width, part)
+    assert check(cell) == [f"{well_place(template.nwell_band(part))} {finding}"]
 
 
 def test_nwell_tie_under_gatpoly_is_no_tie(copy):
