@@ -13,7 +13,7 @@ from . import template
 from .slices import SLICES
 from .layers import BOUNDARY, LayerMapError, kit_root, layer
 
-METALS         = ("Metal1", "Metal2")
+METALS         = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 RAIL_USES      = ("POWER", "GROUND")
 TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 PAD_CUT        = "Via2"

@@ -101,6 +101,63 @@ TABLE = (
     Rule("V1.c",    10,     "enclosure", ("Metal1", "Via1"),          "5.19",   "Metal1 around Via1"),
     Rule("V1.c1",   50,     "enclosure", ("Metal1", "Via1"),          "5.19",   "Metal1 end cap around Via1"),
 
+    # 5.20 Via2, 5.17 Metal3
+    Rule("V2.a",    190,    "exact",     ("Via2",),                   "5.20",   "Via2 width"),
+    Rule("V2.b",    220,    "space",     ("Via2",),                   "5.20",   "Via2 space"),
+    Rule("V2.c",    5,      "enclosure", ("Metal2", "Via2"),          "5.20",   "Metal2 around Via2"),
+    Rule("V2.c1",   50,     "enclosure", ("Metal2", "Via2"),          "5.20",   "Metal2 end cap around Via2"),
+    Rule("M3.a",    200,    "width",     ("Metal3",),                 "5.17",   "Metal3 width"),
+    Rule("M3.b",    210,    "space",     ("Metal3",),                 "5.17",   "Metal3 space"),
+    Rule("M3.c",    5,      "enclosure", ("Metal3", "Via2"),          "5.17",   "Metal3 around Via2"),
+    Rule("M3.c1",   50,     "enclosure", ("Metal3", "Via2"),          "5.17",   "Metal3 end cap around Via2"),
+    Rule("M3.d",    144000, "area",      ("Metal3",),                 "5.17",   "Metal3 area"),
+    Rule("M3.e",    240,    "wide space", ("Metal3",),                "5.17",   "Metal3 space beside a line over 0.39 um wide, run over 1 um",
+         wider=390, run=1000),
+
+    # 5.20 Via3, 5.17 Metal4
+    Rule("V3.a",    190,    "exact",     ("Via3",),                   "5.20",   "Via3 width"),
+    Rule("V3.b",    220,    "space",     ("Via3",),                   "5.20",   "Via3 space"),
+    Rule("V3.c",    5,      "enclosure", ("Metal3", "Via3"),          "5.20",   "Metal3 around Via3"),
+    Rule("V3.c1",   50,     "enclosure", ("Metal3", "Via3"),          "5.20",   "Metal3 end cap around Via3"),
+    Rule("M4.a",    200,    "width",     ("Metal4",),                 "5.17",   "Metal4 width"),
+    Rule("M4.b",    210,    "space",     ("Metal4",),                 "5.17",   "Metal4 space"),
+    Rule("M4.c",    5,      "enclosure", ("Metal4", "Via3"),          "5.17",   "Metal4 around Via3"),
+    Rule("M4.c1",   50,     "enclosure", ("Metal4", "Via3"),          "5.17",   "Metal4 end cap around Via3"),
+    Rule("M4.d",    144000, "area",      ("Metal4",),                 "5.17",   "Metal4 area"),
+    Rule("M4.e",    240,    "wide space", ("Metal4",),                "5.17",   "Metal4 space beside a line over 0.39 um wide, run over 1 um",
+         wider=390, run=1000),
+
+    # 5.20 Via4, 5.17 Metal5
+    Rule("V4.a",    190,    "exact",     ("Via4",),                   "5.20",   "Via4 width"),
+    Rule("V4.b",    220,    "space",     ("Via4",),                   "5.20",   "Via4 space"),
+    Rule("V4.c",    5,      "enclosure", ("Metal4", "Via4"),          "5.20",   "Metal4 around Via4"),
+    Rule("V4.c1",   50,     "enclosure", ("Metal4", "Via4"),          "5.20",   "Metal4 end cap around Via4"),
+    Rule("M5.a",    200,    "width",     ("Metal5",),                 "5.17",   "Metal5 width"),
+    Rule("M5.b",    210,    "space",     ("Metal5",),                 "5.17",   "Metal5 space"),
+    Rule("M5.c",    5,      "enclosure", ("Metal5", "Via4"),          "5.17",   "Metal5 around Via4"),
+    Rule("M5.c1",   50,     "enclosure", ("Metal5", "Via4"),          "5.17",   "Metal5 end cap around Via4"),
+    Rule("M5.d",    144000, "area",      ("Metal5",),                 "5.17",   "Metal5 area"),
+    Rule("M5.e",    240,    "wide space", ("Metal5",),                "5.17",   "Metal5 space beside a line over 0.39 um wide, run over 1 um",
+         wider=390, run=1000),
+
+    # 5.21 TopVia1
+    Rule("TV1.a",   420,    "exact",     ("TopVia1",),                "5.21",   "TopVia1 width"),
+    Rule("TV1.b",   420,    "space",     ("TopVia1",),                "5.21",   "TopVia1 space"),
+    Rule("TV1.c",   100,    "enclosure", ("Metal5", "TopVia1"),       "5.21",   "Metal5 around TopVia1"),
+    Rule("TV1.d",   420,    "enclosure", ("TopMetal1", "TopVia1"),    "5.21",   "TopMetal1 around TopVia1"),
+
+    # 5.22 TopMetal1
+    Rule("TM1.a",   1640,   "width",     ("TopMetal1",),              "5.22",   "TopMetal1 width"),
+    Rule("TM1.b",   1640,   "space",     ("TopMetal1",),              "5.22",   "TopMetal1 space"),
+
+    # 6.11 MIM
+    Rule("MIM.a",   1140,   "width",     ("MIM",),                    "6.11",   "MIM width"),
+    Rule("MIM.b",   600,    "space",     ("MIM",),                    "6.11",   "MIM space"),
+    Rule("MIM.c",   600,    "enclosure", ("Metal5", "MIM"),           "6.11",   "Metal5 around MIM"),
+    Rule("MIM.d",   360,    "enclosure", ("MIM", "TopVia1"),          "6.11",   "MIM around TopVia1"),
+    Rule("MIM.e",   600,    "distance",  ("TopMetal1", "MIM"),        "6.11",   "TopMetal1 to MIM"),
+    Rule("MIM.f",   1300000, "area",     ("MIM",),                    "6.11",   "MIM area of one device"),
+
     # 6.1.3 npn13G2
     Rule("npnG2.d", 1210,   "distance",  ("TRANS", "N+Activ"),        "6.1.3",  "TRANS to unrelated N+Activ, NWell, nBuLay, nSD:block"),
     Rule("npnG2.d1", 900,   "distance",  ("TRANS", "GatPoly"),        "6.1.3",  "TRANS to unrelated GatPoly"),

@@ -44,6 +44,10 @@ PIN_LENGTH          = rules.snap(-(-value("M2.d") // TRACK_WIDTH))
 # Slots repeat on whole sites, so that each sits alike on the vertical Metal3 tracks
 SLOT_PITCH          = -(-(PIN_LENGTH + TRACK_SPACE) // SITE_WIDTH) * SITE_WIDTH
 
+# The tiler's return wire runs on Metal3 over the ring track, so no slice draws Metal3 near it
+RETURN_WIDTH        = value("M3.a")
+RETURN_REACH        = RETURN_WIDTH // 2 + value("M3.b")
+
 
 # ----------------------------------------------------------------------------
 # Outline
@@ -71,6 +75,11 @@ def track_band(width):
     """The ring track and its spacing, which every slice LEF blocks on Metal2."""
     reach = TRACK_WIDTH // 2 + TRACK_SPACE
     return db.Box(0, TRACK_Y - reach, width, TRACK_Y + reach)
+
+
+def return_band(width):
+    """The Metal3 return wire over the ring track and its spacing, which no slice may use."""
+    return db.Box(0, TRACK_Y - RETURN_REACH, width, TRACK_Y + RETURN_REACH)
 
 
 # ----------------------------------------------------------------------------
