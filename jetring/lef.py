@@ -10,6 +10,8 @@ from pathlib import Path
 import klayout.db as db
 
 from . import template
+from .arrays import ARRAYS
+from .arrays.rings import PORTS as ARRAY_PORTS
 from .slices import SLICES
 from .layers import BOUNDARY, LayerMapError, kit_root, layer
 
@@ -27,6 +29,7 @@ PIN_KINDS = {
     "MC":  ("INPUT",  "SIGNAL"),
     "Y":   ("OUTPUT", "SIGNAL"),
     "Q":   ("OUTPUT", "SIGNAL"),
+    "OUT": ("OUTPUT", "SIGNAL"),
     "VDD": ("INOUT",  "POWER"),
     "VSS": ("INOUT",  "GROUND"),
 }
@@ -242,7 +245,7 @@ def check(name, ports, blocked, pad):
 # ----------------------------------------------------------------------------
 
 def macro(cell, ports, site=template.SITE_NAME, kind="CORE", pad=None):
-    boundary = region_of(cell, *BOUNDARY)
+    boundary = db.Region(cell.shapes(cell.layout().layer(*layer(*BOUNDARY))))
     if boundary.count() != 1 or not boundary.is_box():
         raise AbstractError(f"{cell.name}: the boundary is not one box")
     outline = boundary.bbox()
@@ -265,9 +268,9 @@ def macro(cell, ports, site=template.SITE_NAME, kind="CORE", pad=None):
              f"  CLASS {kind} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell.name} 0 0 ;",
-             f"  SIZE {microns(outline.width())} BY {microns(outline.height())} ;",
-             "  SYMMETRY X Y ;",
-             f"  SITE {site} ;"]
+             f"  SIZE {microns(outline.width())} BY {microns(outline.height())} ;"]
+    if site:
+        lines += ["  SYMMETRY X Y ;", f"  SITE {site} ;"]
     for port in ports:
         direction, use = PIN_KINDS[port]
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
@@ -303,7 +306,8 @@ def site_lef(command):
 
 
 def cell_lef(cell, ports, command, kind="CORE", pad=None):
-    return "\n".join(header(command) + macro(cell, ports, kind=kind, pad=pad) + ["", "END LIBRARY", ""])
+    site = None if kind == "BLOCK" else template.SITE_NAME
+    return "\n".join(header(command) + macro(cell, ports, site, kind, pad) + ["", "END LIBRARY", ""])
 
 
 def main(argv=None):
@@ -316,11 +320,12 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     pad = via2_pad()
     (out / f"{template.SITE_NAME}.lef").write_text(site_lef(command))
-    for name, module in SLICES.items():
+    views = [(name, module.PORTS, getattr(module, "LEF_CLASS", "CORE")) for name, module in SLICES.items()]
+    views += [(name, ARRAY_PORTS, "BLOCK") for name in ARRAYS]
+    for name, ports, kind in views:
         layout = db.Layout()
         layout.read(str(Path(args.gds) / f"{name}.gds"))
-        text = cell_lef(layout.cell(name), module.PORTS, command, getattr(module, "LEF_CLASS", "CORE"), pad)
-        (out / f"{name}.lef").write_text(text)
+        (out / f"{name}.lef").write_text(cell_lef(layout.cell(name), ports, command, kind, pad))
         print(f"wrote {out / name}.lef")
     return 0
 

@@ -1,0 +1,60 @@
+* ring7_bicmos   period of the loaded BiCMOS ring beside its CMOS twin
+
+* ----------------------------------------------------------------------------
+* Stimulus
+* ----------------------------------------------------------------------------
+
+* EN rises at a fixed time. The run is long enough for the start-up and the
+* kept periods at the slow corner, and the post script keeps a fixed count.
+.param enable   = 1n
+.param edge     = 20p
+.param stop     = 300n
+.param max_step = 5p
+
+ven   en    0  pwl(0 0 {enable} 0 {enable + edge} {vdd})
+vdd   vdd   0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Ring
+* ----------------------------------------------------------------------------
+
+* The ring has its own supply, whose current the post script averages. The
+* output drives one cmos_inv, as a divider's input would load it.
+vring  ring_vdd  0         {vdd}
+xdut   en        out       ring_vdd  0  ring7_bicmos
+xnext  out       next      vdd       0  cmos_inv
+
+* ----------------------------------------------------------------------------
+* Reference ring
+* ----------------------------------------------------------------------------
+
+* The CMOS ring of the same length and pitch runs in the same deck from its
+* own supply, so that the post script can give the ratio of the periods.
+vreference  reference_vdd  0              {vdd}
+xreference  en             reference_out  reference_vdd  0  ring7_cmos
+xreference_next reference_out reference_next vdd 0 cmos_inv
+
+* ----------------------------------------------------------------------------
+* Run
+* ----------------------------------------------------------------------------
+
+.tran {max_step} {stop} 0 {max_step}
+
+.control
+save v(xdut.n4) v(out) i(vring) v(xreference.n4) v(reference_out) i(vreference)
+run
+set wr_singlescale
+set wr_vecnames
+
+let node   = v(xdut.n4)
+let out    = v(out)
+let supply = i(vring)
+wrdata ring.dat node out supply
+
+let node   = v(xreference.n4)
+let out    = v(reference_out)
+let supply = i(vreference)
+wrdata reference.dat node out supply
+.endc
+
+.end

@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------------------
+* ring7_bicmos.spice   loaded ring of bicmos_inv with enable and buffer
+* ----------------------------------------------------------------------------
+
+.subckt ring7_bicmos EN OUT VDD VSS
+xenable  n7 EN n1 VDD VSS  ring_en
+xload1   n1 VDD VSS        cap_load
+xstage2  n1 n2 VDD VSS     bicmos_inv
+xload2   n2 VDD VSS        cap_load
+xstage3  n2 n3 VDD VSS     bicmos_inv
+xload3   n3 VDD VSS        cap_load
+xstage4  n3 n4 VDD VSS     bicmos_inv
+xload4   n4 VDD VSS        cap_load
+xstage5  n4 n5 VDD VSS     bicmos_inv
+xload5   n5 VDD VSS        cap_load
+xstage6  n5 n6 VDD VSS     bicmos_inv
+xload6   n6 VDD VSS        cap_load
+xstage7  n6 n7 VDD VSS     bicmos_inv
+xload7   n7 VDD VSS        cap_load
+xbuffer  n7 OUT VDD VSS    cmos_inv
+.ends ring7_bicmos
