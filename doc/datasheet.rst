@@ -5,7 +5,7 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv and tap_fill. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en and tap_fill. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
 
 2. cmos_inv
 ===========
@@ -73,7 +73,7 @@ The ratio was checked with a schematic sweep in the same chain, ``make sizing`` 
      - 63.0
      - 1.026
 
-On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 4 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
+On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 6 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
 
 The row cmos_inv_balance of ``signoff/jetring.toml`` holds the typical ratio between 0.95 and 1.05.
 
@@ -84,7 +84,7 @@ Three more rows of ``signoff/jetring.toml`` check the bench itself at both corne
 
 The row cmos_inv_fo4_edge holds the 20% to 80% rise of A over that of Y between 0.9 and 1.1. The two edges are equal when the driver is loaded as the device is. The fault fo4_driver_alone of ``signoff/jetring.toml`` removes the three siblings of the device, so that the driver carries the device alone, and this row must fail on it.
 
-The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 4 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
+The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 6 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -170,9 +170,9 @@ The table below sets the size of bicmos_inv beside those of cmos_inv and of the 
    * - sg13g2_inv_1
      - 1.44 × 3.78
      - 5.44
-     - see section 5
+     - see section 6
 
-The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 5 gives the extracted figures of cmos_inv and the kit's inverters.
+The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 6 gives the extracted figures of cmos_inv and the kit's inverters.
 
 3.4 Schematic ring period
 -------------------------
@@ -260,12 +260,135 @@ VCE exceeds 1.4 V at −40 °C on the typical and slow processes, in the light c
 
 The row bicmos_inv_ic_hand of ``signoff/stress.toml`` checks the collector current against the load. In the heavy case the post script takes the load capacitance from the charge into the 100 fF and the next stage over each rising edge of Y, divided by the swing, about 145 fF, and prints the peak collector current over that capacitance times the slope of Y at the same instant. XMPF supplies the rest of the load current, so the ratio lies well below one. At each corner's own supply and temperature it was 0.394 at typ_1p20V_25C, 0.401 at slow_1p08V_125C and 0.462 at fast_1p32V_m40C, and the row bounds it between 0.35 and 0.70. A collector current off by a factor of 2, or taken on the falling edge, where the ratio turns negative, leaves that band at every corner.
 
-4. tap_fill
+4. ring_en
+==========
+
+4.1 Function and ports
+----------------------
+
+ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring of N stages is ring_en followed by N − 1 inverters (architecture, section 6.2). While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, ring_en inverts A and the ring runs, so a rising EN starts it. Its ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - place
+   * - A
+     - input
+     - Metal2
+     - ring track, first input slot from the left
+   * - EN
+     - input
+     - Metal2
+     - ring track, second input slot from the left
+   * - Y
+     - output
+     - Metal2
+     - ring track, first output slot from the right
+   * - VDD
+     - supply
+     - Metal1
+     - top rail
+   * - VSS
+     - ground
+     - Metal1
+     - bottom rail
+
+4.2 Circuit and sizes
+---------------------
+
+Two NMOS in series pull Y down, and two PMOS in parallel pull it up. The devices of ``cells/ring_en.spice`` are listed in the table below, each with one finger and L = 0.13 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - gate
+     - from, to
+     - width (µm)
+   * - XMNA
+     - sg13_lv_nmos
+     - A
+     - Y to ``stack``
+     - 2.00
+   * - XMNE
+     - sg13_lv_nmos
+     - EN
+     - ``stack`` to VSS
+     - 2.00
+   * - XMPA
+     - sg13_lv_pmos
+     - A
+     - VDD to Y
+     - 2.15
+   * - XMPE
+     - sg13_lv_pmos
+     - EN
+     - VDD to Y
+     - 2.15
+
+ring_en appears once in every ring, BiCMOS and CMOS alike, and drives 100 fF in the loaded rings. It therefore has the pull-down and pull-up strength of cmos_inv, so that it adds about the delay of one cmos_inv stage to whichever ring it starts. Each NMOS has twice the width of cmos_inv's NMOS, so that the series pair matches it, and each PMOS has the width of cmos_inv's PMOS, which alone pulls Y up while the ring runs. The layout allows these sizes, since a 2.00 µm NMOS fits in one finger below the NWell, where 2.655 µm is free.
+
+A, the ring signal, drives the NMOS next to Y, and EN the one next to VSS. While the ring runs, EN is high and holds the node ``stack`` at VSS, so an edge of A that arrives late switches Y without first moving that node.
+
+The schematic bench of section 4.4 compares the A to Y delays of ring_en with those of cmos_inv at 100 fF. The pull-down of ring_en is 11% faster, because in a short-channel process a stack of two devices of twice the width drives more than one device of the single width. The pull-up is 5% slower, with more capacitance on A and on Y than cmos_inv has.
+
+4.3 Layout
+----------
+
+The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (``doc/template.rst``, section 2). One NMOS row and one PMOS row share two straight gate columns, A's at the left and EN's at the right, which cross between the rows. The NMOS row has Y at its left end and VSS at its right, and the PMOS row has VDD at both ends and Y in the middle.
+
+The contact of A sits between the rows above the NMOS Y column, and its GatPoly runs from there to the A gate. The contact of EN sits on its own gate between the rows. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 1.44 µm, so that a router lands on it from above. Y leaves the NMOS row and the PMOS row on Metal2, below and above the Metal2 band, and joins a Metal1 drop beside the last column that carries the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
+
+4.4 Schematic figures
+---------------------
+
+The deck ``benches/ring_en_input.sp`` runs on the schematics ``cells/ring_en.spice`` and ``cells/cmos_inv.spice`` at the typical corner (tt, 1.2 V, 25 °C). Each input of ring_en is driven by a cmos_inv after a shaping cmos_inv, with the other input held at VDD, and Y drives one cmos_inv, as the next stage of a CMOS ring. The input capacitance is the mean of the charge into the input over its rising and its falling edge of the second cycle, divided by VDD, with the Miller charge included. The deck runs from the project's root with the following command.
+
+::
+
+    mkdir -p build/ring_en_input && cd build/ring_en_input && \
+      cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && \
+      PDK=ihp-sg13g2 ngspice -b ../../benches/ring_en_input.sp
+
+The input capacitances are listed in the table below. A carries more than EN, because its NMOS drains into Y, which swings fully, while EN's drains into ``stack``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - input capacitance (fF)
+   * - A
+     - 8.51
+   * - EN
+     - 8.17
+
+The same deck drives ring_en from A and cmos_inv side by side, each through a shaping cmos_inv and a driving cmos_inv and each carrying 100 fF beside its next stage. Delays run from 50% of the input to 50% of the output on the second cycle. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - A rise to Y fall (ps)
+     - A fall to Y rise (ps)
+   * - ring_en
+     - 169.3
+     - 181.9
+   * - cmos_inv
+     - 189.5
+     - 173.3
+
+The Liberty of ring_en, and with it the logic and arcs checks, follows with the characteriser.
+
+5. tap_fill
 ===========
 
 tap_fill is a 1.44 µm wide slice (3 sites, 10.89 µm²) with a substrate tie under VSS and an NWell tie in its own NWell under VDD. It has no logic. Its ports are VDD and VSS on the Metal1 rails. Its stated bench, tap_fill_supply, prints the supply current of the extracted cell alone at each corner, and the row tap_fill_idd bounds it at 1 nA. That bench stands in for the logic and arcs checks, which a cell without logic cannot have. The extracted netlist holds only wiring capacitance, so the row shows that the rails are apart and no more.
 
-5. Comparison with the kit's inverters
+6. Comparison with the kit's inverters
 ======================================
 
 The kit's sg13g2_inv_1 and sg13g2_inv_2 run in the bench of section 2.3 beside cmos_inv, each in a chain of its own kind, with the same measurements. signoff extracts them from the kit's layout for each run, as it does for any kit cell that a deck instantiates, so nothing of the kit is copied into the project. The fixture configuration ``signoff/kit_inv.toml`` writes the same netlists to ``build/extracted`` for reading, through ``make extract``.
