@@ -278,11 +278,11 @@ ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring 
    * - A
      - input
      - Metal2
-     - ring track, first input slot from the left
+     - ring track, second input slot from the left
    * - EN
      - input
      - Metal2
-     - ring track, second input slot from the left
+     - ring track, first input slot from the left
    * - Y
      - output
      - Metal2
@@ -339,9 +339,9 @@ The schematic bench of section 4.4 compares the A to Y delays of ring_en with th
 4.3 Layout
 ----------
 
-The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (``doc/template.rst``, section 2). One NMOS row and one PMOS row share two straight gate columns, A's at the left and EN's at the right, which cross between the rows. The NMOS row has Y at its left end and VSS at its right, and the PMOS row has VDD at both ends and Y in the middle.
+The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (``doc/template.rst``, section 2). One NMOS row and one PMOS row share two straight gate columns, EN's at the left and A's at the right, which cross between the rows. The NMOS row has VSS at its left end and Y at its right, and the PMOS row has VDD at both ends and Y in the middle.
 
-The contact of A sits between the rows above the NMOS Y column, and its GatPoly runs from there to the A gate. The contact of EN sits on its own gate between the rows. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 1.44 µm, so that a router lands on it from above. Y leaves the NMOS row and the PMOS row on Metal2, below and above the Metal2 band, and joins a Metal1 drop beside the last column that carries the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
+A takes the inner input slot because the tiler's return wire (section 7) lands on it on Metal3 from the right, which leaves the slot of EN open to Metal3. The contact of EN sits between the rows above the NMOS VSS column, and its GatPoly runs from there to the EN gate. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 0.48 µm, so that a router lands on it from above. The contact of A sits on its own gate between the rows, and its Via1 lies at the left of its slot, where its Metal1 keeps M1.b from that of EN. Y leaves the NMOS row and the PMOS row on Metal2, below and above the Metal2 band, and joins a Metal1 drop beside the last column that carries the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
 
 4.4 Schematic figures
 ---------------------

@@ -21,7 +21,8 @@ SCHEMATIC  = ROOT / "cells" / "ring_en.spice"
 CASES      = Path(__file__).parent / "cases" / "ring_en"
 
 # Slot of each signal pin, by side and index from that side
-SLOTS = {"A": ("left", 0), "EN": ("left", 1), "Y": ("right", 0)}
+# A takes the inner slot, where the tiler's return wire lands from the right
+SLOTS = {"A": ("left", 1), "EN": ("left", 0), "Y": ("right", 0)}
 
 # Device classes of the extractor, by the kit's model names
 KINDS = {"sg13_lv_nmos": "NMOS", "sg13_lv_pmos": "PMOS"}
@@ -172,9 +173,9 @@ def test_swapped_input_labels_are_read_in_the_wrong_slots():
 @pytest.mark.parametrize("sites, apart", [(ring_en.SITES - 1, False), (ring_en.SITES, True)])
 def test_two_inputs_and_one_output_need_six_sites(sites, apart):
     width = sites * template.SITE_WIDTH
-    enable = template.pin_slot(width, *SLOTS["EN"])
+    inner = template.pin_slot(width, *SLOTS["A"])
     output = template.pin_slot(width, *SLOTS["Y"])
-    assert (output.left - enable.right >= template.TRACK_SPACE) == apart
+    assert (output.left - inner.right >= template.TRACK_SPACE) == apart
 
 
 def test_enable_landing_lies_on_a_metal3_track(cell):

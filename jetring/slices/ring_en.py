@@ -18,8 +18,8 @@ PMOS_WIDTH    = 2150
 
 # Gates from the left, and the nets of the diffusion columns of each row.
 # A drives the NMOS next to Y and EN the one next to VSS.
-GATES         = ("A", "EN")
-NMOS_NETS     = ("Y", "stack", "VSS")
+GATES         = ("EN", "A")
+NMOS_NETS     = ("VSS", "stack", "Y")
 PMOS_NETS     = ("VDD", "Y", "VDD")
 
 
@@ -64,33 +64,40 @@ def draw(layout):
         if net == "VDD":
             put(cell, "Metal1", db.Box(strap.left, strap.top, strap.right, template.vdd_rail(width).bottom))
 
-    # Input A, its contact between the rows above the NMOS Y column
-    low_y = nmos.straps[NMOS_NETS.index("Y")]
-    pad, metal = poly_contact(cell, db.Point(low_y.center().x, template.TRACK_Y))
-    put(cell, "GatPoly", db.Box(pad.left, pad.bottom, gates["A"].right, pad.top))
-    pin_a = template.pin_slot(width, "left", 0)
-    a_via = via1(cell, via_in_slot(pin_a, pin_a.left))
-    landing = grown(a_via, value("V1.c1"))
-    put(cell, "Metal1", db.Box(landing.left, metal.bottom, metal.right, metal.top))
-    template.draw_pin(cell, "Metal2", pin_a, "A")
-
-    # Input EN, its contact on the gate between the rows. EN comes from outside
-    # the ring, so its via sits on the vertical Metal3 track of its slot.
-    pad, metal = poly_contact(cell, db.Point(gates["EN"].center().x, template.TRACK_Y))
-    pin_en = template.pin_slot(width, "left", 1)
+    # Input EN, its contact between the rows above the NMOS VSS column. EN
+    # comes from outside the ring, so its via sits on the vertical Metal3
+    # track of its slot.
+    low_vss = nmos.straps[NMOS_NETS.index("VSS")]
+    pad, metal = poly_contact(cell, db.Point(low_vss.center().x, template.TRACK_Y))
+    put(cell, "GatPoly", db.Box(pad.left, pad.bottom, gates["EN"].right, pad.top))
+    pin_en = template.pin_slot(width, "left", 0)
     en_via = via1(cell, via_in_slot(pin_en, metal3_track(pin_en)))
     landing = grown(en_via, value("V1.c1"))
     put(cell, "Metal1", db.Box(min(landing.left, metal.left), metal.bottom,
                                max(landing.right, metal.right), metal.top))
     template.draw_pin(cell, "Metal2", pin_en, "EN")
 
+    # Input A, its contact on the gate between the rows. The tiler's return
+    # wire lands on A from the right, so A takes the inner slot and leaves EN
+    # open to Metal3.
+    en_metal = metal.right
+    pad, metal = poly_contact(cell, db.Point(gates["A"].center().x, template.TRACK_Y))
+    pin_a = template.pin_slot(width, "left", 1)
+    reach = value("M1.b") + value("V1.c1") + value("V1.a") // 2
+    a_via = via1(cell, via_in_slot(pin_a, max(en_metal, landing.right) + reach))
+    landing = grown(a_via, value("V1.c1"))
+    put(cell, "Metal1", db.Box(min(landing.left, metal.left), metal.bottom,
+                               max(landing.right, metal.right), metal.top))
+    template.draw_pin(cell, "Metal2", pin_a, "A")
+
     # Output Y, from each row on Metal2 to a Metal1 drop through the output
     # via, which keeps M1.b from the straps of the last column
     pin_y = template.pin_slot(width, "right", 0)
-    last = max(nmos.straps[-1].right, pmos.straps[-1].right)
+    pad_reach = value("V1.a") // 2 + value("V1.c1")
+    last = max(nmos.straps[-1].right, pmos.straps[-1].right, nmos.straps[-1].center().x + pad_reach)
     y_via = via1(cell, via_in_slot(pin_y, last + value("M1.b") + value("V1.c1") + value("V1.a") // 2))
     drop = []
-    for strap in (low_y, pmos.straps[PMOS_NETS.index("Y")]):
+    for strap in (nmos.straps[NMOS_NETS.index("Y")], pmos.straps[PMOS_NETS.index("Y")]):
         row = via1(cell, strap.center())
         end = via1(cell, db.Point(y_via.center().x, strap.center().y))
         put(cell, "Metal2", grown(row, value("M2.c1")) + grown(end, value("M2.c1")))
