@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# Makefile   build, test and sign off the jetring slices
+# Makefile   build, test and sign off the jetring slices and rings
 # ----------------------------------------------------------------------------
 
 PYTHON_EXE ?= /opt/eda/bin/python3
@@ -7,6 +7,7 @@ VENV       := build/venv
 PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/jetring.toml
 STRESS     := signoff/stress.toml
+KIT_RING   := signoff/kit_ring.toml
 NGSPICE    := ngspice
 
 export PDK_ROOT ?= /opt/pdk
@@ -64,6 +65,7 @@ test: setup
 signoff: draw lef
 	signoff run $(CONFIG)
 	signoff run $(STRESS)
+	signoff run $(KIT_RING)
 
 sizing:
 	mkdir -p build/sizing
