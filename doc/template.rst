@@ -62,6 +62,21 @@ The values are listed in the table below with the reason for each. All distances
    * - inner Metal2, all but the ring pins
      - at least 0.105 µm inside every edge, and 0.135 µm for a part wider than 0.39 µm whose run along that edge exceeds 1.0 µm
      - half of M2.b, and M2.e of 0.24 µm less the narrow inset, as for Metal1. Metal2 has no rail, so rows that share a rail need the margins at the top and bottom too
+   * - inner Metal3, Metal4 and Metal5
+     - at least 0.105 µm inside every edge, and 0.135 µm for a part wider than 0.39 µm whose run along that edge exceeds 1.0 µm
+     - half of Mn.b, and Mn.e of 0.24 µm less the narrow inset, as for Metal2
+   * - TopMetal1
+     - at least 0.82 µm inside every edge
+     - half of TM1.b, which has no wide-line rule
+   * - MIM
+     - at least 0.30 µm inside every edge
+     - half of MIM.b
+   * - TopVia1 and Vmim
+     - at least 0.21 µm inside every edge
+     - half of TV1.b. Vmim takes the place of TopVia1 inside a MIM (SG13G2 Layout Rules, section 6.11) and keeps its rules
+   * - Metal3 return band
+     - no Metal3 closer than 0.31 µm to the centre line of the ring track, across the whole width
+     - the tiler's return wire of a ring runs over the ring track on Metal3, M3.a wide, and keeps M3.b from the Metal3 of every slice
    * - NWell band of CMOS slices
      - from y = 3.78 µm to y = H − 0.31 µm
      - the ring track divides the NMOS and PMOS halves

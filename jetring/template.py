@@ -30,10 +30,21 @@ TIE_INSET           = PSD_INSET + value("pSD.c1")
 GATE_INSET          = rules.snap(value("Gat.b") // 2)
 METAL1_INSET        = rules.snap(value("M1.b") // 2)
 METAL2_INSET        = rules.snap(value("M2.b") // 2)
+METAL3_INSET        = rules.snap(value("M3.b") // 2)
+METAL4_INSET        = rules.snap(value("M4.b") // 2)
+METAL5_INSET        = rules.snap(value("M5.b") // 2)
+TOP_METAL1_INSET    = rules.snap(value("TM1.b") // 2)
+MIM_INSET           = rules.snap(value("MIM.b") // 2)
+
+# Vmim stands in for TopVia1 inside a MIM and keeps its rules
+TOP_VIA1_INSET      = rules.snap(value("TV1.b") // 2)
 
 # A wide line keeps the wide-line space from a neighbour's narrow line at its narrow inset
 METAL1_WIDE_INSET   = value("M1.e") - METAL1_INSET
 METAL2_WIDE_INSET   = value("M2.e") - METAL2_INSET
+METAL3_WIDE_INSET   = value("M3.e") - METAL3_INSET
+METAL4_WIDE_INSET   = value("M4.e") - METAL4_INSET
+METAL5_WIDE_INSET   = value("M5.e") - METAL5_INSET
 
 # A neighbour's NWell and N+ Activ lie at least EDGE_INSET beyond the edge
 TRANS_INSET         = value("npnG2.d") - EDGE_INSET
