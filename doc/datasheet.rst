@@ -5,7 +5,7 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en and tap_fill. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, tap_fill and cap_load. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
 
 2. cmos_inv
 ===========
@@ -73,7 +73,7 @@ The ratio was checked with a schematic sweep in the same chain, ``make sizing`` 
      - 63.0
      - 1.026
 
-On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 6 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
+On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 7 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
 
 The row cmos_inv_balance of ``signoff/jetring.toml`` holds the typical ratio between 0.95 and 1.05.
 
@@ -84,7 +84,7 @@ Three more rows of ``signoff/jetring.toml`` check the bench itself at both corne
 
 The row cmos_inv_fo4_edge holds the 20% to 80% rise of A over that of Y between 0.9 and 1.1. The two edges are equal when the driver is loaded as the device is. The fault fo4_driver_alone of ``signoff/jetring.toml`` removes the three siblings of the device, so that the driver carries the device alone, and this row must fail on it.
 
-The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 6 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
+The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 7 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The table below sets the size of bicmos_inv beside those of cmos_inv and of the 
    * - sg13g2_inv_1
      - 1.44 × 3.78
      - 5.44
-     - see section 6
+     - see section 7
 
 The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 6 gives the extracted figures of cmos_inv and the kit's inverters.
 
@@ -388,7 +388,70 @@ The Liberty of ring_en, and with it the logic and arcs checks, follows with the 
 
 tap_fill is a 1.44 µm wide slice (3 sites, 10.89 µm²) with a substrate tie under VSS and an NWell tie in its own NWell under VDD. It has no logic. Its ports are VDD and VSS on the Metal1 rails. Its stated bench, tap_fill_supply, prints the supply current of the extracted cell alone at each corner, and the row tap_fill_idd bounds it at 1 nA. That bench stands in for the logic and arcs checks, which a cell without logic cannot have. The extracted netlist holds only wiring capacitance, so the row shows that the rails are apart and no more.
 
-6. Comparison with the kit's inverters
+6. cap_load
+===========
+
+6.1 Function and ports
+----------------------
+
+cap_load is the load of RING7 in the BiMOS driver report, section 5.3, scaled to 100 fF, about ten times the capacitance of an unloaded stage node. It holds one cap_cmim from A to VSS and has no logic. A loaded ring places one cap_load on every stage node. Its ports are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - place
+   * - A
+     - input
+     - Metal2
+     - ring track, left
+   * - VDD
+     - supply
+     - Metal1
+     - top rail
+   * - VSS
+     - ground
+     - Metal1
+     - bottom rail
+
+In a ring the tiler's Metal2 link goes on from A along the ring track to the next stage. The slice therefore has no Metal2 on the ring track beyond its A pin, and no Metal3 in the return band of the template.
+
+6.2 Design
+----------
+
+The slice is 14.40 µm wide (30 sites), 108.86 µm² by the SIZE of ``lef/cap_load.lef``. The capacitor is drawn from the rule table with no PCell. Its MIM is 10.80 µm wide and 6.09 µm long, w and l of the schematic. The Metal5 bottom plate encloses the MIM by 0.60 µm (MIM.c) and lies the wide-line inset of 0.135 µm inside the top and bottom edges, which sets the MIM length. The TopMetal1 top plate covers the MIM from 0.82 µm above the bottom edge to 0.82 µm below the top edge, the TopMetal1 inset, and reaches its right edge. 72 Vmim cuts of 0.42 µm at a space of 0.42 µm join the top plate to the MIM, at least 0.36 µm inside the MIM (MIM.d) and 0.42 µm inside TopMetal1 (TV1.d).
+
+The top plate is on A and the bottom plate on VSS. The bottom plate lies over the ring track and the return wire and shields them, and its own capacitance to the substrate does not load A.
+
+A reaches the top plate off the ring track. Metal1 runs from the Via1 landing pad of the A pin to a stack of Via1 to Via4 just above the Metal2 band and the return band. The stack ends on a Metal5 island beside the bottom plate, and a TopVia1 on the island lies under the left end of the top plate, outside the MIM. At each end of the bottom plate a stack of Via1 to Via4 in its margin joins it to the substrate tie strap and the VSS rail. The slice carries the template's substrate tie, NWell band and NWell tie, as tap_fill does.
+
+The hand figure of the MIM is 100.01 fF, 1.5 fF/µm² times its area of 65.77 µm² plus 40 aF/µm times its perimeter of 33.78 µm. These are the typical values of the SG13G2 Process Specification, section 2.12. The width of 10.80 µm is the least on the 5 nm grid for which the hand figure reaches 100 fF. The kit's model card computes cap_cmim from the same two figures.
+
+6.3 Capacitance
+---------------
+
+The stated bench ``benches/cap_load_charge.sp`` drives A of one extracted cap_load from 0 V to VDD in 0.1 ns and holds it there until 1 ns. It divides the charge drawn from the source by the swing of A and prints that capacitance as c_ff, and c_over_hand, the capacitance over the hand figure of section 6.2. That bench stands in for the logic and arcs checks, which a cell without logic cannot have. The figures below were printed by ``signoff sim signoff/jetring.toml cap_load_charge --corner CORNER`` and agree with the spec check of ``signoff run signoff/jetring.toml --only drc,lvs,pex,lef,original,abutment,spec``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - capacitance (fF)
+     - over the hand figure
+   * - typ_1p20V_25C
+     - 102.83
+     - 1.028
+   * - slow_1p08V_125C
+     - 112.73
+     - 1.127
+
+The extracted netlist adds 2.82 fF of wiring capacitance to A, 2.61 fF to VSS and 0.21 fF to VDD. At slow_1p08V_125C the kit's model takes an area capacitance 10% above the typical one, the maximum of 1.65 fF/µm² in the Process Specification. The temperature coefficient of 3.6 ppm/K changes the value by less than 0.04% at 125 °C.
+
+The row cap_load_capacitance of ``signoff/jetring.toml`` holds the capacitance between 90 fF and 115 fF. The Process Specification allows the area capacitance 10% either side of the typical value, which gives 90 fF to 110 fF for the drawn MIM, and up to 5 fF of the slice's own wiring is allowed above that. The row cap_load_hand holds the ratio between 0.9 and 1.2. A capacitance off by a factor of 2, or one printed in pF, leaves that band, and so does a hand figure that takes the perimeter figure as 40 fF/µm. The row cannot catch the width and length exchanged, because the hand figure is symmetric in both.
+
+7. Comparison with the kit's inverters
 ======================================
 
 The kit's sg13g2_inv_1 and sg13g2_inv_2 run in the bench of section 2.3 beside cmos_inv, each in a chain of its own kind, with the same measurements. signoff extracts them from the kit's layout for each run, as it does for any kit cell that a deck instantiates, so nothing of the kit is copied into the project. The fixture configuration ``signoff/kit_inv.toml`` writes the same netlists to ``build/extracted`` for reading, through ``make extract``.

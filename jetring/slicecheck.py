@@ -26,6 +26,17 @@ SLOT_SIDES    = {"input": "left", "output": "right"}
 METAL_INSETS = (
     ("Metal1", SIDES, template.METAL1_INSET, template.METAL1_WIDE_INSET, RULES["M1.e"]),
     ("Metal2", EDGES, template.METAL2_INSET, template.METAL2_WIDE_INSET, RULES["M2.e"]),
+    ("Metal3", EDGES, template.METAL3_INSET, template.METAL3_WIDE_INSET, RULES["M3.e"]),
+    ("Metal4", EDGES, template.METAL4_INSET, template.METAL4_WIDE_INSET, RULES["M4.e"]),
+    ("Metal5", EDGES, template.METAL5_INSET, template.METAL5_WIDE_INSET, RULES["M5.e"]),
+)
+
+# Layers above Metal5, which have no wide-line rule, and their inset
+TOP_INSETS = (
+    ("TopMetal1", template.TOP_METAL1_INSET),
+    ("MIM",       template.MIM_INSET),
+    ("TopVia1",   template.TOP_VIA1_INSET),
+    ("Vmim",      template.TOP_VIA1_INSET),
 )
 
 # Conductors from an NWell to the VDD rail, in order
@@ -208,6 +219,20 @@ def metal_inset(drawn):
         wide = drawn_metal.merged().sized(-half).sized(half) & inner
         found += wide_inset(drawn, f"wide inner {metal}", wide, edges, wide_limit, rule)
     return found
+
+
+def top_inset(drawn):
+    return [violation for name, limit in TOP_INSETS
+            for violation in inset(drawn, name, drawn.region(name), EDGES, limit)]
+
+
+def return_band(drawn):
+    """Metal3 in the band of the tiler's return wire."""
+    found = (drawn.region("Metal3") & db.Region(template.return_band(drawn.width))).merged()
+    if found.is_empty():
+        return []
+    box = found.bbox()
+    return [f"Metal3 lies in the return band at x = {box.left}..{box.right} nm, y = {box.bottom}..{box.top} nm"]
 
 
 def outline_reach(drawn):
@@ -394,8 +419,8 @@ def nwell_ties(drawn):
     return found
 
 
-CHECKS = (site_fit, rails, ring_pins, well_inset, implant_inset, gate_inset, trans_inset, metal_inset, nwell_ties,
-          outline_reach)
+CHECKS = (site_fit, rails, ring_pins, well_inset, implant_inset, gate_inset, trans_inset, metal_inset, top_inset,
+          return_band, nwell_ties, outline_reach)
 
 
 def check(cell, ports=None):

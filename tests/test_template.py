@@ -7,9 +7,9 @@ import re
 import klayout.db as db
 import pytest
 
-from jetring import build, template
+from jetring import build, layers, template
 from jetring.devices.ties import TIE_HEIGHT, tie_height
-from jetring.layers import BOUNDARY, kit_root
+from jetring.layers import BOUNDARY, LayerMapError, kit_root
 from jetring.rules import GRID, RULES, value
 from jetring.slicecheck import EDGES, SIDES, SliceError, check, main
 from jetring.slices import SLICES
@@ -27,19 +27,29 @@ HIGH_Y  = 4200
 
 # Layers the inset rules read, with the limit and the name in the violation
 INSETS = {
-    "NWell":   (EDGES, template.EDGE_INSET,   "NWell"),
-    "Activ":   (EDGES, template.EDGE_INSET,   "N+Activ"),
-    "pSD":     (EDGES, template.PSD_INSET,    "pSD"),
-    "GatPoly": (EDGES, template.GATE_INSET,   "GatPoly"),
-    "TRANS":   (EDGES, template.TRANS_INSET,  "TRANS"),
-    "Metal1":  (SIDES, template.METAL1_INSET, "inner Metal1"),
-    "Metal2":  (EDGES, template.METAL2_INSET, "inner Metal2"),
+    "NWell":      (EDGES, template.EDGE_INSET,        "NWell"),
+    "Activ":      (EDGES, template.EDGE_INSET,        "N+Activ"),
+    "pSD":        (EDGES, template.PSD_INSET,         "pSD"),
+    "GatPoly":    (EDGES, template.GATE_INSET,        "GatPoly"),
+    "TRANS":      (EDGES, template.TRANS_INSET,       "TRANS"),
+    "Metal1":     (SIDES, template.METAL1_INSET,      "inner Metal1"),
+    "Metal2":     (EDGES, template.METAL2_INSET,      "inner Metal2"),
+    "Metal3":     (EDGES, template.METAL3_INSET,      "inner Metal3"),
+    "Metal4":     (EDGES, template.METAL4_INSET,      "inner Metal4"),
+    "Metal5":     (EDGES, template.METAL5_INSET,      "inner Metal5"),
+    "TopMetal1":  (EDGES, template.TOP_METAL1_INSET,  "TopMetal1"),
+    "MIM":        (EDGES, template.MIM_INSET,         "MIM"),
+    "TopVia1":    (EDGES, template.TOP_VIA1_INSET,    "TopVia1"),
+    "Vmim":       (EDGES, template.TOP_VIA1_INSET,    "Vmim"),
 }
 
 # Metals with a wide-line rule: edges, wide inset, narrow inset and the rule
 WIDE = {
     "Metal1":  (SIDES, template.METAL1_WIDE_INSET, template.METAL1_INSET, RULES["M1.e"]),
     "Metal2":  (EDGES, template.METAL2_WIDE_INSET, template.METAL2_INSET, RULES["M2.e"]),
+    "Metal3":  (EDGES, template.METAL3_WIDE_INSET, template.METAL3_INSET, RULES["M3.e"]),
+    "Metal4":  (EDGES, template.METAL4_WIDE_INSET, template.METAL4_INSET, RULES["M4.e"]),
+    "Metal5":  (EDGES, template.METAL5_WIDE_INSET, template.METAL5_INSET, RULES["M5.e"]),
 }
 
 TECHNOLOGY_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
@@ -182,7 +192,10 @@ def test_outline_is_one_box_from_the_origin():
 
 @pytest.mark.parametrize("inset, rule", [(template.EDGE_INSET, "NW.b"), (template.PSD_INSET, "pSD.b"),
                                          (template.GATE_INSET, "Gat.b"), (template.METAL1_INSET, "M1.b"),
-                                         (template.METAL2_INSET, "M2.b")])
+                                         (template.METAL2_INSET, "M2.b"), (template.METAL3_INSET, "M3.b"),
+                                         (template.METAL4_INSET, "M4.b"), (template.METAL5_INSET, "M5.b"),
+                                         (template.TOP_METAL1_INSET, "TM1.b"), (template.MIM_INSET, "MIM.b"),
+                                         (template.TOP_VIA1_INSET, "TV1.b")])
 def test_insets_keep_the_space_between_neighbours(inset, rule):
     assert inset % GRID == 0
     assert 2 * inset >= value(rule)
@@ -591,8 +604,14 @@ def test_gatpoly_near_the_side_of_tap_fill_fails(copy):
 # Wide lines
 # ----------------------------------------------------------------------------
 
-def wide_cases():
-    return [(name, metal, edge) for name in sorted(SLICES) for metal, (edges, *_) in WIDE.items() for edge in edges]
+# The Metal5 plate of cap_load runs along its right, bottom and top edges, so that a
+# probe of the wide width at the narrow inset there joins the plate and is wide
+PLATE_EDGES = {("cap_load", "Metal5", edge) for edge in ("right", "bottom", "top")}
+
+
+def wide_cases(skip=()):
+    return [(name, metal, edge) for name in sorted(SLICES) for metal, (edges, *_) in WIDE.items() for edge in edges
+            if (name, metal, edge) not in skip]
 
 
 def wide_message(metal, edge, distance, run):
@@ -610,12 +629,20 @@ def test_wide_line_at_the_wide_inset(copy, name, metal, edge, steps):
     assert check(cell) == ([wide_message(metal, edge, distance, run)] if steps else [])
 
 
-@pytest.mark.parametrize("name, metal, edge", wide_cases())
+@pytest.mark.parametrize("name, metal, edge", wide_cases(skip=PLATE_EDGES))
 def test_line_of_the_wide_width_at_the_narrow_inset_passes(copy, name, metal, edge):
     _, _, narrow, rule = WIDE[metal]
     cell = copy(name)
     put_probe(cell, metal, edge, narrow, across=rule.wider, along=rule.run + GRID)
     assert check(cell) == []
+
+
+@pytest.mark.parametrize("name, metal, edge", sorted(PLATE_EDGES))
+def test_line_of_the_wide_width_joined_to_a_wide_plate_fails(copy, name, metal, edge):
+    _, _, narrow, rule = WIDE[metal]
+    cell = copy(name)
+    put_probe(cell, metal, edge, narrow, across=rule.wider, along=rule.run + GRID)
+    assert check(cell) == [wide_message(metal, edge, narrow, rule.run + GRID)]
 
 
 @pytest.mark.parametrize("name, metal, edge", wide_cases())
@@ -645,6 +672,40 @@ def test_wide_metal1_line_at_the_narrow_inset_fails(copy):
     put(cell, "Metal1", db.Box(template.METAL1_INSET, LOW_Y, template.METAL1_INSET + RULES["M1.e"].wider + 2 * GRID,
                                LOW_Y + run))
     assert check(cell) == [wide_message("Metal1", "left", template.METAL1_INSET, run)]
+
+
+# ----------------------------------------------------------------------------
+# Return band and upper layers
+# ----------------------------------------------------------------------------
+
+def return_probe(side, steps):
+    """Metal3 below or above the return band, reaching into it by steps grid points."""
+    band = template.return_band(5 * template.SITE_WIDTH)
+    if side == "below":
+        return db.Box(1000, band.bottom + steps * GRID - 2 * PROBE, 1000 + PROBE, band.bottom + steps * GRID)
+    return db.Box(1000, band.top - steps * GRID, 1000 + PROBE, band.top - steps * GRID + 2 * PROBE)
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("steps", [1, 0])
+def test_metal3_in_the_return_band(copy, side, steps):
+    cell = copy()
+    box = return_probe(side, steps)
+    put(cell, "Metal3", box)
+    band = template.return_band(outline(cell).width())
+    inside = box & band
+    found = [f"Metal3 lies in the return band at x = {inside.left}..{inside.right} nm, "
+             f"y = {inside.bottom}..{inside.top} nm"]
+    assert check(cell) == (found if steps else [])
+
+
+@pytest.mark.parametrize("name", ["Metal3", "Metal4", "Metal5", "TopMetal1", "MIM", "TopVia1", "Vmim"])
+def test_upper_layer_missing_from_the_kit_raises(copy, monkeypatch, name):
+    cell = copy("cap_load")
+    kept = {key: source for key, source in layers.kit_layers().items() if key != f"{name}.drawing"}
+    monkeypatch.setattr(layers, "kit_layers", lambda given=None: kept)
+    with pytest.raises(LayerMapError, match=f"{name}.drawing"):
+        check(cell)
 
 
 # ----------------------------------------------------------------------------

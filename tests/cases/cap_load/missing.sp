@@ -1,0 +1,3 @@
+* ----------------------------------------------------------------------------
+* missing.sp   no cap_load at all, so the bench cannot run
+* ----------------------------------------------------------------------------
