@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from jetring import rules
-from jetring.devices.shapes import put
+from jetring.devices.shapes import grown, put
 from jetring.layers import LayerMapError, layer
 from jetring.rulecheck import AT, BELOW, RuleCheckError
 from jetring.rulecheck.command import check
@@ -19,6 +19,7 @@ from jetring.rulecheck.decks import DECKS, Deck, check_log, run_decks
 from jetring.rulecheck.judging import differences, judge, report_lines, summary, touches
 from jetring.rulecheck.reports import Marker, Report, read_report
 from jetring.rules import GRID
+from jetring.rulecheck.context import LANDINGS, MIM_WIDTH, pad_side, widened
 from jetring.rulecheck.structures import (PATTERNS, Structure, area_sides, categories, place,
                                           write_layout, write_structures)
 
@@ -72,7 +73,8 @@ def test_every_rule_holds():
 
 def test_area_values_too_large_fail():
     table = (doctored("Act.d", value=rules.value("Act.d") + 100),
-             doctored("pSD.k", value=rules.value("pSD.k") + GRID * GRID))
+             doctored("pSD.k", value=rules.value("pSD.k") + GRID * GRID),
+             doctored("MIM.f", value=rules.value("MIM.f") + MIM_WIDTH * GRID))
     lines, passed = check(WORK / "area_raised", table)
     assert not passed
     for rule in table:
@@ -195,38 +197,123 @@ def test_table_area_that_cannot_be_drawn_stops_the_check(tmp_path):
         write_structures(tmp_path / "rulecheck.gds", table)
 
 
-@pytest.mark.parametrize("name", ["Act.d", "Gat.e", "pSD.k", "M1.d", "M2.d"])
-def test_area_structures_are_one_grid_square_apart(name):
+def area_structures(rule):
+    """The shapes of the area structures of rule on its layer, at and below the value."""
     layout = db.Layout()
     layout.dbu = 0.001
-    rule = rules.RULES[name]
     found = []
     for short in (0, GRID):
-        cell = layout.create_cell(f"{name}_{short}")
-        PATTERNS[name].draw(cell, rule, short)
+        cell = layout.create_cell(f"{rule.name}_{short}")
+        PATTERNS[rule.name].draw(cell, rule, short)
         region = db.Region(cell.begin_shapes_rec(layout.layer(*layer(rule.layers[0]))))
         found.append(region & db.Region(OVER_ORIGIN))
-    at, below = found
+    return found
+
+
+@pytest.mark.parametrize("name", ["Act.d", "Gat.e", "pSD.k", "M1.d", "M2.d", "M3.d", "M4.d", "M5.d"])
+def test_area_structures_are_one_grid_square_apart(name):
+    rule = rules.RULES[name]
+    at, below = area_structures(rule)
     assert at.area() == rule.value and below.area() == rule.value - GRID * GRID
     assert below.bbox() == at.bbox() and (at - below).bbox().width() == GRID
 
 
+# A MIM.a square is 1.2996 um² and the next grid rectangle 1.3053 um², so no
+# MIM of exactly the MIM.f area is MIM.a wide. Its structures are lines of
+# MIM.a width one grid row apart that bracket the value.
+
+@pytest.mark.parametrize("value", [1300000, 1305300, 1305325])
+def test_mim_area_structures_bracket_the_value(value):
+    at, below = area_structures(doctored("MIM.f", value=value))
+    assert at.bbox().width() == below.bbox().width() == MIM_WIDTH
+    assert below.area() < value <= at.area() and at.area() - below.area() == MIM_WIDTH * GRID
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="no MIM of 1.3 um² is 1.14 um wide everywhere, so MIM.f is held only to one grid row "
+                          "of 1.14 um by 5 nm, and a value one grid square higher draws the same structures")
+def test_mim_area_one_grid_square_higher_draws_another_structure():
+    at, _ = area_structures(rules.RULES["MIM.f"])
+    raised, _ = area_structures(doctored("MIM.f", value=rules.value("MIM.f") + GRID * GRID))
+    assert raised.area() != at.area()
+
+
+def test_mim_area_shorter_than_its_width_stops_the_check(tmp_path):
+    table = (doctored("MIM.f", value=MIM_WIDTH * MIM_WIDTH),)
+    with pytest.raises(RuleCheckError, match="structure of MIM.f can't be drawn: one grid step below 1299600 nm²"):
+        write_structures(tmp_path / "rulecheck.gds", table)
+
+
 # ----------------------------------------------------------------------------
-# Wide lines side by side (M1.e and M2.e of the kit's main deck)
+# Pads
 # ----------------------------------------------------------------------------
 
-# Both lines wider than the threshold, at the least space of M1.b or M2.b,
-# and for comparison a narrow line at the same space beside a wide one
+# Each pad is set by its layer's least area, its least width or the cut's
+# margin, whichever asks the most
+@pytest.mark.parametrize("pad, cut, side", [
+    ("Metal2",     "Via1",     380),
+    ("Metal5",     "Via4",     380),
+    ("Metal5",     "TopVia1",  620),
+    ("TopMetal1",  "TopVia1",  1640),
+])
+def test_pad_side_meets_area_width_and_margin(pad, cut, side):
+    assert pad_side(pad, cut) == side
+
+
+def test_every_pad_holds_its_cut_with_margin():
+    for cut, (size_rule, margins) in LANDINGS.items():
+        for pad, margin_rule in margins.items():
+            assert pad_side(pad, cut) >= rules.value(size_rule) + 2 * rules.value(margin_rule), (pad, cut)
+
+
+@pytest.mark.parametrize("box, side, grown_to", [
+    ((0, 0, 2100, 1260),  1640,  (0,    -190,  2100, 1450)),
+    ((0, 0, 1260, 2100),  1640,  (-190, 0,     1450, 2100)),
+    ((0, 0, 1635, 1640),  1640,  (-5,   0,     1640, 1640)),
+    ((0, 0, 1640, 1645),  1640,  (0,    0,     1640, 1645)),
+])
+def test_widened_reaches_the_side_on_the_grid(box, side, grown_to):
+    assert widened(db.Box(*box), side) == db.Box(*grown_to)
+
+
+# ----------------------------------------------------------------------------
+# Probes of the main deck: wide lines side by side, and cuts in MIM
+# ----------------------------------------------------------------------------
+
+# Both lines wider than the threshold, at the least space of Mn.b, and for
+# comparison a narrow line at the same space beside a wide one
 WIDE_PAIRS = {
     "M1.e":  ("Metal1", 310, 180),
     "M2.e":  ("Metal2", 400, 210),
+    "M3.e":  ("Metal3", 400, 210),
+    "M4.e":  ("Metal4", 400, 210),
+    "M5.e":  ("Metal5", 400, 210),
 }
 PAIR_RUN = 2000
 
+# A MIM device with its cut one grid step short of each rule, in nm. Within
+# MIM, Vmim stands for TopVia1 (SG13G2 Layout Rules, section 6.11); the same
+# device with TopVia1 is the comparison.
+CUT_PROBES = {
+    #          MIM                         cuts                                       TopMetal1
+    "MIM.d":  ((-355, -360,  785,  785),   ((0, 0, 420, 420),),                       (-610, -610, 1030, 1030)),
+    "TV1.a":  ((-360, -360,  780,  785),   ((0, 0, 415, 415),),                       (-610, -610, 1030, 1030)),
+    "TV1.b":  ((-360, -360, 1615,  785),   ((0, 0, 420, 420), (835, 0, 1255, 420)),   (-420, -610, 1675, 1030)),
+    "TV1.d":  ((-360, -360,  780,  785),   ((0, 0, 420, 420),),                       (-415, -420, 1225, 1220)),
+}
+
+
+def cut_probe(cell, rule, name):
+    mim, cuts, plate = CUT_PROBES[rule]
+    put(cell, "Metal5", grown(put(cell, "MIM", db.Box(*mim)), rules.value("MIM.c")))
+    for cut in cuts:
+        put(cell, name, db.Box(*cut))
+    put(cell, "TopMetal1", db.Box(*plate))
+
 
 @pytest.fixture(scope="module")
-def wide_pairs():
-    """Markers of the main deck in each wide pair and its narrow comparison: {(rule, case): markers}."""
+def probes():
+    """Markers of the main deck in each probe: {(rule, case): markers}."""
     layout = db.Layout()
     layout.dbu = 0.001
     drawn = []
@@ -236,10 +323,15 @@ def wide_pairs():
             put(cell, metal, db.Box(0, 0, width, PAIR_RUN))
             put(cell, metal, db.Box(width + space, 0, width + space + second, PAIR_RUN))
             drawn.append((name, case, cell))
+    for name in CUT_PROBES:
+        for case in ("TopVia1", "Vmim"):
+            cell = layout.create_cell(f"{name}_{case}".replace(".", "_"))
+            cut_probe(cell, name, case)
+            drawn.append((name, case, cell))
     _, structures = place(layout, drawn)
-    folder = WORK / "wide_pairs"
-    write_layout(layout, folder / "wide_pairs.gds")
-    path = run_decks(folder / "wide_pairs.gds", folder, decks=DECKS[:1])["main"]
+    folder = WORK / "probes"
+    write_layout(layout, folder / "probes.gds")
+    path = run_decks(folder / "probes.gds", folder, decks=DECKS[:1])["main"]
     report = read_report(path, "main")
     found = {(structure.category, structure.case): [marker for marker in report.markers
                                                     if touches(marker.box, structure.extent)]
@@ -247,11 +339,11 @@ def wide_pairs():
     return report, found
 
 
-def test_wide_pair_run_is_sound(wide_pairs):
-    report, found = wide_pairs
-    assert {"M1.e", "M2.e", "M1.b", "M2.b"} <= report.declared
-    assert summary(found["M1.e", "one narrow"]) == "M1.e x1"
-    assert summary(found["M2.e", "one narrow"]) == "M2.e x1"
+def test_wide_pair_run_is_sound(probes):
+    report, found = probes
+    assert set(WIDE_PAIRS) | {name[:2] + ".b" for name in WIDE_PAIRS} <= report.declared
+    for name in WIDE_PAIRS:
+        assert summary(found[name, "one narrow"]) == f"{name} x1"
 
 
 def wide_pair_miss(rule, metal, wide, space, value):
@@ -261,10 +353,34 @@ def wide_pair_miss(rule, metal, wide, space, value):
 
 
 @pytest.mark.parametrize("rule", [wide_pair_miss("M1.e", "Metal1", "0.31", "0.18", "0.22"),
-                                  wide_pair_miss("M2.e", "Metal2", "0.40", "0.21", "0.24")])
-def test_two_wide_lines_flagged(wide_pairs, rule):
-    _, found = wide_pairs
+                                  wide_pair_miss("M2.e", "Metal2", "0.40", "0.21", "0.24"),
+                                  wide_pair_miss("M3.e", "Metal3", "0.40", "0.21", "0.24"),
+                                  wide_pair_miss("M4.e", "Metal4", "0.40", "0.21", "0.24"),
+                                  wide_pair_miss("M5.e", "Metal5", "0.40", "0.21", "0.24")])
+def test_two_wide_lines_flagged(probes, rule):
+    _, found = probes
     assert f"{rule} x1" in summary(found[rule, "both wide"])
+
+
+@pytest.mark.parametrize("rule", list(CUT_PROBES))
+def test_topvia1_in_mim_probe_is_sound(probes, rule):
+    _, found = probes
+    assert rule in {marker.category for marker in found[rule, "TopVia1"]}
+
+
+def vmim_miss(rule, text):
+    reason = (f"the main deck reads {rule} on TopVia1 alone and finds no marker on a Vmim in MIM "
+              f"one grid step short of it ({text})")
+    return pytest.param(rule, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
+
+
+@pytest.mark.parametrize("rule", [vmim_miss("MIM.d", "MIM around the cut 0.355 um, MIM.d asks 0.36 um"),
+                                  vmim_miss("TV1.a", "a cut 0.415 um wide, TV1.a asks 0.42 um"),
+                                  vmim_miss("TV1.b", "two cuts 0.415 um apart, TV1.b asks 0.42 um"),
+                                  vmim_miss("TV1.d", "TopMetal1 around the cut 0.415 um, TV1.d asks 0.42 um")])
+def test_vmim_in_mim_flagged(probes, rule):
+    _, found = probes
+    assert rule in {marker.category for marker in found[rule, "Vmim"]}
 
 
 # ----------------------------------------------------------------------------

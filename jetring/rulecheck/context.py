@@ -8,6 +8,7 @@ import klayout.db as db
 
 from ..devices.shapes import grown, put
 from ..devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
+from ..layers import layer
 from ..rules import GRID, snap, value
 from . import RuleCheckError
 
@@ -54,13 +55,88 @@ def centred(cut, size, side):
     return db.Box(cut.left - offset, cut.bottom - offset, cut.left - offset + side, cut.bottom - offset + side)
 
 
-ACTIV_PAD     = square(value("Act.d"))
-POLY_PAD      = square(value("Gat.e"))
-METAL1_PAD    = square(value("M1.d"))
-METAL2_PAD    = square(value("M2.d"))
+def widened(box, side):
+    """box grown evenly on the grid until it is at least side wide each way."""
+    dx = snap(-(-max(0, side - box.width()) // 2))
+    dy = snap(-(-max(0, side - box.height()) // 2))
+    return grown(box, dx, dy)
 
-PADS          = {"GatPoly": POLY_PAD, "Metal1": METAL1_PAD, "Metal2": METAL2_PAD}
-LANDINGS      = {"Cont": ("GatPoly", "Metal1"), "Via1": ("Metal1", "Metal2")}
+
+ACTIV_PAD     = square(value("Act.d"))
+METAL1_PAD    = square(value("M1.d"))
+
+# Least width and least area of each layer that a cut lands on
+LINES = {
+    #              width     area
+    "GatPoly":    ("Gat.a",  "Gat.e"),
+    "Metal1":     ("M1.a",   "M1.d"),
+    "Metal2":     ("M2.a",   "M2.d"),
+    "Metal3":     ("M3.a",   "M3.d"),
+    "Metal4":     ("M4.a",   "M4.d"),
+    "Metal5":     ("M5.a",   "M5.d"),
+    "TopMetal1":  ("TM1.a",  None),
+}
+
+# Each cut with the layers it joins and the widest margin that each asks
+LANDINGS = {
+    #              size      layers and margins
+    "Cont":       ("Cnt.a",  {"GatPoly":  "Cnt.d",  "Metal1":     "M1.c1"}),
+    "Via1":       ("V1.a",   {"Metal1":   "V1.c1",  "Metal2":     "M2.c1"}),
+    "Via2":       ("V2.a",   {"Metal2":   "V2.c1",  "Metal3":     "M3.c1"}),
+    "Via3":       ("V3.a",   {"Metal3":   "V3.c1",  "Metal4":     "M4.c1"}),
+    "Via4":       ("V4.a",   {"Metal4":   "V4.c1",  "Metal5":     "M5.c1"}),
+    "TopVia1":    ("TV1.a",  {"Metal5":   "TV1.c",  "TopMetal1":  "TV1.d"}),
+}
+
+
+def line_length(name, width):
+    """Length of a line of name that meets the layer's least area and is no shorter than its least width."""
+    width_rule, area_rule = LINES[name]
+    return max(length_for(width, area_rule) if area_rule else RUN, value(width_rule))
+
+
+def pad_side(name, cut):
+    """Side of a square pad of name around a cut: its least area and width, and the cut's margin."""
+    width_rule, area_rule = LINES[name]
+    size_rule, margins = LANDINGS[cut]
+    sides = [value(width_rule), value(size_rule) + 2 * value(margins[name])]
+    if area_rule:
+        sides.append(square(value(area_rule)))
+    return snap(max(sides))
+
+
+# ----------------------------------------------------------------------------
+# MIM
+# ----------------------------------------------------------------------------
+
+MIM_WIDTH     = value("MIM.a")
+MIM_LENGTH    = max(length_for(MIM_WIDTH, "MIM.f"), MIM_WIDTH)
+
+
+def centred_cut(box):
+    """A cut of TopVia1 size in the middle of box, on the grid."""
+    size = value("TV1.a")
+    left = box.left + (box.width() - size) // (2 * GRID) * GRID
+    bottom = box.bottom + (box.height() - size) // (2 * GRID) * GRID
+    return db.Box(left, bottom, left + size, bottom + size)
+
+
+def top_plate(cell, cuts, name="Vmim"):
+    """Cuts on name under one TopMetal1 that encloses them by TV1.d and is at least TM1.a wide: TopMetal1 box."""
+    extent = db.Box()
+    for cut in cuts:
+        extent += put(cell, name, cut)
+    return put(cell, "TopMetal1", widened(grown(extent, value("TV1.d")), value("TM1.a")))
+
+
+# As in the kit's cap_cmim, Vmim joins TopMetal1 to the MIM plate. Beyond
+# grid and angle checks the decks read Vmim only in MIM.h, as TopVia1.
+
+def mim_device(cell):
+    """Metal5 around the cell's MIM by MIM.c, a Vmim in the middle of each MIM shape and TopMetal1 over them."""
+    mims = db.Region(cell.shapes(cell.layout().layer(*layer("MIM"))))
+    put(cell, "Metal5", grown(mims.bbox(), value("MIM.c")))
+    top_plate(cell, [centred_cut(mim.bbox()) for mim in mims.each()])
 
 
 # ----------------------------------------------------------------------------
@@ -92,10 +168,10 @@ def tied_nwell(cell, left, reach):
 
 
 def cut_with_pads(cell, name, cut, size, pads=None):
-    """A cut with a square pad of least area on each layer of pads, by default both layers it joins."""
+    """A cut with a square pad on each layer of pads, by default both layers it joins."""
     put(cell, name, cut)
-    for pad in pads or LANDINGS[name]:
-        put(cell, pad, centred(cut, size, PADS[pad]))
+    for pad in pads or LANDINGS[name][1]:
+        put(cell, pad, centred(cut, size, pad_side(pad, name)))
 
 
 def transistor(cell, left=None, right=None, below=None, above=None, length=None):
@@ -120,10 +196,13 @@ def abutted_tie(cell):
     return activ, p_side
 
 
-def via_line(cell, metal, left, right, cap, area_rule):
-    """Via1 at the end of a line of metal with side margins left and right, and a pad on the other metal."""
-    size = value("V1.a")
+def via_line(cell, name, metal, left, right, cap):
+    """A cut of name at the end of a line of metal with side margins left and right, and a pad on the other layer.
+
+    A line narrower than its layer's least width is widened on the right."""
+    size_rule, margins = LANDINGS[name]
+    size = value(size_rule)
     cut = db.Box(0, 0, size, size)
-    other = "Metal1" if metal == "Metal2" else "Metal2"
-    cut_with_pads(cell, "Via1", cut, size, (other,))
-    put(cell, metal, db.Box(-left, -cap, size + right, length_for(size + left + right, area_rule) - cap))
+    cut_with_pads(cell, name, cut, size, [pad for pad in margins if pad != metal])
+    right = max(right, value(LINES[metal][0]) - size - left)
+    put(cell, metal, db.Box(-left, -cap, size + right, line_length(metal, size + left + right) - cap))

@@ -110,11 +110,13 @@ def judge(structures, reports, table=rules.TABLE, patterns=PATTERNS):
 def report_lines(outcomes, stray, seconds=None):
     """One line a deck category, one a differing entry or stray marker, and the verdict: (lines, passed)."""
     label = max([len(outcome.category) for outcome in outcomes] + [4])
+    number = max([len(str(outcome.value)) for outcome in outcomes] + [5])
     at = max([len(outcome.at) for outcome in outcomes] + [8])
-    lines = [f"{'rule':<{label}}  {'value':>6}  {'at value':<{at}}  below value"]
+    lines = [f"{'rule':<{label}}  {'value':>{number}}  {'at value':<{at}}  below value"]
     for outcome in outcomes:
         mark = "" if outcome.passed else "  FAIL"
-        lines.append(f"{outcome.category:<{label}}  {outcome.value:>6}  {outcome.at:<{at}}  {outcome.below}{mark}")
+        lines.append(f"{outcome.category:<{label}}  {outcome.value:>{number}}  {outcome.at:<{at}}  "
+                     f"{outcome.below}{mark}")
     for outcome in outcomes:
         if outcome.differs:
             lines.append(f"{outcome.category} table entry states {outcome.differs}  FAIL")

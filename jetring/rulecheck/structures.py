@@ -15,9 +15,9 @@ from ..devices.shapes import grown, put
 from ..devices.ties import TIE_HEIGHT, nwell_tie, substrate_tie
 from ..rules import GRID, snap, value
 from . import AT, BELOW, TOP, RuleCheckError
-from .context import (ACTIV_PAD, METAL1_PAD, RUN, TIE_LENGTH, abutted_tie, area_sides, centred,
-                      cut_with_pads, length_for, nwell_around, tie_below, tied_nwell, transistor,
-                      via_line)
+from .context import (ACTIV_PAD, LANDINGS, LINES, METAL1_PAD, MIM_LENGTH, MIM_WIDTH, RUN, TIE_LENGTH,
+                      abutted_tie, area_sides, centred, centred_cut, cut_with_pads, length_for, mim_device,
+                      nwell_around, tie_below, tied_nwell, top_plate, transistor, via_line, widened)
 
 # ----------------------------------------------------------------------------
 # Values
@@ -56,36 +56,54 @@ class Pattern:
     run:     int = 0
 
 
-def width_pattern(name, area_rule=None, tied=False):
-    """One line of name, its width short, long enough for area_rule."""
+def width_pattern(name, area_rule=None, around=None):
+    """One line of name, its width short, long enough for area_rule and no shorter than the table width."""
     def draw(cell, rule, short):
         width = rule.value - short
-        length = length_for(width, area_rule) if area_rule else RUN
+        length = max(length_for(width, area_rule) if area_rule else RUN, rule.value)
         put(cell, name, db.Box(0, 0, width, length))
-        if tied:
-            tie_below(cell)
+        if around:
+            around(cell)
     return Pattern("width", (name,), draw)
 
 
-def space_pattern(name, width_rule, area_rule=None):
-    """Two lines of name at least width wide, their space short."""
+def space_pattern(name, width_rule, area_rule=None, around=None):
+    """Two lines of name at least width wide and long, their space short."""
     def draw(cell, rule, short):
         width = value(width_rule)
-        length = length_for(width, area_rule) if area_rule else RUN
+        length = max(length_for(width, area_rule) if area_rule else RUN, width)
         left = width + rule.value - short
         put(cell, name, db.Box(0, 0, width, length))
         put(cell, name, db.Box(left, 0, left + width, length))
+        if around:
+            around(cell)
     return Pattern("space", (name,), draw)
 
 
-def area_pattern(name, tied=False):
+def area_pattern(name, around=None):
     """A rectangle of exactly the table area, below it the same with one grid square cut from a corner."""
     def draw(cell, rule, short):
         width, height = area_sides(rule.value)
         notch = db.Box(width - short, height - short, width, height)
         put(cell, name, db.Region(db.Box(0, 0, width, height)) - db.Region(notch))
-        if tied:
-            tie_below(cell)
+        if around:
+            around(cell)
+    return Pattern("area", (name,), draw)
+
+
+# Where no shape of exactly the table area is as wide as the layer's least
+# width, a line at that width brackets the area within one grid row.
+
+def line_area_pattern(name, width_rule, around=None):
+    """A line of name width_rule wide and just long enough for the table area, below it one grid step shorter."""
+    def draw(cell, rule, short):
+        width = value(width_rule)
+        length = snap(-(-rule.value // width))
+        if length - GRID < width:
+            raise RuleCheckError(f"one grid step below {rule.value} nm², a line {width} nm wide is shorter than wide")
+        put(cell, name, db.Box(0, 0, width, length - short))
+        if around:
+            around(cell)
     return Pattern("area", (name,), draw)
 
 
@@ -99,8 +117,10 @@ def wide_space_pattern(name, width_rule, wider, run):
     return Pattern("wide space", (name,), draw, wider, run)
 
 
-def cut_space_pattern(name, size_rule, margins):
-    """Two cuts of name their space short, under pads with the margins {layer: rule}."""
+def cut_space_pattern(name):
+    """Two cuts of name their space short, under a pad on each layer they join, at its margin and least width."""
+    size_rule, margins = LANDINGS[name]
+
     def draw(cell, rule, short):
         size = value(size_rule)
         left = size + rule.value - short
@@ -108,7 +128,7 @@ def cut_space_pattern(name, size_rule, margins):
         put(cell, name, db.Box(0, 0, size, size))
         put(cell, name, db.Box(left, 0, left + size, size))
         for pad, margin_rule in margins.items():
-            put(cell, pad, grown(cuts, value(margin_rule)))
+            put(cell, pad, widened(grown(cuts, value(margin_rule)), value(LINES[pad][0])))
     return Pattern("space", (name,), draw)
 
 
@@ -117,6 +137,25 @@ def cut_width_pattern(name):
     def draw(cell, rule, short):
         cut_with_pads(cell, name, db.Box(0, 0, rule.value - short, rule.value - short), rule.value)
     return Pattern("exact", (name,), draw)
+
+
+# Below the value the cut moves sideways, so that the line keeps its width
+# and the metal's width rule stays out of the way.
+
+def side_margin_pattern(name, metal, cap_rule):
+    """A cut of name at the end of a line of metal, its side margin short and its end margin cap_rule."""
+    def draw(cell, rule, short):
+        side = rule.value
+        via_line(cell, name, metal, side - short, side + short, value(cap_rule))
+    return Pattern("enclosure", (metal, name), draw)
+
+
+def end_margin_pattern(name, metal, side_rule):
+    """A cut of name at the end of a line of metal, its end margin short and its side margins side_rule."""
+    def draw(cell, rule, short):
+        side = value(side_rule)
+        via_line(cell, name, metal, side, side, rule.value - short)
+    return Pattern("enclosure", (metal, name), draw)
 
 
 # ----------------------------------------------------------------------------
@@ -289,27 +328,34 @@ def metal1_endcap(cell, rule, short):
     put(cell, "Metal1", db.Box(0, -cap, width, length_for(width, "M1.d") - cap))
 
 
-# Below the value the via moves sideways, so that the line keeps its width
-# and M2.a stays out of the way.
+# The main deck's MIM.d measures TopVia1 alone, so this device has a TopVia1
+# where the other MIM structures have Vmim.
 
-def metal2_around_via(cell, rule, short):
-    side = rule.value
-    via_line(cell, "Metal2", side - short, side + short, value("M2.c1"), "M2.d")
-
-
-def metal2_endcap(cell, rule, short):
-    side = value("M2.c")
-    via_line(cell, "Metal2", side, side, rule.value - short, "M2.d")
+def mim_around_topvia(cell, rule, short):
+    size, margin = value("TV1.a"), rule.value
+    mim = put(cell, "MIM", db.Box(short - margin, -margin, size + margin + short, MIM_LENGTH - margin))
+    put(cell, "Metal5", grown(mim, value("MIM.c")))
+    top_plate(cell, [db.Box(0, 0, size, size)], "TopVia1")
 
 
-def metal1_around_via(cell, rule, short):
-    side = rule.value
-    via_line(cell, "Metal1", side - short, side + short, value("V1.c1"), "M1.d")
+def metal5_around_mim(cell, rule, short):
+    mim = put(cell, "MIM", db.Box(0, 0, MIM_WIDTH, MIM_LENGTH))
+    metal = grown(mim, rule.value)
+    put(cell, "Metal5", db.Box(metal.left + short, metal.bottom, metal.right, metal.top))
+    top_plate(cell, [centred_cut(mim)])
 
 
-def metal1_endcap_via(cell, rule, short):
-    side = value("V1.c")
-    via_line(cell, "Metal1", side, side, rule.value - short, "M1.d")
+# The device's TopMetal1 lies inside MIM by TM1.b less MIM.e, so that the
+# TopMetal1 beside it keeps TM1.b. Below the value MIM grows towards it.
+
+def topmetal1_to_mim(cell, rule, short):
+    side = value("TM1.a")
+    plate = top_plate(cell, [centred_cut(db.Box(0, 0, side, side))])
+    reach = grown(plate, value("TM1.b") - rule.value)
+    mim = put(cell, "MIM", db.Box(reach.left, reach.bottom, reach.right + short, reach.top))
+    put(cell, "Metal5", grown(mim, value("MIM.c")))
+    left = mim.right + rule.value - short
+    put(cell, "TopMetal1", db.Box(left, plate.bottom, left + side, plate.top))
 
 
 # The lone npn13G2 is clean in both decks, substrate tie without Cont
@@ -362,10 +408,10 @@ PATTERNS = {
     "NW.d":             Pattern("distance",   ("NWell", "N+Activ"),       nwell_to_nactiv),
     "NW.e":             Pattern("enclosure",  ("NWell", "NWellTie"),      nwell_around_tie),
     "NW.f":             Pattern("distance",   ("NWell", "SubstrateTie"),  nwell_to_substrate_tie),
-    "Act.a":            width_pattern("Activ", "Act.d", tied=True),
+    "Act.a":            width_pattern("Activ", "Act.d", around=tie_below),
     "Act.b":            Pattern("space",      ("Activ",),                 activ_space),
     "Act.c":            Pattern("extension",  ("Activ", "GatPoly"),       activ_extension),
-    "Act.d":            area_pattern("Activ", tied=True),
+    "Act.d":            area_pattern("Activ", around=tie_below),
     "Gat.a":            width_pattern("GatPoly"),
     "Gat.b":            space_pattern("GatPoly", "Gat.a"),
     "Gat.c":            Pattern("extension",  ("GatPoly", "Activ"),       gatpoly_extension),
@@ -381,7 +427,7 @@ PATTERNS = {
     "pSD.j":            Pattern("distance",   ("pSD", "NFET"),            psd_to_ngate),
     "pSD.k":            area_pattern("pSD"),
     "Cnt.a":            cut_width_pattern("Cont"),
-    "Cnt.b":            cut_space_pattern("Cont", "Cnt.a", {"GatPoly": "Cnt.d", "Metal1": "M1.c1"}),
+    "Cnt.b":            cut_space_pattern("Cont"),
     "Cnt.c":            Pattern("enclosure",  ("Activ", "Cont"),          activ_around_cont),
     "Cnt.d":            Pattern("enclosure",  ("GatPoly", "Cont"),        gatpoly_around_cont),
     "Cnt.e":            Pattern("distance",   ("Cont", "Activ"),          poly_cont_to_activ),
@@ -395,14 +441,56 @@ PATTERNS = {
     "M1.e":             wide_space_pattern("Metal1", "M1.a", wider=300, run=1000),
     "M2.a":             width_pattern("Metal2"),
     "M2.b":             space_pattern("Metal2", "M2.a"),
-    "M2.c":             Pattern("enclosure",  ("Metal2", "Via1"),         metal2_around_via),
-    "M2.c1":            Pattern("enclosure",  ("Metal2", "Via1"),         metal2_endcap),
+    "M2.c":             side_margin_pattern("Via1", "Metal2", "M2.c1"),
+    "M2.c1":            end_margin_pattern("Via1", "Metal2", "M2.c"),
     "M2.d":             area_pattern("Metal2"),
     "M2.e":             wide_space_pattern("Metal2", "M2.a", wider=390, run=1000),
     "V1.a":             cut_width_pattern("Via1"),
-    "V1.b":             cut_space_pattern("Via1", "V1.a", {"Metal1": "V1.c1", "Metal2": "M2.c1"}),
-    "V1.c":             Pattern("enclosure",  ("Metal1", "Via1"),         metal1_around_via),
-    "V1.c1":            Pattern("enclosure",  ("Metal1", "Via1"),         metal1_endcap_via),
+    "V1.b":             cut_space_pattern("Via1"),
+    "V1.c":             side_margin_pattern("Via1", "Metal1", "V1.c1"),
+    "V1.c1":            end_margin_pattern("Via1", "Metal1", "V1.c"),
+    "V2.a":             cut_width_pattern("Via2"),
+    "V2.b":             cut_space_pattern("Via2"),
+    "V2.c":             side_margin_pattern("Via2", "Metal2", "V2.c1"),
+    "V2.c1":            end_margin_pattern("Via2", "Metal2", "V2.c"),
+    "M3.a":             width_pattern("Metal3"),
+    "M3.b":             space_pattern("Metal3", "M3.a"),
+    "M3.c":             side_margin_pattern("Via2", "Metal3", "M3.c1"),
+    "M3.c1":            end_margin_pattern("Via2", "Metal3", "M3.c"),
+    "M3.d":             area_pattern("Metal3"),
+    "M3.e":             wide_space_pattern("Metal3", "M3.a", wider=390, run=1000),
+    "V3.a":             cut_width_pattern("Via3"),
+    "V3.b":             cut_space_pattern("Via3"),
+    "V3.c":             side_margin_pattern("Via3", "Metal3", "V3.c1"),
+    "V3.c1":            end_margin_pattern("Via3", "Metal3", "V3.c"),
+    "M4.a":             width_pattern("Metal4"),
+    "M4.b":             space_pattern("Metal4", "M4.a"),
+    "M4.c":             side_margin_pattern("Via3", "Metal4", "M4.c1"),
+    "M4.c1":            end_margin_pattern("Via3", "Metal4", "M4.c"),
+    "M4.d":             area_pattern("Metal4"),
+    "M4.e":             wide_space_pattern("Metal4", "M4.a", wider=390, run=1000),
+    "V4.a":             cut_width_pattern("Via4"),
+    "V4.b":             cut_space_pattern("Via4"),
+    "V4.c":             side_margin_pattern("Via4", "Metal4", "V4.c1"),
+    "V4.c1":            end_margin_pattern("Via4", "Metal4", "V4.c"),
+    "M5.a":             width_pattern("Metal5"),
+    "M5.b":             space_pattern("Metal5", "M5.a"),
+    "M5.c":             side_margin_pattern("Via4", "Metal5", "M5.c1"),
+    "M5.c1":            end_margin_pattern("Via4", "Metal5", "M5.c"),
+    "M5.d":             area_pattern("Metal5"),
+    "M5.e":             wide_space_pattern("Metal5", "M5.a", wider=390, run=1000),
+    "TV1.a":            cut_width_pattern("TopVia1"),
+    "TV1.b":            cut_space_pattern("TopVia1"),
+    "TV1.c":            side_margin_pattern("TopVia1", "Metal5", "TV1.c"),
+    "TV1.d":            side_margin_pattern("TopVia1", "TopMetal1", "TV1.d"),
+    "TM1.a":            width_pattern("TopMetal1"),
+    "TM1.b":            space_pattern("TopMetal1", "TM1.a"),
+    "MIM.a":            width_pattern("MIM", "MIM.f", around=mim_device),
+    "MIM.b":            space_pattern("MIM", "MIM.a", "MIM.f", around=mim_device),
+    "MIM.c":            Pattern("enclosure",  ("Metal5", "MIM"),          metal5_around_mim),
+    "MIM.d":            Pattern("enclosure",  ("MIM", "TopVia1"),         mim_around_topvia),
+    "MIM.e":            Pattern("distance",   ("TopMetal1", "MIM"),       topmetal1_to_mim),
+    "MIM.f":            line_area_pattern("MIM", "MIM.a", around=mim_device),
     "npnG2.d.N_Activ":  Pattern("distance",   ("TRANS", "N+Activ"),       npn_to_nactiv),
     "npnG2.d.NWell":    Pattern("distance",   ("TRANS", "NWell"),         npn_to_nwell),
     "npnG2.d1":         Pattern("distance",   ("TRANS", "GatPoly"),       npn_to_gatpoly),
