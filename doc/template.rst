@@ -127,4 +127,6 @@ A slice that holds an npn13G2 puts its CMOS devices, its NWell band and its ties
 
 The template is checked by ``jetring/slicecheck.py`` on every drawn slice, including the TRANS inset of section 4.2, and the rule table by the package ``jetring/rulecheck`` against the kit's two KLayout DRC decks. Both run under ``make test``. The sign-off checks drc, lvs, lef and abutment of ``signoff run signoff/jetring.toml`` judge every slice alone and every pair of slices in every flip.
 
-The kit's main deck does not flag two wide lines that come closer than M1.e or M2.e. Two Metal1 lines 0.31 µm wide and 0.18 µm apart, and two Metal2 lines 0.40 µm wide and 0.21 µm apart, each over a run of 2 µm, gave no marker, while a narrow line at the same space beside a wide one gave one. The wide-line insets of section 2 are therefore held by ``jetring/slicecheck.py`` alone across a slice edge. The two structures stay in ``tests/test_rulecheck.py`` as listed misses, and ``signoff/pending`` carries the gap.
+The kit's main deck does not flag two wide lines that come closer than M1.e to M5.e. Two Metal1 lines 0.31 µm wide and 0.18 µm apart, and two lines of Metal2, Metal3, Metal4 or Metal5 0.40 µm wide and 0.21 µm apart, each over a run of 2 µm, gave no marker, while a narrow line at the same space beside a wide one gave one. The wide-line insets of section 2 are therefore held by ``jetring/slicecheck.py`` alone across a slice edge. The structures stay in ``tests/test_rulecheck.py`` as listed misses, and ``signoff/pending`` carries the gap.
+
+The decks also read TV1.a, TV1.b, TV1.d and MIM.d on TopVia1 only, although the SG13G2 Layout Rules, section 6.11, let Vmim stand for TopVia1 inside a MIM. A Vmim one grid step short of each rule gave no marker. ``tests/test_cap_load.py`` therefore holds the Vmim cuts of cap_load to those four rules, and ``signoff/pending`` carries this gap too.

@@ -12,7 +12,7 @@ import klayout.db as db
 import pytest
 
 from jetring import template
-from jetring.rules import GRID
+from jetring.rules import GRID, value
 from jetring.slicecheck import check
 from jetring.slices import cap_load
 
@@ -168,6 +168,69 @@ def test_vmim_lies_in_the_mim_and_topvia1_outside(copy):
     assert (region(cell, "Vmim") - mim).is_empty()
     assert not region(cell, "TopVia1").is_empty()
     assert (region(cell, "TopVia1") & mim).is_empty()
+
+
+# The kit's decks read TV1.a, TV1.b, TV1.d and MIM.d on TopVia1 only, so
+# these cut rules stand here for the Vmim cuts of the top plate.
+
+def vmim_faults(cell):
+    cuts = region(cell, "Vmim")
+    size = value("TV1.a")
+    found = []
+    if cuts.is_empty():
+        found.append("no Vmim")
+    if any(not polygon.is_box() or polygon.bbox().width() != size or polygon.bbox().height() != size
+           for polygon in cuts.each()):
+        found.append("TV1.a")
+    if not cuts.space_check(value("TV1.b")).is_empty():
+        found.append("TV1.b")
+    if not region(cell, "MIM").enclosing_check(cuts, value("MIM.d")).is_empty() or not (cuts - region(cell, "MIM")).is_empty():
+        found.append("MIM.d")
+    top = region(cell, "TopMetal1")
+    if not top.enclosing_check(cuts, value("TV1.d")).is_empty() or not (cuts - top).is_empty():
+        found.append("TV1.d")
+    return found
+
+
+def corner_cut(cell):
+    """The Vmim cut nearest the lower left corner of the MIM."""
+    return min((shape for shape in shapes(cell, "Vmim").each()), key=lambda shape: (shape.box.left, shape.box.bottom))
+
+
+def test_vmim_cuts_keep_the_topvia1_rules(copy):
+    assert vmim_faults(copy("cap_load")) == []
+
+
+def test_vmim_cut_one_step_large_is_found(copy):
+    cell = copy("cap_load")
+    shape = corner_cut(cell)
+    shape.box = db.Box(shape.box.left, shape.box.bottom, shape.box.right + GRID, shape.box.top)
+    assert "TV1.a" in vmim_faults(cell)
+
+
+def test_vmim_cuts_one_step_close_are_found(copy):
+    cell = copy("cap_load")
+    box = corner_cut(cell).box
+    cuts = region(cell, "Vmim")
+    right = min((polygon.bbox() for polygon in cuts.each() if polygon.bbox().bottom == box.bottom and polygon.bbox().left > box.left),
+                key=lambda found: found.left)
+    step = right.left - box.right - (value("TV1.b") - GRID)
+    for shape in shapes(cell, "Vmim").each():
+        if shape.box == right:
+            shape.box = right.moved(-step, 0)
+    assert "TV1.b" in vmim_faults(cell)
+
+
+# The MIM's left edge and the top plate's lower edge each bind one rule alone
+@pytest.mark.parametrize("layer, rule, down", [("MIM", "MIM.d", False), ("TopMetal1", "TV1.d", True)])
+def test_vmim_enclosure_one_step_short_is_found(copy, layer, rule, down):
+    cell = copy("cap_load")
+    box = corner_cut(cell).box
+    edge = region(cell, layer).bbox()
+    margin = (box.bottom - edge.bottom) if down else (box.left - edge.left)
+    step = margin - value(rule) + GRID
+    put(cell, "Vmim", box.moved(0, -step) if down else box.moved(-step, 0))
+    assert vmim_faults(cell) == [rule]
 
 
 @pytest.mark.parametrize("edge", ["left", "bottom", "right", "top"])
