@@ -4,15 +4,20 @@
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* EN rises at a fixed time. The run is long enough for the start-up and the
-* kept periods at the slow corner, and the post script keeps a fixed count.
-.param enable     = 1n
+* The supplies ramp up from zero, and EN rises at a fixed time after the
+* stopped ring has settled. At full supply the operating point of a ring of
+* 26 npn13G2 does not converge, because the thermal node of the device model
+* turns NaN on the first iteration, so every ring takes this start. The run
+* is long enough for the start-up and the kept periods at the slow corner,
+* and the post script keeps a fixed count.
+.param enable     = 3n
+.param ramp       = 0.5n
 .param edge       = 20p
 .param stop       = 100n
 .param max_step   = 2p
 .param chain_half = 1n
 ven   en    0  pwl(0 0 {enable} 0 {enable + edge} {vdd})
-vdd   vdd   0  {vdd}
+vdd   vdd   0  pwl(0 0 {ramp} {vdd})
 
 * ----------------------------------------------------------------------------
 * Ring
@@ -20,7 +25,7 @@ vdd   vdd   0  {vdd}
 
 * The ring has its own supply, whose current the post script averages. The
 * output drives one cmos_inv, as a divider's input would load it.
-vring  ring_vdd  0         {vdd}
+vring  ring_vdd  0         pwl(0 0 {ramp} {vdd})
 xdut   en        out       ring_vdd  0  ring27_cmos
 xnext  out       next      vdd       0  cmos_inv
 

@@ -69,8 +69,14 @@ def region_of_boxes(found):
     return region
 
 
+def layer_index(cell, name, purpose="drawing"):
+    """The layout's index of a kit layer, or None where nothing is drawn on it; a new layer would upset a fresh layout."""
+    return cell.layout().find_layer(*layer(name, purpose))
+
+
 def region_of(cell, name, purpose="drawing"):
-    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layer(name, purpose))))
+    index = layer_index(cell, name, purpose)
+    return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index))
 
 
 def pins(cell, ports):
@@ -78,8 +84,9 @@ def pins(cell, ports):
     found = {port: {} for port in ports}
     for metal in METALS:
         shapes = region_of(cell, metal, "pin")
-        labels = cell.shapes(cell.layout().layer(*layer(metal, "text")))
-        for label in labels.each(db.Shapes.STexts):
+        index = layer_index(cell, metal, "text")
+        labels = [] if index is None else cell.shapes(index).each(db.Shapes.STexts)
+        for label in labels:
             text = label.text
             if text.string not in found:
                 raise AbstractError(f"{cell.name}: the label {text.string} on {metal} names no port")
@@ -245,7 +252,10 @@ def check(name, ports, blocked, pad):
 # ----------------------------------------------------------------------------
 
 def macro(cell, ports, site=template.SITE_NAME, kind="CORE", pad=None):
-    boundary = db.Region(cell.shapes(cell.layout().layer(*layer(*BOUNDARY))))
+    # A freshly drawn layout sorts its instances only here, before the recursive queries
+    cell.layout().update()
+    index = layer_index(cell, *BOUNDARY)
+    boundary = db.Region() if index is None else db.Region(cell.shapes(index))
     if boundary.count() != 1 or not boundary.is_box():
         raise AbstractError(f"{cell.name}: the boundary is not one box")
     outline = boundary.bbox()

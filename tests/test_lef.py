@@ -11,6 +11,7 @@ import pytest
 from jetring import build, lef, template
 from jetring.layers import BOUNDARY
 from jetring.rules import GRID, value
+from jetring.arrays import ARRAYS
 from jetring.slices import SLICES
 
 from edits import labels, moved_boundary, region, second_boundary, shapes
@@ -181,7 +182,7 @@ def test_site_lef_gives_the_site_size():
 
 def test_committed_lef_equals_a_fresh_run(tmp_path):
     gds, out = tmp_path / "gds", tmp_path / "lef"
-    for name in SLICES:
+    for name in [*SLICES, *ARRAYS]:
         build.write(name, gds)
     assert lef.main(["--gds", str(gds), "--out", str(out)]) == 0
     fresh = sorted(path.name for path in out.glob("*.lef"))

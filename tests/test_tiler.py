@@ -7,9 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from jetring import build, template
+from jetring import build, lef, template
 from jetring.arrays import ARRAYS, kit_ring
-from jetring.arrays.rings import RING_PINS, ring
+from jetring.arrays.rings import PORTS, RING_PINS, ring
 from jetring.arrays.tiler import Array, Pin, TilerError, check_array, cut_spot, labelled_pins, tile
 from jetring.layers import layer
 from jetring.rules import value
@@ -211,6 +211,15 @@ def test_array_ports_in_the_top_cell(name):
         for text in cell.shapes(cell.layout().layer(*layer(metal, "text"))).each(db.Shapes.STexts):
             texts[text.text.string] = metal
     assert texts == {"EN": "Metal2", "OUT": "Metal2", "VDD": "Metal1", "VSS": "Metal1"}
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_array_abstract_is_a_block(name):
+    _, cell = drawn_array(name)
+    text = lef.cell_lef(cell, PORTS, "test", "BLOCK")
+    assert "  CLASS BLOCK ;" in text
+    assert "SITE" not in text and "SYMMETRY" not in text
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")] == list(PORTS)
 
 
 def test_tile_refuses_a_slice_off_the_site_grid():
