@@ -13,7 +13,7 @@
 .param enable   = 3n
 .param ramp     = 0.5n
 .param edge     = 20p
-.param stop     = 100n
+.param stop     = 115n
 .param max_step = 2p
 
 ven   en    0  pwl(0 0 {enable} 0 {enable + edge} {vdd})

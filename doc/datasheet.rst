@@ -73,7 +73,7 @@ The ratio was checked with a schematic sweep in the same chain, ``make sizing`` 
      - 63.0
      - 1.026
 
-On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 7 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
+On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 8 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
 
 The row cmos_inv_balance of ``signoff/jetring.toml`` holds the typical ratio between 0.95 and 1.05.
 
@@ -84,7 +84,7 @@ Three more rows of ``signoff/jetring.toml`` check the bench itself at both corne
 
 The row cmos_inv_fo4_edge holds the 20% to 80% rise of A over that of Y between 0.9 and 1.1. The two edges are equal when the driver is loaded as the device is. The fault fo4_driver_alone of ``signoff/jetring.toml`` removes the three siblings of the device, so that the driver carries the device alone, and this row must fail on it.
 
-The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 7 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
+The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 8 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ The table below sets the size of bicmos_inv beside those of cmos_inv and of the 
    * - sg13g2_inv_1
      - 1.44 × 3.78
      - 5.44
-     - see section 7
+     - see section 8
 
 The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 6 gives the extracted figures of cmos_inv and the kit's inverters.
 
@@ -203,7 +203,7 @@ The deck ``benches/ring_schematic.sp``, run by ``make ring-schematic`` at the ty
      - 4271.6
      - 1.001
 
-The bicmos_inv ring's period is 1.094 times that of the cmos_inv ring unloaded and 0.221 times at 100 fF. These are rings of equal stage count, not of equal input capacitance or area, since bicmos_inv has eight times the input capacitance of cmos_inv and five times its area. The period agrees with the stage figure within 0.5%, so a period taken from the wrong edge or off by a factor of 2 would show. The ring benches of the architecture, section 9.1, will compare the rings on extracted netlists once ring_en, cap_load and the tiler exist.
+The bicmos_inv ring's period is 1.094 times that of the cmos_inv ring unloaded and 0.221 times at 100 fF. These are rings of equal stage count, not of equal input capacitance or area, since bicmos_inv has eight times the input capacitance of cmos_inv and five times its area. The period agrees with the stage figure within 0.5%, so a period taken from the wrong edge or off by a factor of 2 would show. Section 7 compares the tiled rings on extracted netlists.
 
 3.5 The plain inverter, a negative case
 ---------------------------------------
@@ -451,7 +451,7 @@ The extracted netlist adds 2.82 fF of wiring capacitance to A, 2.61 fF to VSS an
 
 The row cap_load_capacitance of ``signoff/jetring.toml`` holds the capacitance between 90 fF and 115 fF. The Process Specification allows the area capacitance 10% either side of the typical value, which gives 90 fF to 110 fF for the drawn MIM, and up to 5 fF of the slice's own wiring is allowed above that. The row cap_load_hand holds the ratio between 0.9 and 1.2. A capacitance off by a factor of 2, or one printed in pF, leaves that band, and so does a hand figure that takes the perimeter figure as 40 fF/µm. The row cannot catch the width and length exchanged, because the hand figure is symmetric in both.
 
-7. Comparison with the kit's inverters
+8. Comparison with the kit's inverters
 ======================================
 
 The kit's sg13g2_inv_1 and sg13g2_inv_2 run in the bench of section 2.3 beside cmos_inv, each in a chain of its own kind, with the same measurements. signoff extracts them from the kit's layout for each run, as it does for any kit cell that a deck instantiates, so nothing of the kit is copied into the project. The fixture configuration ``signoff/kit_inv.toml`` writes the same netlists to ``build/extracted`` for reading, through ``make extract``.

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jetring.measure import ring
+from jetring.measure import ring, wrdata
 
 ROOT        = Path(__file__).resolve().parents[1]
 CASES       = ROOT / "tests" / "cases" / "ring"
@@ -290,7 +290,7 @@ def wave(shape, points, fraction, periods=30):
         values = np.where(np.arange(count) % points < points // 2, 1.1, 0.1)
     else:
         values = np.where(np.mod(cycles, 1) < 0.5, 1.1, 0.1)
-    return ring.Waveforms(Path(f"{shape}_{points}"), cycles * 1e-9, {"node": values})
+    return wrdata.Waveforms(Path(f"{shape}_{points}"), cycles * 1e-9, {"node": values})
 
 
 # A stretch of 1 + 1/(37 pi) makes the period no whole number of samples, so
@@ -454,7 +454,7 @@ def test_bad_chain_fails(chain, counts, words):
 @pytest.mark.parametrize("name, words", [
     ("no_such_file.dat",     "No such file"),
     ("empty.dat",            "empty"),
-    ("header_only.dat",      "fewer than two samples"),
+    ("header_only.dat",      "fewer than 2 samples"),
     ("garbled.dat",          "not a number"),
     ("short_row.dat",        "3 fields"),
     ("nan.dat",              "not finite"),

@@ -10,7 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-TIME              = "time"
+from . import wrdata
+from .wrdata import WaveformError
+
 NODE              = "node"
 OUT               = "out"
 SUPPLY            = "supply"
@@ -38,7 +40,7 @@ LOWEST_CYCLES     = 2
 MIN_PERIODS       = 2 * LOWEST_CYCLES
 
 
-class RingError(RuntimeError):
+class RingError(WaveformError):
     pass
 
 
@@ -46,56 +48,12 @@ class RingError(RuntimeError):
 # Waveform files
 # ----------------------------------------------------------------------------
 
-@dataclass
-class Waveforms:
-    path: Path
-    time: np.ndarray
-    columns: dict
-
-
-def parse_value(path, number, field):
-    try:
-        value = float(field)
-    except ValueError:
-        raise RingError(f"{path}, line {number}: '{field}' is not a number") from None
-    if not math.isfinite(value):
-        raise RingError(f"{path}, line {number}: the value '{field}' is not finite")
-    return value
-
-
 def read_waveforms(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise RingError(f"{path}: {getattr(error, 'strerror', None) or error}") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise RingError(f"{path}: the file is empty")
-
-    (_, names), rows = lines[0], lines[1:]
-    if names[0] != TIME:
-        raise RingError(f"{path}, line 1: the header starts with '{names[0]}', not with {TIME}")
-    if len(set(names)) != len(names):
-        raise RingError(f"{path}, line 1: a column name is repeated")
-    if len(rows) < 2:
-        raise RingError(f"{path}: the waveform holds fewer than two samples")
-
-    values = [[] for _ in names]
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise RingError(f"{path}, line {number}: {len(fields)} fields where the header names {len(names)}")
-        for column, field in zip(values, fields):
-            column.append(parse_value(path, number, field))
-
-    time = np.array(values[0])
-    steps = np.flatnonzero(np.diff(time) <= 0)
-    if steps.size:
-        index = steps[0] + 1
-        raise RingError(f"{path}: time goes from {time[index - 1]:.9g} s to {time[index]:.9g} s "
-                        f"at sample {index + 1}")
-    return Waveforms(path, time, {name: np.array(column) for name, column in zip(names[1:], values[1:])})
+    """A wrdata file with its columns as arrays; at least two samples."""
+    found = wrdata.read_waveforms(path, RingError, least=2)
+    found.time = np.array(found.time)
+    found.columns = {name: np.array(column) for name, column in found.columns.items()}
+    return found
 
 
 def read_ring(path):

@@ -4,15 +4,15 @@
 
 import argparse
 import bisect
-import math
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from . import wrdata
+from .wrdata import WaveformError
 
 SIGNALS        = ("vc", "vb", "ve", "ic")
 LOAD_SIGNAL    = "iload"
-TIME           = "time"
 
 # The kit's predefined npn13G2 with Nx = 1 has one 0.07 um x 0.9 um emitter.
 EMITTERS       = 1
@@ -23,63 +23,12 @@ HIGH_BAND      = 0.7
 EDGE_LEVEL     = 0.5
 
 
-class StressError(RuntimeError):
+class StressError(WaveformError):
     pass
 
 
-# ----------------------------------------------------------------------------
-# Waveform files
-# ----------------------------------------------------------------------------
-
-@dataclass
-class Waveforms:
-    path: Path
-    time: list
-    columns: dict
-
-
-def parse_value(path, number, field):
-    try:
-        value = float(field)
-    except ValueError:
-        raise StressError(f"{path}, line {number}: '{field}' is not a number") from None
-    if not math.isfinite(value):
-        raise StressError(f"{path}, line {number}: the value '{field}' is not finite")
-    return value
-
-
 def read_waveforms(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise StressError(f"{path}: {error.strerror or error}") from None
-    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
-    if not lines:
-        raise StressError(f"{path}: the file is empty")
-
-    (_, names), rows = lines[0], lines[1:]
-    if names[0] != TIME:
-        raise StressError(f"{path}, line 1: the header starts with '{names[0]}', not with {TIME}")
-    if len(set(names)) != len(names):
-        raise StressError(f"{path}, line 1: a column name is repeated")
-    if not rows:
-        raise StressError(f"{path}: the waveform holds no samples")
-
-    values = [[] for _ in names]
-    for number, fields in rows:
-        if len(fields) != len(names):
-            raise StressError(f"{path}, line {number}: {len(fields)} fields where the header names {len(names)}")
-        for column, field in zip(values, fields):
-            column.append(parse_value(path, number, field))
-
-    time = values[0]
-    for index in range(1, len(time)):
-        if time[index] <= time[index - 1]:
-            raise StressError(f"{path}: time goes from {time[index - 1]:.6g} s to {time[index]:.6g} s "
-                              f"at sample {index + 1}")
-    return Waveforms(path, time, dict(zip(names[1:], values[1:])))
+    return wrdata.read_waveforms(path, StressError)
 
 
 # ----------------------------------------------------------------------------
