@@ -172,7 +172,7 @@ The table below sets the size of bicmos_inv beside those of cmos_inv and of the 
      - 5.44
      - see section 8
 
-The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 6 gives the extracted figures of cmos_inv and the kit's inverters.
+The input capacitances of this table are schematic figures of section 3.4, the charge into A over VDD with the Miller charge included. Section 8 gives the extracted figures of cmos_inv and the kit's inverters.
 
 3.4 Schematic ring period
 -------------------------
@@ -450,6 +450,179 @@ The stated bench ``benches/cap_load_charge.sp`` drives A of one extracted cap_lo
 The extracted netlist adds 2.82 fF of wiring capacitance to A, 2.61 fF to VSS and 0.21 fF to VDD. At slow_1p08V_125C the kit's model takes an area capacitance 10% above the typical one, the maximum of 1.65 fF/µm² in the Process Specification. The temperature coefficient of 3.6 ppm/K changes the value by less than 0.04% at 125 °C.
 
 The row cap_load_capacitance of ``signoff/jetring.toml`` holds the capacitance between 90 fF and 115 fF. The Process Specification allows the area capacitance 10% either side of the typical value, which gives 90 fF to 110 fF for the drawn MIM, and up to 5 fF of the slice's own wiring is allowed above that. The row cap_load_hand holds the ratio between 0.9 and 1.2. A capacitance off by a factor of 2, or one printed in pF, leaves that band, and so does a hand figure that takes the perimeter figure as 40 fF/µm. The row cannot catch the width and length exchanged, because the hand figure is symmetric in both.
+
+7. Ring oscillators
+===================
+
+7.1 Design
+----------
+
+A ring of N stages is ring_en followed by N − 1 inverters of one kind, so that EN low holds the ring at rest and EN rising starts it. One cmos_inv after the last stage restores full swing and takes the ring's output OUT. The loaded rings place one cap_load on every stage node, the node that feeds OUT included. The tiler ``jetring/arrays/tiler.py`` abuts the slices from left to right in one row. It joins each output pin to the next input pin with Metal2 on the ring track, passes a cap_load's A on to the next stage, and draws the return wire from the last stage to the A pin of ring_en on Metal3 over the ring track, with one Via2 at each end. The descriptions of the four rings are in ``jetring/arrays/rings.py``. Each ring has a hand-written schematic, a netlist of slices in ``cells/``, and the test ``tests/test_tiler.py`` requires it to join exactly the pins that the tiler joins.
+
+The rings are listed in the table below. The size is that of each block LEF in ``lef/``, and the area per stage is the ring's area divided by its stage count, with ring_en, the loads and the buffer included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - slices
+     - size (µm)
+     - area per stage (µm²)
+   * - ring7_bicmos
+     - ring_en, 6 bicmos_inv, 7 cap_load, cmos_inv
+     - 180.96 × 7.56
+     - 195.4
+   * - ring7_cmos
+     - ring_en, 6 cmos_inv, 7 cap_load, cmos_inv
+     - 120.48 × 7.56
+     - 130.1
+   * - ring27_bicmos
+     - ring_en, 26 bicmos_inv, cmos_inv
+     - 329.76 × 7.56
+     - 92.3
+   * - ring27_cmos
+     - ring_en, 26 cmos_inv, cmos_inv
+     - 67.68 × 7.56
+     - 19.0
+
+Each ring has the ports EN (input, Metal2, the EN pin of ring_en), OUT (output, Metal2, the Y pin of the buffer), and VDD and VSS on the Metal1 rails. Its LEF has class BLOCK, with all other metal as obstruction. In ring_en, EN takes the outer input slot, so that the return wire stops short of it and leaves it open to Metal3 (section 4.3).
+
+7.2 Period bench
+----------------
+
+The benches ``benches/ring7_bicmos.sp``, ``ring7_cmos.sp``, ``ring27_bicmos.sp`` and ``ring27_cmos.sp`` run each ring on the netlist that ``signoff extract`` writes from its layout, at both corners. Each ring has a supply of its own, and OUT drives one cmos_inv. The supplies ramp from zero to VDD in 0.5 ns and EN rises at 3 ns, after the stopped ring has settled. The ramp is needed because at full supply the operating point of ring27_bicmos does not converge. The thermal node of the npn13G2 model turns NaN on the first iteration, and neither gmin nor source stepping recovered at either corner. The runs last 330 ns for the loaded rings, 115 ns for ring27_bicmos and 100 ns for ring27_cmos, which hold the 35 periods that the post script reads with a margin of 13 ns or more at the slow corner. The greatest time step is 5 ps for the loaded rings and 2 ps for the unloaded ones (section 7.5).
+
+The post script ``python3 -m jetring.measure.ring`` reads the waveform of one stage node, the fourth, and of OUT. It skips the first five rising crossings and keeps exactly the next 30 periods, and a run with fewer fails. Crossings are taken at mid-swing of the kept window, with a band of 10% of the swing on either side before an edge counts. The figures it prints are defined as follows.
+
+* period_ps is the mean interval of the kept rising crossings of the stage node, and stage_delay_ps is the period over twice the stage count.
+* swing_v is the highest less the lowest voltage of the stage node over the kept window, over- and undershoot included.
+* supply_current_ua is the mean current of the ring's own supply over the kept window, which holds a whole number of periods, the output buffer included.
+* fft_error_pct compares the FFT peak of the same window with the zero-crossing frequency. The window is resampled at 64 points a period or more, its mean is removed, and it is weighted by a Hann window and padded with zeros to eight times its length or more. A parabola through the logarithms of the three highest bins places the peak. The figure is the worse of the stage node and OUT.
+* period_ratio_to_cmos, printed by the BiCMOS benches, is the ring's period over that of the CMOS ring of the same length, which runs in the same deck from its own supply.
+
+7.3 Results
+-----------
+
+The table below lists the figures printed by the spec check of ``signoff run signoff/jetring.toml`` at each corner, read from each run's ``post.log``. The area per stage is that of section 7.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - corner
+     - period (ps)
+     - stage delay (ps)
+     - swing (V)
+     - supply current (µA)
+     - period over the CMOS ring's
+   * - ring7_bicmos
+     - typ_1p20V_25C
+     - 1454.9
+     - 103.9
+     - 1.237
+     - 1028.6
+     - 0.327
+   * - ring7_cmos
+     - typ_1p20V_25C
+     - 4452.8
+     - 318.1
+     - 1.207
+     - 223.4
+     - 1
+   * - ring27_bicmos
+     - typ_1p20V_25C
+     - 1682.2
+     - 31.15
+     - 1.326
+     - 1507.0
+     - 1.236
+   * - ring27_cmos
+     - typ_1p20V_25C
+     - 1361.0
+     - 25.20
+     - 1.352
+     - 234.5
+     - 1
+   * - ring7_bicmos
+     - slow_1p08V_125C
+     - 2474.1
+     - 176.7
+     - 1.112
+     - 571.3
+     - 0.314
+   * - ring7_cmos
+     - slow_1p08V_125C
+     - 7877.6
+     - 562.7
+     - 1.086
+     - 122.9
+     - 1
+   * - ring27_bicmos
+     - slow_1p08V_125C
+     - 2664.4
+     - 49.34
+     - 1.198
+     - 847.6
+     - 1.214
+   * - ring27_cmos
+     - slow_1p08V_125C
+     - 2194.5
+     - 40.64
+     - 1.220
+     - 129.5
+     - 1
+
+With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.327 times that of ring7_cmos at the typical corner and 0.314 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 4.6 times the supply current, and its area per stage is 1.5 times that of ring7_cmos.
+
+Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.236 times the period of ring27_cmos at the typical corner and 1.214 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the next one's input capacitance of 49.96 fF, eight times the 6.26 fF of a cmos_inv (the schematic figures of the table in section 3.3), and the npn13G2 conducts over only part of the swing at 1.2 V (jetring architecture, section 6.1). The comparison is one of equal stage count. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
+
+The swing of the unloaded rings exceeds VDD because each node overshoots VDD and undershoots VSS through the gate-drain capacitance of the next stage's devices. The loaded nodes, slowed by 100 fF, swing 1.207 V in ring7_cmos and 1.237 V in ring7_bicmos at the typical corner.
+
+7.4 Reference ring of the kit's cells
+-------------------------------------
+
+ring27_kit is built by the tiler's kit ring ``jetring/arrays/kit_ring.py`` from the kit's sg13g2_nand2_1, whose B input takes the ring and whose A input is EN, followed by 26 sg13g2_inv_1 and one sg13g2_inv_1 as the output buffer. The cells are read from the kit's GDS at build time, instanced by reference and never copied into the repository. The track links run on Metal2 through one Via1 on each pin, and the return wire on Metal3. The row is 41.04 µm × 3.78 µm, 5.75 µm² per stage. It is a measurement fixture under ``signoff/kit_ring.toml``, which signs off its drawing and runs the bench ``benches/ring27_kit.sp``, the bench of section 7.2 with the kit's cells, at three corners.
+
+The table below lists its figures beside ring27_cmos, printed by the spec check of ``signoff run signoff/kit_ring.toml`` and read from each run's ``post.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - period (ps)
+     - stage delay (ps)
+     - swing (V)
+     - supply current (µA)
+     - period of ring27_cmos (ps)
+   * - typ_1p20V_25C
+     - 1450.5
+     - 26.86
+     - 1.357
+     - 140.6
+     - 1361.0
+   * - slow_1p08V_125C
+     - 2338.0
+     - 43.30
+     - 1.227
+     - 77.8
+     - 2194.5
+   * - fast_1p32V_m40C
+     - 942.4
+     - 17.45
+     - 1.476
+     - 241.7
+     - not run
+
+ring27_cmos runs 6.2% faster than ring27_kit at the typical corner and 6.1% faster at the slow corner, with 1.67 times its supply current and 3.3 times its area per stage. Of the three unloaded rings of 27 stages, ring27_cmos is the fastest, ring27_kit follows and ring27_bicmos is the slowest.
+
+7.5 Checks of the bench
+-----------------------
+
+The four locked rows ring7_bicmos_fft, ring27_bicmos_fft, ring7_cmos_fft and ring27_cmos_fft bound fft_error_pct at 2%, and every run met them with less than 0.0001%. The FFT window holds exactly 30 periods, so that a strictly periodic waveform puts its peak on the zero-crossing frequency. The row therefore catches miscounted crossings and a period that drifts within the window, not an error that moves both figures together, such as a wrong time axis.
+
+The period of ring27_cmos is compared with a second simulation in the same deck. An open chain of one ring_en and one cmos_inv, each driven by a stage of its own kind and loaded by the next, gives each stage's delay as the mean of its rising and falling 50% delays. Twice the sum over the ring, ring_en once and cmos_inv 26 times, gave 1394.3 ps at the typical corner and 2252.0 ps at the slow corner. The row ring27_cmos_chain holds the period over that figure between 0.9 and 1.15, and it measured 0.976 and 0.974. A period off by a factor of 2 on either side leaves the band. The row ring27_kit_chain does the same for the kit's ring, with 0.957, 0.950 and 0.956 at the three corners. Each ring runs 2.4% to 5.0% faster than its chain. The cause of that difference was not examined.
+
+The greatest time step of ngspice moves the period. The ring27_cmos deck at the typical corner gave 1361.0 ps with a step of 2 ps, 1363.6 ps with 5 ps, 1372.3 ps with 10 ps and 1405.7 ps with 20 ps, in runs by hand on the deck that signoff wrote. The unloaded rings therefore run at 2 ps. The loaded ring7_bicmos deck gave 1454.9 ps at 5 ps and 1454.7 ps at 2.5 ps, so the loaded rings run at 5 ps.
 
 8. Comparison with the kit's inverters
 ======================================

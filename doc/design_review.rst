@@ -70,7 +70,7 @@ The findings of the first review are listed in the table below.
      - The shuttle and kit_ring configurations lack a fast corner, and the pad cannot carry the undivided rate.
      - medium
      - Both configurations get fast_1p32V_m40C, the divider has at least three stages and the pad load is stated.
-     - ``signoff/kit_ring.toml`` runs ring27_kit at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (``doc/datasheet.rst``, section 7.5). The shuttle part is open until the shuttle benches exist.
+     - ``signoff/kit_ring.toml`` runs ring27_kit at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (``doc/datasheet.rst``, section 7.4). The shuttle part is open until the shuttle benches exist.
    * - R11
      - A neighbour's NWell or N+ Activ beside a shared rail lands 1.20 µm from TRANS, short of npnG2.d.
      - medium
