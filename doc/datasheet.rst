@@ -622,7 +622,7 @@ The four locked rows ring7_bicmos_fft, ring27_bicmos_fft, ring7_cmos_fft and rin
 
 The period of ring27_cmos is compared with a second simulation in the same deck. An open chain of one ring_en and one cmos_inv, each driven by a stage of its own kind and loaded by the next, gives each stage's delay as the mean of its rising and falling 50% delays. Twice the sum over the ring, ring_en once and cmos_inv 26 times, gave 1394.3 ps at the typical corner and 2252.0 ps at the slow corner. The row ring27_cmos_chain holds the period over that figure between 0.9 and 1.15, and it measured 0.976 and 0.974. A period off by a factor of 2 on either side leaves the band. The row ring27_kit_chain does the same for the kit's ring, with 0.957, 0.950 and 0.956 at the three corners. Each ring runs 2.4% to 5.0% faster than its chain. The cause of that difference was not examined.
 
-The greatest time step of ngspice moves the period. The ring27_cmos deck at the typical corner gave 1361.0 ps with a step of 2 ps, 1363.6 ps with 5 ps, 1372.3 ps with 10 ps and 1405.7 ps with 20 ps, in runs by hand on the deck that signoff wrote. The unloaded rings therefore run at 2 ps. The loaded ring7_bicmos deck gave 1454.9 ps at 5 ps and 1454.7 ps at 2.5 ps, so the loaded rings run at 5 ps.
+The greatest time step of ngspice moves the period. The ring27_cmos deck at the typical corner gave 1361.0 ps with a step of 2 ps, 1363.6 ps with 5 ps, 1372.3 ps with 10 ps and 1405.7 ps with 20 ps, in separate ngspice runs of the deck that signoff wrote, with only the step changed. The unloaded rings therefore run at 2 ps. The loaded ring7_bicmos deck gave 1454.9 ps at 5 ps and 1454.7 ps at 2.5 ps, so the loaded rings run at 5 ps.
 
 8. Comparison with the kit's inverters
 ======================================

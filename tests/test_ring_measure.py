@@ -52,7 +52,7 @@ FFT_INSIDE  = 1.106
 # The waveform files below are written by the functions of this section.
 # `PYTHONPATH=. build/venv/bin/python tests/test_ring_measure.py` writes them
 # again, and test_case_file_matches_its_generator keeps the two in step. The
-# files of bad input are written by hand.
+# files of bad input are fixed text with no generator.
 
 def text(columns):
     """A wrdata file as ngspice writes it under wr_singlescale and wr_vecnames."""

@@ -115,8 +115,9 @@ def test_schematic_matches_description(name):
         assert nets[port] == [(pin.index, pin.name)]
 
 
-def test_check_array_refuses_far_link():
-    array = Array("probe", ["cmos_inv", "cmos_inv", "cmos_inv"], [(Pin(0, "Y"), Pin(2, "A"))])
+@pytest.mark.parametrize("start, end", [(0, 2), (1, 0), (1, 1)])
+def test_check_array_refuses_a_link_to_no_right_neighbour(start, end):
+    array = Array("probe", ["cmos_inv", "cmos_inv", "cmos_inv"], [(Pin(start, "Y"), Pin(end, "A"))])
     with pytest.raises(TilerError, match="not neighbours"):
         check_array(array, {"cmos_inv": {"A": None, "Y": None}})
 

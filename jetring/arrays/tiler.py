@@ -93,7 +93,7 @@ def check_array(array, cells):
         if pin.name not in cells[array.slices[pin.index]]:
             raise TilerError(f"{array.name}: {array.slices[pin.index]} has no ring pin {pin.name}")
     for start, end in array.links:
-        if end.index != start.index + 1 and start.index != end.index:
+        if end.index != start.index + 1:
             raise TilerError(f"{array.name}: a track link joins slices {start.index} and {end.index}, which are not neighbours")
 
 
