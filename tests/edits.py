@@ -2,6 +2,8 @@
 # edits.py   shape edits shared by the slice tests
 # ----------------------------------------------------------------------------
 
+import re
+
 import klayout.db as db
 
 from jetring import template
@@ -49,3 +51,11 @@ def moved_boundary(cell):
     boundary = shapes(cell, *BOUNDARY)
     for shape in list(boundary.each()):
         shape.box = shape.box.moved(GRID, 0)
+
+
+def nanometres(text):
+    """Nanometres of a SPICE length such as 10.8u."""
+    match = re.fullmatch(r"(\d+(?:\.\d+)?)u", text)
+    if not match:
+        raise ValueError(f"the size '{text}' is no number of um")
+    return round(float(match[1]) * 1000)

@@ -16,7 +16,7 @@ from jetring.rules import GRID, value
 from jetring.slicecheck import check
 from jetring.slices import cap_load
 
-from edits import outline, put, region, shapes
+from edits import nanometres, outline, put, region, shapes
 
 ROOT        = Path(__file__).resolve().parents[1]
 SCHEMATIC   = ROOT / "cells" / "cap_load.spice"
@@ -31,21 +31,13 @@ HAND_FF     = cap_load.hand_ff(cap_load.MIM_WIDTH, cap_load.MIM_LENGTH)
 # Reading the schematic and the bench
 # ----------------------------------------------------------------------------
 
-def microns(text):
-    """Nanometres of a SPICE length such as 10.8u."""
-    match = re.fullmatch(r"([0-9.]+)u", text)
-    if not match:
-        raise ValueError(f"'{text}' is no length in um")
-    return round(float(match[1]) * 1000)
-
-
 def schematic_mim(text):
     """(w, l) in nm of the one cap_cmim of a schematic."""
     found = [line for line in text.splitlines() if line.split()[-3:-2] == ["cap_cmim"]]
     if len(found) != 1:
         raise ValueError(f"the schematic has {len(found)} cap_cmim, not one")
     sizes = dict(word.split("=") for word in found[0].split()[-2:])
-    return microns(sizes["w"]), microns(sizes["l"])
+    return nanometres(sizes["w"]), nanometres(sizes["l"])
 
 
 def bench_mim(text):

@@ -14,7 +14,7 @@ from jetring.layers import layer
 from jetring.rules import GRID
 from jetring.slices import ring_en
 
-from edits import labels, outline, region
+from edits import labels, nanometres, outline, region
 
 ROOT       = Path(__file__).resolve().parents[1]
 SCHEMATIC  = ROOT / "cells" / "ring_en.spice"
@@ -36,13 +36,6 @@ INNER = "inner"
 # ----------------------------------------------------------------------------
 # Reading the schematic
 # ----------------------------------------------------------------------------
-
-def nanometres(text):
-    match = re.fullmatch(r"(\d+(?:\.\d+)?)u", text)
-    if not match:
-        raise ValueError(f"the size '{text}' is no number of um")
-    return round(float(match[1]) * 1000)
-
 
 def schematic_devices(path):
     """MOS devices of the subcircuit ring_en, its nets that are no port named INNER."""
