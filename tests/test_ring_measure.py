@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from functools import partial
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +18,7 @@ ROOT        = Path(__file__).resolve().parents[1]
 CASES       = ROOT / "tests" / "cases" / "ring"
 LIMITS      = ROOT / "signoff" / "jetring.limits.toml"
 FIGURE      = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-PRINTED     = ("period_ps", "frequency_ghz", "swing_v", "supply_current_ua", "stage_delay_ps", "fft_error_pct")
+PRINTED     = ("period_ps", "frequency_ghz", "swing_v", "supply_current_ua", "fft_error_pct")
 
 # Ring cases: 20 samples a period of 500 ps, 11 rising crossings of node
 PERIOD      = 500e-12
@@ -44,6 +45,26 @@ COUNTS      = "1,4"
 # a little past 2% and a little inside
 FFT_PAST    = 1.108
 FFT_INSIDE  = 1.106
+
+# Stage node cases: 5 ps samples and 10 ps linear edges, so that the two
+# samples around a crossing lie on its edge and its interpolation is exact.
+# Each record runs 7.5 periods from the first edge of n1, and every stage
+# has the rising and falling delays RISE and FALL unless a case scales it.
+NODE_STEP   = 5e-12
+NODE_EDGE   = 10e-12
+NODE_FIRST  = 21.37e-12
+NODE_SPAN   = 7.5
+NODE_SKIP   = 1
+NODE_KEPT   = 4
+RING        = 7
+RISE        = 9.3e-12
+FALL        = 7.9e-12
+BASE        = (RISE + FALL) / 2
+
+# Stage sums that lie a little past 1% from one period and a little inside,
+# below one and above; the ring file's period is the stage sum over each
+SUM_PAST    = (0.989, 1.011)
+SUM_INSIDE  = (0.991, 1.009)
 
 
 # ----------------------------------------------------------------------------
@@ -184,6 +205,109 @@ def scaled(factor):
     return tuple((rise * factor, fall * factor) for rise, fall in DELAYS)
 
 
+def slowed(number=None, factor=1.0, stages=RING):
+    """(rise, fall) of each ring stage, RISE and FALL but for one stage scaled by factor."""
+    return [(RISE * factor, FALL * factor) if index == number else (RISE, FALL) for index in range(stages)]
+
+
+def node_edges(delays, seeds, end):
+    """(time, +1 or -1) of each edge of n1 to nN, as each seed on n1 travels round the ring until end.
+
+    Stage k drives n(k + 1) from nk, or from nN for stage 0, after its rising
+    or falling delay delays[k].
+    """
+    found = [[] for _ in delays]
+    for instant, direction in seeds:
+        index = 0
+        while instant <= end:
+            found[index].append((instant, direction))
+            index = (index + 1) % len(delays)
+            direction = -direction
+            instant += delays[index][0 if direction > 0 else 1]
+    return [sorted(edges) for edges in found]
+
+
+def stage_ring(delays, seeds=1):
+    """Samples, node edges and period of a ring that carries seeds edges at once.
+
+    More than one seed is spaced evenly, which is a steady state only where
+    every rising delay equals its falling one.
+    """
+    period = sum(rise + fall for rise, fall in delays) / seeds
+    end = NODE_FIRST + NODE_SPAN * period
+    samples = np.arange(round(end / NODE_STEP) + 1) * NODE_STEP
+    starts = [(NODE_FIRST + number * period / 2, 1 - 2 * (number % 2)) for number in range(seeds)]
+    return samples, node_edges(delays, starts, end), period
+
+
+def node_levels(number):
+    """Low and high level of n(number); each node has levels of its own."""
+    return 0.02 * number, 1.2 - 0.01 * number
+
+
+def trapezoid(samples, edges, low, high):
+    values = np.full(samples.size, low if edges[0][1] > 0 else high)
+    for instant, direction in edges:
+        values += direction * (high - low) * np.clip((samples - instant + NODE_EDGE / 2) / NODE_EDGE, 0, 1)
+    return values
+
+
+def nodes_case(delays, seeds=1, stuck=None, follower=None):
+    # A stuck node makes no edge from its last one before the end of the kept
+    # window on. A follower node is inverted. With one seed, n3 overshoots by
+    # 0.4 V in its first high time, before the kept window, so that only the
+    # window's extremes give its mid-swing level.
+    samples, found, _ = stage_ring(delays, seeds)
+    rises = [instant for instant, direction in found[0] if direction > 0]
+    stop = rises[NODE_SKIP + NODE_KEPT]
+    columns = {"time": samples}
+    for number, edges in enumerate(found, 1):
+        if number == stuck:
+            last = max(instant for instant, _ in edges if instant < stop)
+            edges = [edge for edge in edges if edge[0] < last]
+        values = trapezoid(samples, edges, *node_levels(number))
+        if number == follower:
+            values = sum(node_levels(number)) - values
+        columns[f"n{number}"] = values
+    if seeds == 1:
+        rise, fall = found[2][0][0], found[2][1][0]
+        columns["n3"][np.argmin(abs(samples - (rise + fall) / 2))] += 0.4
+    return columns
+
+
+def ring_file(delays, seeds=1, stage_sum=None):
+    # The node of the ring file is n1 itself, or else a wave whose period is
+    # the node period over stage_sum. Its kept window then opens 1% of a
+    # node period before the second rise of n1, which ends the longest gap
+    # between node edges. A window a little short of NODE_KEPT node periods
+    # still holds NODE_KEPT edges of each kind on every node that way.
+    samples, found, period = stage_ring(delays, seeds)
+    if stage_sum is None:
+        node = trapezoid(samples, found[0], *node_levels(1))
+    else:
+        cycle = period / stage_sum
+        first = NODE_FIRST + 0.99 * period - NODE_SKIP * cycle
+        instants = first + cycle / 2 * np.arange(round(2 * (samples[-1] - first) / cycle))
+        node = trapezoid(samples, [(instant, 1 - 2 * (number % 2)) for number, instant in enumerate(instants)],
+                         0.1, 1.1)
+    return {"time": samples, "node": node, "supply": np.full(samples.size, -200e-6)}
+
+
+STAGE_CASES = {
+    "equal":        slowed(),
+    "enable_slow":  slowed(0, 3),
+    "driver_slow":  slowed(6, 1.138),
+    "stage3_slow":  slowed(3, 1.3),
+    "stage5_slow":  slowed(5, 1.3),
+    "five":         slowed(3, 1.2, stages=5),
+    "three":        slowed(stages=3),
+}
+
+# Three edges at once round a ring of equal stages, each edge one third of
+# the way behind the next
+THREE_EDGES = [(BASE, BASE)] * RING
+
+
 GENERATED = {
     "sine.dat":                     lambda: ring_case(sine(steady(), 0.1, 1.1), sine(steady(start=-0.13), 1.2, 0.0)),
     "square.dat":                   square_case,
@@ -212,7 +336,19 @@ GENERATED = {
     "chain_follower.dat":           lambda: chain_case(follower=True),
     "chain_one_way.dat":            lambda: chain_case(one_way=True),
     "chain_stuck.dat":              lambda: chain_case(stuck=True),
+    "chain_uneven.dat":             lambda: chain_case(((70e-12, 30e-12), (30e-12, 10e-12))),
+    "nodes_three_edges.dat":        lambda: nodes_case(THREE_EDGES, seeds=3),
+    "ring_three_edges.dat":         lambda: ring_file(THREE_EDGES, seeds=3),
+    "nodes_stuck.dat":              lambda: nodes_case(STAGE_CASES["equal"], stuck=5),
+    "nodes_follower.dat":           lambda: nodes_case(STAGE_CASES["equal"], follower=4),
+    "ring_sum_low_past.dat":        lambda: ring_file(STAGE_CASES["equal"], stage_sum=SUM_PAST[0]),
+    "ring_sum_high_past.dat":       lambda: ring_file(STAGE_CASES["equal"], stage_sum=SUM_PAST[1]),
+    "ring_sum_low_inside.dat":      lambda: ring_file(STAGE_CASES["equal"], stage_sum=SUM_INSIDE[0]),
+    "ring_sum_high_inside.dat":     lambda: ring_file(STAGE_CASES["equal"], stage_sum=SUM_INSIDE[1]),
 }
+for case, delays in STAGE_CASES.items():
+    GENERATED[f"nodes_{case}.dat"] = partial(nodes_case, delays)
+    GENERATED[f"ring_{case}.dat"] = partial(ring_file, delays)
 
 
 def write_cases():
@@ -235,10 +371,17 @@ def limit(figure):
     return next(row["max"] for row in rows if row["figure"] == f"ring7_bicmos.{figure}")
 
 
-def figures(name, stages=STAGES, skip=SKIP, periods=PERIODS, reference=None, chain=None, counts=None):
-    lines = ring.report(CASES / name, stages, skip, periods,
-                        reference and CASES / reference, chain and CASES / chain, counts)
+def figures(name, stages=STAGES, skip=SKIP, periods=PERIODS, reference=None, chain=None, counts=None,
+            nodes=None, tapped=()):
+    lines = ring.report(CASES / name, stages, skip, periods, reference and CASES / reference,
+                        chain and CASES / chain, counts, nodes and CASES / nodes, tapped)
     return {match[1]: float(match[2]) for match in map(FIGURE.match, lines) if match}
+
+
+def node_figures(case, nodes=None, ring_name=None, tapped=(), chain=None, counts=None):
+    """Figures of a stage node case, its ring file and nodes file named after it unless given."""
+    return figures(ring_name or f"ring_{case}.dat", len(STAGE_CASES.get(case, THREE_EDGES)), NODE_SKIP,
+                   NODE_KEPT, chain=chain, counts=counts, nodes=nodes or f"nodes_{case}.dat", tapped=tapped)
 
 
 def column(name, column="node", skip=SKIP, periods=PERIODS):
@@ -256,7 +399,6 @@ def test_ideal_wave(name):
     assert found["frequency_ghz"] == pytest.approx(2, rel=1e-6)
     assert found["swing_v"] == pytest.approx(1.0, rel=1e-6)
     assert found["supply_current_ua"] == pytest.approx(200, rel=1e-6)
-    assert found["stage_delay_ps"] == pytest.approx(50, rel=1e-6)
     assert found["fft_error_pct"] < 0.01
 
 
@@ -448,6 +590,163 @@ def test_bad_chain_fails(chain, counts, words):
 
 
 # ----------------------------------------------------------------------------
+# Stage delays
+# ----------------------------------------------------------------------------
+
+def kept_window(case):
+    return ring.measure_ring(CASES / f"ring_{case}.dat", NODE_SKIP, NODE_KEPT).node.window
+
+
+def measured_stages(case):
+    delays = STAGE_CASES.get(case, THREE_EDGES)
+    return ring.measure_stages(CASES / f"nodes_{case}.dat", len(delays), kept_window(case))
+
+
+@pytest.mark.parametrize("case, seeds", [*((case, 1) for case in STAGE_CASES), ("three_edges", 3)])
+def test_node_crossings_fall_between_samples(case, seeds):
+    samples, found, _ = stage_ring(STAGE_CASES.get(case, THREE_EDGES), seeds)
+    instants = np.array([instant for edges in found for instant, _ in edges])
+    offset = np.mod(instants, NODE_STEP)
+    assert np.min(np.minimum(offset, NODE_STEP - offset)) > 0.005 * NODE_STEP
+
+
+@pytest.mark.parametrize("case", STAGE_CASES)
+def test_stage_delays_of_each_case(case):
+    # Every stage holds exactly as many delays of each kind as periods kept,
+    # the least that passes
+    for stage, (rise, fall) in zip(measured_stages(case), STAGE_CASES[case], strict=True):
+        assert [delay * 1e12 for delay in stage.rise] == pytest.approx([rise * 1e12] * NODE_KEPT, rel=1e-9)
+        assert [delay * 1e12 for delay in stage.fall] == pytest.approx([fall * 1e12] * NODE_KEPT, rel=1e-9)
+
+
+def test_stage_figures_of_a_ring_of_equal_stages():
+    found = node_figures("equal")
+    for number in range(RING):
+        assert found[f"stage{number}_rise_ps"] == pytest.approx(RISE * 1e12, rel=1e-6)
+        assert found[f"stage{number}_fall_ps"] == pytest.approx(FALL * 1e12, rel=1e-6)
+    assert found["enable_delay_ps"] == pytest.approx(BASE * 1e12, rel=1e-6)
+    assert found["driver_delay_ps"] == pytest.approx(BASE * 1e12, rel=1e-6)
+    assert found["settled_delay_ps"] == pytest.approx(BASE * 1e12, rel=1e-6)
+    assert found["enable_over_settled"] == pytest.approx(1, rel=1e-6)
+    assert found["driver_over_settled"] == pytest.approx(1, rel=1e-6)
+    assert found["stage_sum_over_period"] == pytest.approx(1, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, enable, driver", [
+    ("enable_slow", 3,     1),
+    ("driver_slow", 1,     1.138),
+])
+def test_slow_enable_and_driver_land_in_their_own_figures(case, enable, driver):
+    found = node_figures(case)
+    assert found["settled_delay_ps"] == pytest.approx(BASE * 1e12, rel=1e-6)
+    assert found["enable_delay_ps"] == pytest.approx(enable * BASE * 1e12, rel=1e-6)
+    assert found["driver_delay_ps"] == pytest.approx(driver * BASE * 1e12, rel=1e-6)
+    assert found["enable_over_settled"] == pytest.approx(enable, rel=1e-6)
+    assert found["driver_over_settled"] == pytest.approx(driver, rel=1e-6)
+
+
+def test_settled_window_leaves_out_the_stage_driving_the_enable_stage():
+    # A window that took in stage 6 would read a driver 1.138 times slow as 1.100
+    found = node_figures("driver_slow")
+    assert found["settled_delay_ps"] == pytest.approx(BASE * 1e12, rel=1e-6)
+    assert found["driver_over_settled"] == pytest.approx(1.138, rel=1e-6)
+    stages = measured_stages("driver_slow")
+    widened = np.mean([stage.delay for stage in stages[3:7]])
+    assert stages[6].delay / widened == pytest.approx(1.100, abs=5e-4)
+
+
+@pytest.mark.parametrize("case", ["stage3_slow", "stage5_slow"])
+def test_slow_settled_stage_at_either_end_of_the_window(case):
+    found = node_figures(case)
+    assert found["settled_delay_ps"] == pytest.approx(1.1 * BASE * 1e12, rel=1e-6)
+    assert found["enable_over_settled"] == pytest.approx(1 / 1.1, rel=1e-6)
+    assert found["driver_over_settled"] == pytest.approx(1 / 1.1, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, tapped, factor", [
+    ("stage3_slow", [3],    1),
+    ("stage5_slow", [5],    1),
+    ("stage3_slow", [5],    1.15),
+    ("stage5_slow", [3],    1.15),
+    ("stage3_slow", [4],    1.15),
+    ("stage3_slow", [0, 6], 1.1),
+])
+def test_tapped_stage_is_left_out_of_the_settled_window(case, tapped, factor):
+    found = node_figures(case, tapped=tapped)
+    assert found["settled_delay_ps"] == pytest.approx(factor * BASE * 1e12, rel=1e-6)
+    assert found["enable_over_settled"] == pytest.approx(1 / factor, rel=1e-6)
+
+
+def test_five_stage_ring_settles_on_stage_3_alone():
+    found = node_figures("five")
+    assert found["settled_delay_ps"] == pytest.approx(1.2 * BASE * 1e12, rel=1e-6)
+    assert found["driver_over_settled"] == pytest.approx(1 / 1.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, tapped, words", [
+    ("three", [],        "3 stages has no settled stage from 3 to 1$"),
+    ("five",  [3],       "5 stages has no settled stage from 3 to 3 that is not tapped"),
+    ("equal", [3, 4, 5], "7 stages has no settled stage from 3 to 5 that is not tapped"),
+])
+def test_empty_settled_window_fails(case, tapped, words):
+    with pytest.raises(ring.RingError, match=words):
+        node_figures(case, tapped=tapped)
+
+
+@pytest.mark.parametrize("name, stage_sum", [
+    ("ring_sum_low_past.dat",  SUM_PAST[0]),
+    ("ring_sum_high_past.dat", SUM_PAST[1]),
+])
+def test_stage_sum_just_past_its_limit_fails(name, stage_sum):
+    with pytest.raises(ring.RingError, match=f"add up to {stage_sum} periods, .* paired wrongly"):
+        node_figures("equal", ring_name=name)
+
+
+@pytest.mark.parametrize("name, stage_sum", [
+    ("ring_sum_low_inside.dat",  SUM_INSIDE[0]),
+    ("ring_sum_high_inside.dat", SUM_INSIDE[1]),
+])
+def test_stage_sum_just_inside_its_limit(name, stage_sum):
+    assert node_figures("equal", ring_name=name)["stage_sum_over_period"] == pytest.approx(stage_sum, rel=1e-6)
+
+
+def test_ring_carrying_three_edges_fails_the_stage_sum():
+    # Each stage pairs and inverts as it should, but one edge round the ring
+    # takes three periods
+    assert all(len(stage.rise) == len(stage.fall) == NODE_KEPT for stage in
+               ring.measure_stages(CASES / "nodes_three_edges.dat", RING, kept_window("three_edges")))
+    with pytest.raises(ring.RingError, match="add up to 3 periods"):
+        node_figures("three_edges")
+
+
+# Taking the first stage of the chain would give 0.172 for both
+@pytest.mark.parametrize("chain, ratio", [("chain.dat", 0.172), ("chain_uneven.dat", 0.43)])
+def test_settled_delay_over_the_chain_inverter(chain, ratio):
+    found = node_figures("equal", chain=chain, counts=[1, 6])
+    assert found["settled_over_chain"] == pytest.approx(ratio, rel=1e-6)
+
+
+def test_no_stage_figures_without_nodes():
+    found = figures("ring_equal.dat", RING, NODE_SKIP, NODE_KEPT, chain="chain.dat", counts=[1, 6])
+    assert list(found) == [*PRINTED, "chain_period_ps", "period_over_chain"]
+
+
+@pytest.mark.parametrize("nodes, stages, words", [
+    ("nodes_missing.dat",  RING, "no column n5"),
+    ("nodes_five.dat",     RING, "no column n6"),
+    ("nodes_unknown.dat",  RING, "'n8' is no stage node"),
+    ("nodes_equal.dat",    5,    "'n6' is no stage node"),
+    ("nodes_garbled.dat",  RING, "line 3: '6.0000000O0e-02' is not a number"),
+    ("no_such_file.dat",   RING, "No such file"),
+    ("nodes_stuck.dat",    RING, "stage 4 from n4 to n5: 4 rising and 3 falling .* too few crossings"),
+    ("nodes_follower.dat", RING, "stage 3 from n3 to n4: its output rises .* does not invert"),
+])
+def test_bad_nodes_fail(nodes, stages, words):
+    with pytest.raises(ring.RingError, match=words):
+        figures("ring_equal.dat", stages, NODE_SKIP, NODE_KEPT, nodes=nodes)
+
+
+# ----------------------------------------------------------------------------
 # Inputs that must fail
 # ----------------------------------------------------------------------------
 
@@ -537,6 +836,59 @@ def test_command_refuses_an_incomplete_chain(words):
     done = run("--stages", STAGES, "--skip", SKIP, "--periods", PERIODS, *words, CASES / "sine.dat")
     assert done.returncode != 0
     assert not done.stdout
+
+
+def test_command_prints_the_stage_figures():
+    done = run("--stages", RING, "--skip", NODE_SKIP, "--periods", NODE_KEPT, "--reference", CASES / "reference.dat",
+               "--chain", CASES / "chain.dat", "--counts", "1,6", "--nodes", CASES / "nodes_equal.dat",
+               "--tapped", "4", CASES / "ring_equal.dat")
+    assert done.returncode == 0, done.stderr
+    names = [match[1] for match in map(FIGURE.match, done.stdout.splitlines()) if match]
+    stages = [f"stage{number}_{edge}_ps" for number in range(RING) for edge in ("rise", "fall")]
+    assert names == [*PRINTED, "reference_period_ps", "period_ratio_to_cmos", "chain_period_ps",
+                     "period_over_chain", *stages, "enable_delay_ps", "driver_delay_ps", "settled_delay_ps",
+                     "enable_over_settled", "driver_over_settled", "stage_sum_over_period", "settled_over_chain"]
+    assert "stage 4 (tapped)" in done.stdout
+    assert "settled over stages 3, 5" in done.stdout
+
+
+def test_command_fails_on_bad_nodes_with_no_figure():
+    done = run("--stages", RING, "--skip", NODE_SKIP, "--periods", NODE_KEPT, "--nodes",
+               CASES / "nodes_follower.dat", CASES / "ring_equal.dat")
+    assert done.returncode == 1
+    assert "does not invert" in done.stderr
+    assert not [line for line in done.stdout.splitlines() if FIGURE.match(line)]
+
+
+@pytest.mark.parametrize("option", ["--stages", "--skip", "--periods"])
+def test_command_names_a_missing_option(option):
+    words = {"--stages": STAGES, "--skip": SKIP, "--periods": PERIODS}
+    done = run(*(word for name, value in words.items() if name != option for word in (name, value)),
+               CASES / "sine.dat")
+    assert done.returncode == 2
+    assert option in done.stderr
+    assert not done.stdout
+
+
+@pytest.mark.parametrize("tapped, words", [
+    ("7",   "--tapped names stage 7"),
+    ("-1",  "--tapped names stage -1"),
+    ("3,3", "names a stage twice"),
+    ("3,x", "not a list of whole numbers"),
+])
+def test_command_refuses_a_tapped_stage_outside_the_ring(tapped, words):
+    done = run("--stages", RING, "--skip", NODE_SKIP, "--periods", NODE_KEPT, "--nodes",
+               CASES / "nodes_equal.dat", f"--tapped={tapped}", CASES / "ring_equal.dat")
+    assert done.returncode == 2
+    assert words in done.stderr
+    assert not done.stdout
+
+
+def test_command_refuses_tapped_without_nodes():
+    done = run("--stages", RING, "--skip", NODE_SKIP, "--periods", NODE_KEPT, "--tapped", "4",
+               CASES / "ring_equal.dat")
+    assert done.returncode == 2
+    assert "--tapped needs --nodes" in done.stderr
 
 
 def test_command_refuses_too_few_periods_for_the_fft():

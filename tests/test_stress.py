@@ -109,6 +109,55 @@ def test_fewer_cycles_than_asked_fails():
 
 
 # ----------------------------------------------------------------------------
+# Edges and values between samples
+# ----------------------------------------------------------------------------
+
+def device(name):
+    return stress.devices("case0", stress.read_waveforms(CASES / name))[0]
+
+
+def test_crossing_on_a_ramp_between_samples():
+    # The emitter less its level runs from -0.6 V to 0.4 V, so it meets
+    # zero 60% of the way from 100 ps to 200 ps
+    time = [0.0, 1e-10, 2e-10, 3e-10]
+    emitter = [0.0, 0.0, 1.2, 1.2]
+    middle = [0.6, 0.6, 0.8, 0.7]
+    assert stress.crossing(time, emitter, middle, 2) * 1e12 == pytest.approx(160, rel=1e-12)
+
+
+def test_edges_between_samples_under_a_moving_collector():
+    # The rise runs from -0.6 V to 0.4 V about half the collector voltage and
+    # the fall from 0.5 V to -0.5 V, each over 100 ps
+    found = stress.edges(device("edges_between_samples.dat"))
+    assert [direction for _, direction in found] == ["rise", "fall"]
+    assert [instant * 1e12 for instant, _ in found] == pytest.approx([160, 450], rel=1e-12)
+
+
+def test_value_at_on_a_slope_between_samples():
+    time = [0.0, 1e-10, 3e-10, 4e-10]
+    values = [0.0, 0.2, 1.0, 1.1]
+    assert stress.value_at(time, values, 2.5e-10) == pytest.approx(0.8, rel=1e-12)
+    assert stress.value_at(time, values, 0.5e-10) == pytest.approx(0.1, rel=1e-12)
+
+
+def test_value_at_outside_the_waveform_fails():
+    with pytest.raises(stress.StressError, match="outside the waveform"):
+        stress.value_at([0.0, 1e-10], [0.0, 1.0], 2e-10)
+
+
+def test_load_capacitance_read_on_slopes():
+    # Falls at 150 ps and 1140 ps and the rise at 640 ps put the edge from
+    # 395 ps to 890 ps, where the emitter reads 0.0975 V and 1.105 V on its
+    # slopes and the load current 0.195 mA and 0.21 mA. The charge is
+    # 60.9875 + 40 + 57.95 fC over a step of 1.0075 V.
+    found = stress.edges(device("ratio_slopes.dat"))
+    assert [instant * 1e12 for instant, _ in found] == pytest.approx([150, 640, 1140], rel=1e-12)
+    capacitance, count = stress.load_capacitance(device("ratio_slopes.dat"), found)
+    assert capacitance * 1e15 == pytest.approx(158.9375 / 1.0075, rel=1e-12)
+    assert count == 1
+
+
+# ----------------------------------------------------------------------------
 # Collector current against load current
 # ----------------------------------------------------------------------------
 

@@ -25,6 +25,14 @@ HYSTERESIS        = 0.1
 # A waveform that swings less than this is flat, in volts
 MIN_SWING         = 1e-3
 
+# Stage nodes n1 to nN, and the first stage of the settled window, which
+# ends at N - 2 so that the stage driving the enable stage stays out of it
+STAGE_NODE        = "n"
+SETTLED_FIRST     = 3
+
+# Stage delays of a ring add up to its period within this share
+SUM_AGREEMENT     = 1e-2
+
 # Zero-crossing periods of the voltage columns agree within this share
 PERIOD_AGREEMENT  = 1e-3
 
@@ -54,6 +62,24 @@ def read_waveforms(path):
     found.time = np.array(found.time)
     found.columns = {name: np.array(column) for name, column in found.columns.items()}
     return found
+
+
+def node_names(stages):
+    return [f"{STAGE_NODE}{number}" for number in range(1, stages + 1)]
+
+
+def read_nodes(path, stages):
+    """A nodes file: time and the stage nodes n1 to nN, nothing else."""
+    waveforms = read_waveforms(path)
+    names = node_names(stages)
+    for name in waveforms.columns:
+        if name not in names:
+            raise RingError(f"{path}: the column '{name}' is no stage node of a ring of {stages} stages, "
+                            f"{names[0]} to {names[-1]}")
+    for name in names:
+        if name not in waveforms.columns:
+            raise RingError(f"{path}: there is no column {name}")
+    return waveforms
 
 
 def read_ring(path):
@@ -275,9 +301,17 @@ class Stage:
         return (np.mean(self.rise) + np.mean(self.fall)) / 2
 
 
-def edges(time, values, name):
-    """(time, +1 or -1) of each crossing of the column's 50% level, in order."""
-    low, high = values.min(), values.max()
+def edges(time, values, name, window=None):
+    """(time, +1 or -1) of each crossing of the column's 50% level, in order.
+
+    The level is mid-swing over the whole record, or over the kept window
+    if one is given.
+    """
+    kept = values if window is None else values[(time >= window.start) & (time <= window.stop)]
+    if kept.size == 0:
+        raise RingError(f"{name}: no sample lies in the kept window from {window.start * 1e9:.6g} ns to "
+                        f"{window.stop * 1e9:.6g} ns")
+    low, high = kept.min(), kept.max()
     if high - low < MIN_SWING:
         raise RingError(f"{name}: the node swings {(high - low) * 1e3:.4g} mV, below {MIN_SWING * 1e3:.4g} mV, "
                         f"so it does not switch both ways")
@@ -327,6 +361,114 @@ def measure_chain(path, counts):
 
 
 # ----------------------------------------------------------------------------
+# Stages of the ring
+# ----------------------------------------------------------------------------
+
+@dataclass
+class RingStage:
+    number: int
+    rise: list
+    fall: list
+
+    @property
+    def rise_delay(self):
+        return np.mean(self.rise)
+
+    @property
+    def fall_delay(self):
+        return np.mean(self.fall)
+
+    @property
+    def delay(self):
+        return (self.rise_delay + self.fall_delay) / 2
+
+
+def ring_stage(name, before, after, window):
+    """Rising and falling delays of one ring stage, from its input edges in the kept window.
+
+    Each input edge is paired with the first output edge after it, which
+    must move the other way.
+    """
+    rise, fall = [], []
+    outputs = [instant for instant, _ in after]
+    for instant, direction in before:
+        if not window.start <= instant < window.stop:
+            continue
+        following = np.searchsorted(outputs, instant, side="right")
+        if following == len(after):
+            break
+        answer, sense = after[following]
+        if sense == direction:
+            word = "rises" if sense > 0 else "falls"
+            raise RingError(f"{name}: its output {word} at {answer * 1e9:.6g} ns after its input "
+                            f"{word} at {instant * 1e9:.6g} ns, so the stage does not invert")
+        (rise if sense > 0 else fall).append(answer - instant)
+    return rise, fall
+
+
+def measure_stages(path, stages, window):
+    """Every stage of the ring over the kept window; stage 0 runs from nN to n1."""
+    waveforms = read_nodes(path, stages)
+    names = node_names(stages)
+    found = {name: edges(waveforms.time, waveforms.columns[name], f"{path} {name}", window) for name in names}
+
+    measured = []
+    for number, (before, after) in enumerate(zip([names[-1], *names[:-1]], names)):
+        name = f"{path} stage {number} from {before} to {after}"
+        rise, fall = ring_stage(name, found[before], found[after], window)
+        if min(len(rise), len(fall)) < window.periods:
+            raise RingError(f"{name}: {len(rise)} rising and {len(fall)} falling delays in the kept window, "
+                            f"fewer than the {window.periods} periods kept, so there are too few crossings")
+        measured.append(RingStage(number, rise, fall))
+    return measured
+
+
+def settled_window(stages, tapped):
+    """Numbers of the settled stages, 3 to N - 2, less the tapped ones."""
+    numbers = [number for number in range(SETTLED_FIRST, stages - 1) if number not in tapped]
+    if not numbers:
+        untapped = " that is not tapped" if tapped else ""
+        raise RingError(f"a ring of {stages} stages has no settled stage from {SETTLED_FIRST} to {stages - 2}"
+                        f"{untapped}")
+    return numbers
+
+
+def stage_figures(path, measured, period, tapped):
+    """Printed lines and figures of the stage delays."""
+    settled_numbers = settled_window(len(measured), tapped)
+    settled = np.mean([measured[number].delay for number in settled_numbers])
+    total = sum(stage.rise_delay + stage.fall_delay for stage in measured) / period
+    if abs(total - 1) > SUM_AGREEMENT:
+        raise RingError(f"{path}: the stage delays add up to {total:.6g} periods, beyond "
+                        f"{SUM_AGREEMENT * 100:.4g}% from one, so the edges are paired wrongly")
+
+    lines = []
+    for stage in measured:
+        mark = " (tapped)" if stage.number in tapped else ""
+        lines.append(f"{path} stage {stage.number}{mark}: rising {stage.rise_delay * 1e12:.6f} ps over "
+                     f"{len(stage.rise)} edges, falling {stage.fall_delay * 1e12:.6f} ps over "
+                     f"{len(stage.fall)} edges")
+    lines.append(f"{path}: settled over stages {', '.join(map(str, settled_numbers))}")
+
+    figures = []
+    for stage in measured:
+        figures += [
+            (f"stage{stage.number}_rise_ps", stage.rise_delay * 1e12),
+            (f"stage{stage.number}_fall_ps", stage.fall_delay * 1e12),
+        ]
+    enable, driver = measured[0].delay, measured[-1].delay
+    figures += [
+        ("enable_delay_ps",       enable * 1e12),
+        ("driver_delay_ps",       driver * 1e12),
+        ("settled_delay_ps",      settled * 1e12),
+        ("enable_over_settled",   enable / settled),
+        ("driver_over_settled",   driver / settled),
+        ("stage_sum_over_period", total),
+    ]
+    return lines, figures, settled
+
+
+# ----------------------------------------------------------------------------
 # Report
 # ----------------------------------------------------------------------------
 
@@ -340,8 +482,8 @@ def describe(ring):
     return lines
 
 
-def report(path, stages, skip, periods, reference=None, chain=None, counts=None):
-    """Printed lines for one ring file and its optional reference and chain."""
+def report(path, stages, skip, periods, reference=None, chain=None, counts=None, nodes=None, tapped=()):
+    """Printed lines for one ring file and its optional reference, chain and stage nodes."""
     ring = measure_ring(path, skip, periods)
     node = ring.node.window
     lines = describe(ring)
@@ -350,7 +492,6 @@ def report(path, stages, skip, periods, reference=None, chain=None, counts=None)
         ("frequency_ghz",     1e-9 / node.period),
         ("swing_v",           node.swing),
         ("supply_current_ua", ring.supply_current * 1e6),
-        ("stage_delay_ps",    node.period / (2 * stages) * 1e12),
         ("fft_error_pct",     worst(ring.columns.values()).fft_error),
     ]
 
@@ -362,6 +503,7 @@ def report(path, stages, skip, periods, reference=None, chain=None, counts=None)
             ("period_ratio_to_cmos", node.period / cmos.node.window.period),
         ]
 
+    found = None
     if chain is not None:
         if sum(counts) != stages:
             raise RingError(f"--counts add up to {sum(counts)} stages, where the ring has {stages}")
@@ -375,6 +517,14 @@ def report(path, stages, skip, periods, reference=None, chain=None, counts=None)
             ("chain_period_ps",   total * 1e12),
             ("period_over_chain", node.period / total),
         ]
+
+    if nodes is not None:
+        measured = measure_stages(nodes, stages, node)
+        stage_lines, stage_values, settled = stage_figures(nodes, measured, node.period, set(tapped))
+        lines += stage_lines
+        figures += stage_values
+        if found is not None:
+            figures.append(("settled_over_chain", settled / found[-1].delay))
 
     return lines + [f"{name} = {value:.6g}" for name, value in figures]
 
@@ -393,6 +543,16 @@ def counts_argument(text):
     return counts
 
 
+def tapped_argument(text):
+    try:
+        numbers = [int(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a list of whole numbers") from None
+    if len(set(numbers)) != len(numbers):
+        raise argparse.ArgumentTypeError(f"'{text}' names a stage twice")
+    return numbers
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m jetring.measure.ring")
     parser.add_argument("file", metavar="FILE", help="wrdata file with columns time, node, out (optional), supply")
@@ -403,6 +563,9 @@ def main(argv=None):
     parser.add_argument("--chain", metavar="FILE", help="open chain: time, its input, then each stage's output")
     parser.add_argument("--counts", type=counts_argument, metavar="C1,C2,...",
                         help="how many of each chain stage the ring holds, in chain order")
+    parser.add_argument("--nodes", metavar="FILE", help="stage nodes: time, then n1 to nN in stage order")
+    parser.add_argument("--tapped", type=tapped_argument, default=[], metavar="K1,K2,...",
+                        help="stages whose output node the output buffer taps")
     args = parser.parse_args(argv)
 
     if args.stages < 1:
@@ -413,8 +576,14 @@ def main(argv=None):
         parser.error(f"--periods must be {MIN_PERIODS} or more, so that the FFT peak stands clear of the mean")
     if (args.chain is None) != (args.counts is None):
         parser.error("--chain and --counts go together")
+    if args.tapped and args.nodes is None:
+        parser.error("--tapped needs --nodes")
+    outside = [number for number in args.tapped if not 0 <= number < args.stages]
+    if outside:
+        parser.error(f"--tapped names stage {outside[0]}, where the stages run from 0 to {args.stages - 1}")
     try:
-        lines = report(args.file, args.stages, args.skip, args.periods, args.reference, args.chain, args.counts)
+        lines = report(args.file, args.stages, args.skip, args.periods, args.reference, args.chain, args.counts,
+                       args.nodes, args.tapped)
     except RingError as error:
         print(f"ring: {error}", file=sys.stderr)
         return 1
