@@ -2,8 +2,11 @@
 # test_table.py   measured table from hand-made sign-off reports
 # ----------------------------------------------------------------------------
 
+import atexit
+import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -11,13 +14,30 @@ import pytest
 from jetring import table
 
 ROOT     = Path(__file__).resolve().parents[1]
-CASES    = ROOT / "tests" / "cases" / "table"
-COMPLETE = CASES / "complete"
+SOURCE   = ROOT / "tests" / "cases" / "table"
 TYP      = "typ_1p20V_25C"
 SLOW     = "slow_1p08V_125C"
 FAST     = "fast_1p32V_m40C"
 HEAD     = ("Cell", "Corner", "Swing (V)", "Supply current (uA)", "Delay (ps)", "Period (ps)",
             "Maximum rate (GHz)", "Run", "Remarks")
+
+
+def staged():
+    """A copy of the cases with their logs named as signoff names them.
+
+    The repository keeps the hand-made logs as .log.txt, since logs of runs
+    are never committed.
+    """
+    folder = Path(tempfile.mkdtemp(prefix="table_cases_"))
+    atexit.register(shutil.rmtree, folder, True)
+    shutil.copytree(SOURCE, folder / "table")
+    for path in (folder / "table").rglob("*.log.txt"):
+        path.rename(path.with_suffix(""))
+    return folder / "table"
+
+
+CASES    = staged()
+COMPLETE = CASES / "complete"
 
 # Every row of the complete case: cell, corner, swing, current, delay,
 # period, rate, run and remarks
