@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_fo4_bench.py   cmos_inv_fo4 figures on ideal stand-in nets
+# test_fo4_bench.py   fanout-of-four figures on ideal stand-in nets
 # ----------------------------------------------------------------------------
 
 import math
@@ -13,6 +13,7 @@ import pytest
 
 ROOT     = Path(__file__).resolve().parents[1]
 BENCH    = ROOT / "benches" / "cmos_inv_fo4.sp"
+KIT      = ROOT / "benches" / "kit_inv_fo4.sp"
 STANDIN  = ROOT / "tests" / "cases" / "fo4" / "standin.sp"
 VDD      = 1.2
 FIGURE   = re.compile(r"^(\w+)\s*=\s*(\S+)")
@@ -51,7 +52,7 @@ def deck(standin):
     """The bench's parameters, run and cmos_inv measures around the stand-in."""
     lines = BENCH.read_text().splitlines()
     first = lines.index("* cmos_inv figures")
-    last = lines.index("* sg13g2_inv_1 figures")
+    last = lines.index(".end")
     parameters = [line for line in lines if line.startswith(".param")]
     supply = [line for line in lines if line.startswith("vdd ")]
     run = [line for line in lines if line.startswith(".tran")]
@@ -118,3 +119,37 @@ def test_open_held_copy_fails(tmp_path):
     for name in ("tphl_hand_ps", "tphl_over_hand"):
         assert figures.get(name) == "failed", name
     assert number(figures, "tplh_over_hand") == pytest.approx(35.0 / EXPECTED["tplh_hand_ps"], rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# The kit's inverters
+# ----------------------------------------------------------------------------
+
+def renamed(text, prefix):
+    """Lines of the cmos_inv bench with its names given the prefix of a kit chain."""
+    text = text.replace("cmos_", f"{prefix}_").replace("vcmos", f"v{prefix}")
+    for name in ("rise_s", "fall_s", "tplh_s", "tphl_s", "input_rise_s", "input_fall_s", "q_", "i_", "r_n", "r_p",
+                 "c_fall", "c_rise", "tphl_", "tplh_", "rise_ps", "fall_ps", "fall_over_rise", "input_over_output",
+                 "cin_", "leak_", "energy_fj"):
+        text = re.sub(rf"(?<![\w.]){name}", f"{prefix}_{name}", text)
+    return text
+
+
+def measures(path, first, last):
+    lines = path.read_text().splitlines()
+    return [" ".join(line.split()) for line in lines[lines.index(first):lines.index(last)] if line.startswith(".meas")]
+
+
+@pytest.mark.parametrize("prefix, first, last", [
+    ("kit1", "* sg13g2_inv_1 figures", "* sg13g2_inv_2 figures"),
+    ("kit2", "* sg13g2_inv_2 figures", ".end"),
+])
+def test_kit_bench_measures_as_cmos_inv(prefix, first, last):
+    ours = [renamed(line, prefix) for line in measures(BENCH, "* cmos_inv figures", ".end")]
+    assert measures(KIT, first, last) == ours
+
+
+def test_benches_share_stimulus_and_run():
+    def shared(path):
+        return [line for line in path.read_text().splitlines() if line.startswith((".param", "vdd ", "vin ", ".tran"))]
+    assert shared(KIT) == shared(BENCH)
