@@ -8,12 +8,13 @@ PYTHON     := $(VENV)/bin/python
 CONFIG     := signoff/jetring.toml
 STRESS     := signoff/stress.toml
 KIT_RING   := signoff/kit_ring.toml
+KIT_INV    := signoff/kit_inv.toml
 NGSPICE    := ngspice
 
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff sizing ring-schematic clean
+.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff table kit-inv sizing ring-schematic clean
 
 all: draw lef signoff
 
@@ -43,7 +44,7 @@ lef-update: lef
 
 extract: draw
 	signoff extract $(CONFIG)
-	signoff extract signoff/kit_inv.toml
+	signoff extract $(KIT_INV)
 
 # ----------------------------------------------------------------------------
 # Checks of the project's own
@@ -59,13 +60,22 @@ test: setup
 	$(PYTHON) -m pytest
 
 # ----------------------------------------------------------------------------
-# Sign-off
+# Sign-off and the measured table
 # ----------------------------------------------------------------------------
 
+# The kit's reference ring signs off no part of the library, so it runs
+# first, and the library's own verdict is the last line printed.
 signoff: draw lef
-	signoff run $(CONFIG)
-	signoff run $(STRESS)
 	signoff run $(KIT_RING)
+	signoff run $(STRESS)
+	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory table
+
+table: setup
+	$(PYTHON) -m jetring.table --out build/table.md build/signoff/kit_ring build/signoff/stress build/signoff/jetring
+
+kit-inv: draw
+	signoff sim $(KIT_INV) kit_inv_fo4
 
 sizing:
 	mkdir -p build/sizing
