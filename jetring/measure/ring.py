@@ -336,7 +336,7 @@ def stage_delays(name, before, after):
             continue
         if sense == direction:
             word = "rises" if sense > 0 else "falls"
-            raise RingError(f"chain stage {name}: its output {word} at {answer * 1e9:.6g} ns after its input "
+            raise RingError(f"{name}: its output {word} at {answer * 1e9:.6g} ns after its input "
                             f"{word} at {instant * 1e9:.6g} ns, so the stage does not invert")
         (rise if sense > 0 else fall).append(answer - instant)
     return rise, fall
@@ -352,7 +352,7 @@ def measure_chain(path, counts):
     found = {name: edges(waveforms.time, waveforms.columns[name], f"{path} {name}") for name in names}
     stages = []
     for before, after, count in zip(names, names[1:], counts):
-        rise, fall = stage_delays(after, found[before], found[after])
+        rise, fall = stage_delays(f"chain stage {after}", found[before], found[after])
         if not rise or not fall:
             raise RingError(f"{path}: chain stage {after} rises {len(rise)} and falls {len(fall)} times "
                             f"after its input {before}, so it does not switch both ways")
@@ -383,29 +383,6 @@ class RingStage:
         return (self.rise_delay + self.fall_delay) / 2
 
 
-def ring_stage(name, before, after, window):
-    """Rising and falling delays of one ring stage, from its input edges in the kept window.
-
-    Each input edge is paired with the first output edge after it, which
-    must move the other way.
-    """
-    rise, fall = [], []
-    outputs = [instant for instant, _ in after]
-    for instant, direction in before:
-        if not window.start <= instant < window.stop:
-            continue
-        following = np.searchsorted(outputs, instant, side="right")
-        if following == len(after):
-            break
-        answer, sense = after[following]
-        if sense == direction:
-            word = "rises" if sense > 0 else "falls"
-            raise RingError(f"{name}: its output {word} at {answer * 1e9:.6g} ns after its input "
-                            f"{word} at {instant * 1e9:.6g} ns, so the stage does not invert")
-        (rise if sense > 0 else fall).append(answer - instant)
-    return rise, fall
-
-
 def measure_stages(path, stages, window):
     """Every stage of the ring over the kept window; stage 0 runs from nN to n1."""
     waveforms = read_nodes(path, stages)
@@ -415,7 +392,8 @@ def measure_stages(path, stages, window):
     measured = []
     for number, (before, after) in enumerate(zip([names[-1], *names[:-1]], names)):
         name = f"{path} stage {number} from {before} to {after}"
-        rise, fall = ring_stage(name, found[before], found[after], window)
+        inside = [edge for edge in found[before] if window.start <= edge[0] < window.stop]
+        rise, fall = stage_delays(name, inside, found[after])
         if min(len(rise), len(fall)) < window.periods:
             raise RingError(f"{name}: {len(rise)} rising and {len(fall)} falling delays in the kept window, "
                             f"fewer than the {window.periods} periods kept, so there are too few crossings")
