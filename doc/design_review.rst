@@ -5,7 +5,7 @@ jetring design review
 1. Scope
 ========
 
-This table follows the findings of the design review of the jetring plan (R1 to R13), the cases of the second review of the plan (C1 to C3) and the findings of the review of the changed plan (D1 to D4). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
+This table follows the findings of the design review of the jetring plan (R1 to R13), the cases of the second review of the plan (C1 to C3), the findings of the review of the changed plan (D1 to D4), the findings on the measurements after the rings (E1 to E5) and the findings on the plan changed for them (F1 to F5). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
 
 2. Findings
 ===========
@@ -25,17 +25,17 @@ The findings of the first review are listed in the table below.
      - The pull-up npn13G2 base discharged to VSS while the load holds the emitter high reverses VEB beyond BVEBO of 1.0 V.
      - high
      - The base discharges into Y, and a locked stress row bounds reverse VEB at 0.9 V.
-     - bicmos_inv discharges the base into Y through XMND (``cells/bicmos_inv.spice``). The row bicmos_inv_veb of ``signoff/stress.toml`` is met at all three corners, with reverse VEB below 0.05 V on the extracted netlist (``doc/datasheet.rst``, section 3.6). pad_drv_veb is open until bicmos_pad_drv exists.
+     - bicmos_inv discharges the base into Y through XMND (``cells/bicmos_inv.spice``). The row bicmos_inv_veb of ``signoff/stress.toml`` is met at all three corners, with reverse VEB below 0.05 V on the netlist extracted with resistance (jetring datasheet, section 3.6). pad_drv_veb is open until bicmos_pad_drv exists.
    * - R2
      - Gate-drain coupling pushes the output below VSS so that VCE exceeds 1.4 V at 1.32 V, and the verdict depends on the input edge.
      - high
      - Stress benches drive each cell from a preceding cell of its kind with its real load, and undershoot is budgeted at 50 mV.
-     - ``benches/bicmos_inv_stress.sp`` drives bicmos_inv from a bicmos_inv with its real load, unloaded and at 100 fF. The row bicmos_inv_vce fails at −40 °C on the typical and slow processes, where Y dips 0.10 V below VSS in the light case, and stands on ``signoff/pending`` with the values. The 50 mV budget held with 100 fF only (``doc/datasheet.rst``, section 3.6). pad_drv_vce is open until bicmos_pad_drv exists.
+     - ``benches/bicmos_inv_stress.sp`` drives bicmos_inv from a bicmos_inv with its real load, unloaded and at 100 fF. On the netlist extracted with resistance the row bicmos_inv_vce fails at −40 °C on the slow process with 1.413 V, where Y dips 0.09 V below VSS in the light case, and stands on ``signoff/pending`` with the value. The typical process at −40 °C gives 1.3997 V. The 50 mV budget held with 100 fF only (jetring datasheet, section 3.6). pad_drv_vce is open until bicmos_pad_drv exists.
    * - R3
      - Collector current reaches 3.6 mA at the fast corner, which a cells configuration never runs.
      - high
      - The stress rows live in signoff/stress.toml with typical, slow and fast corners.
-     - ``signoff/stress.toml`` judges the stress rows at the typical, slow and fast corners, at 1.32 V and at −40 °C and 125 °C. The collector current of bicmos_inv peaks at 2.9 mA per emitter at the fast process and 125 °C, and the row bicmos_inv_ic_hand compares it with C dV/dt of the load.
+     - ``signoff/stress.toml`` judges the stress rows at the typical, slow and fast corners, at 1.32 V and at −40 °C and 125 °C. The collector current of bicmos_inv peaks at 2.82 mA per emitter at the fast process and 125 °C, and the row bicmos_inv_ic_hand compares it with C dV/dt of the load.
    * - R4
      - With EN low the divider output drifts to mid-rail and both pad-driver paths conduct.
      - high
@@ -70,7 +70,7 @@ The findings of the first review are listed in the table below.
      - The shuttle and kit_ring configurations lack a fast corner, and the pad cannot carry the undivided rate.
      - medium
      - Both configurations get fast_1p32V_m40C, the divider has at least three stages and the pad load is stated.
-     - ``signoff/kit_ring.toml`` runs ring27_kit at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (``doc/datasheet.rst``, section 7.4). The shuttle part is open until the shuttle benches exist.
+     - ``signoff/kit_ring.toml`` runs ring27_kit at typ_1p20V_25C, slow_1p08V_125C and fast_1p32V_m40C (jetring datasheet, section 7.4). The shuttle part is open until the shuttle benches exist.
    * - R11
      - A neighbour's NWell or N+ Activ beside a shared rail lands 1.20 µm from TRANS, short of npnG2.d.
      - medium
@@ -151,3 +151,83 @@ The plan changed for C1 to C3, and a further review of the change gave the findi
      - low
      - The last stage is a static stage, or its clock is held low while its enable is low, and the idle bench prints each last output's level.
      - open, the shuttle idle bench, pending row plan:part:last_stage_at_rail
+
+5. Findings on the measurements after the rings
+===============================================
+
+After the rings landed, their figures were rerun and split, and the findings in the table below were handed to the project as repairs. E1 to E3 came from schematic and extracted probes that the project does not hold, and the project's own runs that cover them are named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The BiCMOS ring measures its enable stage. ring_en, a CMOS NAND2, carries 100 fF and a bicmos_inv input in ring7_bicmos, so its period and its ratio to ring7_cmos describe ring_en more than bicmos_inv.
+     - high
+     - The ring bench prints the delay of every stage, the enable stage's and its driver's, and the settled stage delay over stages 3 to N − 2. An enable stage in the form of bicmos_inv and rows that hold the enable stage and its driver within 10% of the settled stage follow.
+     - The post script ``jetring/measure/ring.py`` prints every stage's delay, tested on made rings in ``tests/test_ring_measure.py``. In ring7_bicmos at typ_1p20V_25C the enable stage takes 238.0 ps against a settled stage of 75.0 ps, 31% of the period, in the spec check of ``signoff run signoff/jetring.toml`` (jetring datasheet, section 7.3). The settled delay of ring27_cmos is held to its open chain by the row ring27_cmos_settled_chain. bicmos_en and the match rows are open, pending rows plan:cell:bicmos_en and plan:part:enable_match_rows.
+   * - E2
+     - Extraction with capacitance alone flatters every figure. ring7_bicmos took 1454.9 ps with capacitance alone and about 5.6% more with resistance.
+     - medium
+     - Every cell, the kit's reference cells included, is extracted with resistance and capacitance.
+     - ``parasitics = "rc"`` in ``signoff/jetring.toml``, ``signoff/stress.toml``, ``signoff/kit_ring.toml`` and ``signoff/kit_inv.toml``. The kit's inverters run in a bench of their own under ``signoff/kit_inv.toml``, since a kit cell that a deck of the library instantiates without a listing is extracted with capacitance alone. At typ_1p20V_25C ring7_bicmos takes 1454.9 ps with capacitance alone and 1536.0 ps with resistance, and ring27_cmos 1363.6 ps and 1384.1 ps (jetring datasheet, section 7.3).
+   * - E3
+     - The CMOS reference has an eighth of bicmos_inv's input capacitance, so the ratio of the loaded rings says little about the npn13G2.
+     - high
+     - cmos_inv_N, ring_en_N and ring7_cmosN as the equal-input-capacitance reference, and a fit of logical effort and parasitic delay over five fanouts.
+     - open, pending rows plan:cell:cmos_inv_N, plan:cell:ring_en_N, plan:cell:ring7_cmosN and plan:study:logical_effort. The datasheet names the ratio of the rings a comparison of equal stage count and pitch.
+   * - E4
+     - A seeded draw of small code changes left a wrong neighbour index in the stress bench's crossing and two wrong interpolation terms in its value reading uncaught, because every test waveform met its level on a sample.
+     - low
+     - Test waveforms that cross between samples and read values on a slope, with exact answers.
+     - ``tests/test_stress.py`` holds such waveforms, and a missing option of the ring post script exits with status 2 and its name in ``tests/test_ring_measure.py``.
+   * - E5
+     - The main job ended on the kit ring's verdict, which signs off no part of the library, after a silent wait of up to half an hour.
+     - low
+     - The library's verdict last, and the README gives run times, the verdict to expect and where results land.
+     - The Makefile runs the kit ring first and ends with ``python -m jetring.table``, which writes ``build/table.md`` and prints one verdict line for each configuration, the library's last. The README states the times and places.
+
+6. Findings on the plan changed for E1 to E3
+============================================
+
+The findings in the table below were read against the plan. Only F5 is built, because the others concern parts that are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - The Metal3 return wire loads only the stage that drives the enable stage, which breaks the match of that stage.
+     - high
+     - Rings are tiled folded, so that every link spans at most two slices.
+     - open, pending row plan:part:folded_rings. The effect shows today in ring27_cmos, whose driver stage takes 1.69 times the settled stage at typ_1p20V_25C (jetring datasheet, section 7.3).
+   * - F2
+     - Whole-die benches of the shuttle cannot fit the CI budget.
+     - high
+     - Per-source path benches for the pad rate, and the whole die only for idle and one restart.
+     - open, the shuttle benches, pending row plan:study:idle
+   * - F3
+     - A selector tree of NAND2 alone sticks at 1 whenever a single enable is high.
+     - medium
+     - A four-input NAND as NAND2 of two AND2, with a logic row over all 16 enable patterns.
+     - open, the shuttle die, pending row plan:cell:shuttle
+   * - F4
+     - An ordinary NAND2 cannot have both the inverter's drive and its input load.
+     - medium
+     - Every enable stage is skewed, with the A devices of the ring's inverter and a wide EN device in series.
+     - open, pending rows plan:cell:bicmos_en and plan:part:enable_match_rows
+   * - F5
+     - A settled mean over stages 3 to 6 of a 7-stage ring includes stage 6, which drives the enable stage, so a stage 1.138 times slow reads 1.100.
+     - low
+     - The settled window is stages 3 to N − 2 and leaves out every tapped stage.
+     - ``jetring/measure/ring.py`` averages stages 3 to N − 2 less the tapped ones, and ``tests/test_ring_measure.py`` holds a 7-stage ring whose driver is 1.138 times slow to a settled delay equal to the other stages.
