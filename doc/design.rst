@@ -247,7 +247,7 @@ The data flow from source to signed-off view is shown in the table below.
      - ``signoff run`` on ``signoff/*.toml``
      - ``build/signoff/NAME/report.json`` and the verdict
 
-Every bench and the characteriser run on netlists extracted with resistance and capacitance, for the project's cells and the kit's reference cells alike, because capacitance alone flatters every figure through the resistance of the signal nets and the rails. Schematics in ``cells/`` are written by hand from the circuits and never derived from layout. The Verilog models in ``verilog/`` type in no delay, and their specify delays, setup and hold values are generated from Liberty.
+Every bench and the characteriser run on netlists extracted with resistance and capacitance, for the project's cells and the kit's reference cells alike, because capacitance alone flatters every figure through the resistance of the signal nets and the rails. Schematics in ``cells/`` are written from the circuits, apart from the layout, and never derived from it. The Verilog models in ``verilog/`` type in no delay, and their specify delays, setup and hold values are generated from Liberty.
 
 Every ngspice run uses one thread, a run folder of its own and a fixed seed. Parallel work is spread over runs, never over threads of one run. Simulation lengths are fixed by counts of cycles, periods and sweep points, never by wall-clock limits. ``make`` builds every cell and view and prints the verdict, and ``make test`` runs the project's own tests.
 
