@@ -137,7 +137,7 @@ class Report:
         parts = [f"{words}: {', '.join(names)}" for words, names in self.not_passed() if names]
         passed = f"{len(self.named(('pass',)))} passed"
         signed = "" if self.verdict == "PASS" else " (not signed off)"
-        return f"SIGNOFF {self.verdict} {self.name}{signed}: {'; '.join(parts) or passed}"
+        return f"SIGNOFF {self.verdict} {self.name}{signed}: {'; '.join([passed, *parts])}"
 
 
 def read_report(folder):

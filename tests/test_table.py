@@ -63,8 +63,8 @@ COMPLETE_ROWS = [
 
 VERDICTS = {
     "kit_ring": "SIGNOFF PASS kit_ring: 5 passed",
-    "stress":   "SIGNOFF FAIL stress (not signed off): failed: lvs, faults; open: spec; not applicable: lef",
-    "jetring":  "SIGNOFF OPEN jetring (not signed off): open: routed, logic, liberty, arcs, spec",
+    "stress":   "SIGNOFF FAIL stress (not signed off): 2 passed; failed: lvs, faults; open: spec; not applicable: lef",
+    "jetring":  "SIGNOFF OPEN jetring (not signed off): 9 passed; open: routed, logic, liberty, arcs, spec",
 }
 
 
@@ -173,7 +173,7 @@ def test_bench_absent_gives_a_row_of_missing_figures(tmp_path, capsys):
 def test_report_without_bench_runs_gives_one_missing_row_a_cell(tmp_path, capsys):
     code, out, printed, _ = make(tmp_path, capsys, CASES / "no_runs" / "jetring")
     assert code == 0
-    assert printed[1:] == ["SIGNOFF FAIL jetring (not signed off): failed: drc, spec"]
+    assert printed[1:] == ["SIGNOFF FAIL jetring (not signed off): 1 passed; failed: drc, spec"]
     rows = figure_rows(out)
     assert [one[0] for one in rows] == ["cmos_inv", "ring7_cmos", "ring7_bicmos", "ring27_cmos", "ring27_bicmos",
                                         "tspc_div2", "tspc_div23"]
