@@ -5,7 +5,9 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, tap_fill and cap_load. Each cell is a slice of the template in ``doc/template.rst``, 7.56 µm high on the site ``jetring_slice``. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+
+Every extracted figure of this datasheet comes from a netlist that ``signoff extract`` writes from the layout with resistance and capacitance, as ``parasitics = "rc"`` sets in ``signoff/jetring.toml``, ``signoff/stress.toml``, ``signoff/kit_ring.toml`` and ``signoff/kit_inv.toml``. The kit's cells of sections 7.4 and 8 are extracted in the same way. Magic extracts no resistance in the wires to an npn13G2, as the pex check of ``signoff run signoff/jetring.toml`` notes, so those wires carry their capacitance only.
 
 2. cmos_inv
 ===========
@@ -73,7 +75,7 @@ The ratio was checked with a schematic sweep in the same chain, ``make sizing`` 
      - 63.0
      - 1.026
 
-On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 8 lists beside the kit's inverters. Their fall over rise is 1.031 at typ_1p20V_25C and 1.071 at slow_1p08V_125C, printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
+On the netlist that ``signoff extract`` writes from the layout, the bench gives the edges and delays of cmos_inv that section 8 lists beside the kit's inverters. Their fall over rise is 1.035 at typ_1p20V_25C and 1.074 at slow_1p08V_125C in the spec check of ``signoff run signoff/jetring.toml``, read from each corner's ``run.log``. The extracted devices carry the kit's post-layout overlap capacitance, which is smaller than the schematic estimate, so the extracted edges are faster than the schematic ones.
 
 The row cmos_inv_balance of ``signoff/jetring.toml`` holds the typical ratio between 0.95 and 1.05.
 
@@ -84,7 +86,7 @@ Three more rows of ``signoff/jetring.toml`` check the bench itself at both corne
 
 The row cmos_inv_fo4_edge holds the 20% to 80% rise of A over that of Y between 0.9 and 1.1. The two edges are equal when the driver is loaded as the device is. The fault fo4_driver_alone of ``signoff/jetring.toml`` removes the three siblings of the device, so that the driver carries the device alone, and this row must fail on it.
 
-The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 8 at both corners, the ratio lies between 1.00 and 1.10. A delay that is off by a factor of 2 therefore gives a ratio above 2.0 or below 0.55 and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv are listed in the table below.
+The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand figure between 0.8 and 1.25. For a step input the hand figure is ln2 · R · C. R is the mean of V/I of the conducting device at V = VDD and V = VDD/2, read from copies of the cell whose input is at a rail and whose output is held by a source. C is four times the device's input capacitance plus the charge that the device takes from its own rail on that output edge, beyond the charge that enters its loads, divided by VDD. Half the full swing time of the measured input edge, which is the 20% to 80% time divided by 0.6, is then added in root sum of squares. For both delays of the three inverters of section 8 at typ_1p20V_25C and slow_1p08V_125C, the ratio lies between 0.999 and 1.102. The kit's inverters also run at fast_1p32V_m40C, where cmos_inv does not, and lie between 0.966 and 1.003 there. A delay that is off by a factor of 2 therefore gives a ratio of 1.99 or more, or of 0.56 or less, and fails. A delay measured from the wrong edge of A spans about half a period and fails too. These rows cannot catch the two delays exchanged, because the cell is balanced and they differ by less than the spread of the hand figure. The ratios of cmos_inv in the spec check of ``signoff run signoff/jetring.toml`` are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -95,11 +97,11 @@ The rows cmos_inv_tphl_hand and cmos_inv_tplh_hand hold each delay over a hand f
      - A fall to Y rise over hand figure
    * - typ_1p20V_25C
      - 0.972
-     - 1.077
-     - 1.001
+     - 1.081
+     - 1.000
    * - slow_1p08V_125C
      - 0.972
-     - 1.100
+     - 1.102
      - 1.034
 
 3. bicmos_inv
@@ -113,7 +115,7 @@ bicmos_inv is the minimum-area inverter of the BiMOS driver report, sections 4.5
 3.2 Circuit
 -----------
 
-A PMOS XMPB drives the base of the npn13G2 XQ1, whose collector is on VDD and whose emitter drives Y. The NMOS XMNP pulls Y down, and the NMOS XMND discharges the base into Y rather than VSS, so that the base follows the emitter down and the emitter-base junction is not reversed while the load still holds Y high (design review finding R1). At 1.2 V the follower alone lifts Y only to VDD less VBE, so the PMOS XMPF from VDD to Y finishes the swing to the rail. The devices are listed in the table below, with L = 0.13 µm for every MOS device.
+A PMOS XMPB drives the base of the npn13G2 XQ1, whose collector is on VDD and whose emitter drives Y. The NMOS XMNP pulls Y down, and the NMOS XMND discharges the base into Y rather than VSS, so that the base follows the emitter down and the emitter-base junction is not reversed while the load still holds Y high (jetring design review, section 2, finding R1). At 1.2 V the follower alone lifts Y only to VDD less VBE, so the PMOS XMPF from VDD to Y finishes the swing to the rail. The devices are listed in the table below, with L = 0.13 µm for every MOS device.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,7 @@ The sizes come from a schematic sweep run while the cell was designed, whose scr
 3.3 Layout
 ----------
 
-The slice is 12.48 µm wide (26 sites) and 7.56 µm high, 94.35 µm². Its CMOS part at the left holds one NMOS row and one PMOS row of 2.4 µm and 2.2 µm fingers on a common column pitch of 0.51 µm, with the template's ties and NWell band. The npn13G2 sits at the right, drawn as in ``doc/template.rst``, section 4, with TRANS centred in height. The PMOS row is shifted so that its first base column lies over the NMOS base column, and the base joins the device's base strip on Metal1. Y leaves the CMOS part on Metal2 along the ring track to the emitter, and reaches the output pin on Metal1 below the emitter's Metal2, so that the pin's Metal2 stays in its slot. The collector strip joins the VDD rail on Metal1 across the device's substrate tie, and the lower side of that tie carries Cont and Metal1 to VSS. The generator ``jetring/slices/bicmos_inv.py`` sets the slice width from the finger counts, so a change of size redraws the slice and the LVS check of the sign-off holds it to ``cells/bicmos_inv.spice``.
+The slice is 12.48 µm wide (26 sites) and 7.56 µm high, 94.35 µm². Its CMOS part at the left holds one NMOS row and one PMOS row of 2.4 µm and 2.2 µm fingers on a common column pitch of 0.51 µm, with the template's ties and NWell band. The npn13G2 sits at the right, drawn as in the jetring slice template, section 4, with TRANS centred in height. The PMOS row is shifted so that its first base column lies over the NMOS base column, and the base joins the device's base strip on Metal1. Y leaves the CMOS part on Metal2 along the ring track to the emitter, and reaches the output pin on Metal1 below the emitter's Metal2, so that the pin's Metal2 stays in its slot. The collector strip joins the VDD rail on Metal1 across the device's substrate tie, and the lower side of that tie carries Cont and Metal1 to VSS. The generator ``jetring/slices/bicmos_inv.py`` sets the slice width from the finger counts, so a change of size redraws the slice and the LVS check of the sign-off holds it to ``cells/bicmos_inv.spice``.
 
 The table below sets the size of bicmos_inv beside those of cmos_inv and of the kit's sg13g2_inv_1, from the SIZE of each LEF.
 
@@ -213,52 +215,61 @@ The report's inverter without the full-swing path, with XMND discharging the bas
 3.6 Stress
 ----------
 
-The configuration ``signoff/stress.toml`` judges the npn13G2 of bicmos_inv against the specification's device limits, the locked rows of ``signoff/stress.limits.toml``, at the typical, slow and fast corners, each at 1.32 V and at −40 °C and 125 °C. Its bench ``benches/bicmos_inv_stress.sp`` drives the cell under test from a bicmos_inv that is itself driven by a bicmos_inv, never from an ideal ramp, in two cases. In the light case the cell under test drives one unloaded bicmos_inv, and in the heavy case it and its driver each carry 100 fF besides the next stage. Five full cycles run at a maximum step of 1 ps. The post script ``python3 -m jetring.measure.stress`` reads the waveforms of the cell under test and prints, for each case, the highest VCE, the highest reverse VEB and the highest collector current per emitter, and then the worst of both cases. The table below lists the worst figures on the extracted netlist at 1.32 V, printed by ``signoff run signoff/stress.toml``.
+The configuration ``signoff/stress.toml`` judges the npn13G2 of bicmos_inv against the specification's device limits, the locked rows of ``signoff/stress.limits.toml``, at the typical, slow and fast corners, each at 1.32 V and at −40 °C and 125 °C. Its bench ``benches/bicmos_inv_stress.sp`` drives the cell under test from a bicmos_inv that is itself driven by a bicmos_inv, never from an ideal ramp, in two cases. In the light case the cell under test drives one unloaded bicmos_inv, and in the heavy case it and its driver each carry 100 fF besides the next stage. Five full cycles run at a maximum step of 1 ps. The post script ``jetring/measure/stress.py`` reads the waveforms of the cell under test and prints, for each case, the highest VCE, the highest reverse VEB and the highest collector current per emitter, and then the worst of both cases.
+
+Each run sets its own supply and temperature on the models of one corner of ``signoff/stress.toml``. The tt rows use the models of typ_1p20V_25C, the ss rows those of slow_1p08V_125C with the kit's worst-case models of resistors, capacitors and the npn13G2 (wcs), and the ff rows those of fast_1p32V_m40C with the best-case ones (bcs). The table below lists the worst figures of the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
+   * - process
+     - VDD (V)
      - temperature (°C)
      - VCE (V)
      - reverse VEB (V)
      - collector current (mA per emitter)
-   * - typ_1p20V_25C
-     - −40
-     - 1.408
-     - 0.044
-     - 1.50
-   * - typ_1p20V_25C
-     - 125
-     - 1.383
-     - 0.037
-     - 2.23
-   * - slow_1p08V_125C
-     - −40
-     - 1.420
-     - 0.044
-     - 1.15
-   * - slow_1p08V_125C
-     - 125
-     - 1.390
-     - 0.038
-     - 1.79
-   * - fast_1p32V_m40C
+   * - tt
+     - 1.32
      - −40
      - 1.3997
      - 0.045
-     - 2.05
-   * - fast_1p32V_m40C
+     - 1.48
+   * - tt
+     - 1.32
      - 125
-     - 1.381
+     - 1.378
      - 0.038
-     - 2.88
+     - 2.19
+   * - ss
+     - 1.32
+     - −40
+     - 1.413
+     - 0.046
+     - 1.14
+   * - ss
+     - 1.32
+     - 125
+     - 1.385
+     - 0.039
+     - 1.76
+   * - ff
+     - 1.32
+     - −40
+     - 1.390
+     - 0.046
+     - 2.02
+   * - ff
+     - 1.32
+     - 125
+     - 1.376
+     - 0.039
+     - 2.82
 
 The limits are VCE below 1.4 V, reverse VEB at most 0.9 V and 3.5 mA per emitter.
 
-VCE exceeds 1.4 V at −40 °C on the typical and slow processes, in the light case. The falling edge of A couples through the gate-drain capacitance of the cell's MOS devices into Y, which dips up to 0.10 V below VSS while the collector sits on VDD. The 50 mV budget for that undershoot holds only with 100 fF on Y. In the schematic sweep of section 3.2 the unloaded ring at the slow process and −40 °C dipped by 71 mV to 133 mV. The sizings that stayed within 80 mV all had three or four base-drive fingers and one finisher finger. Their periods at 100 fF were two to three times that of the chosen sizing, most of them drew more than 3.5 mA per emitter at the fast corner, and the one run at every corner did not start at 125 °C. cmos_inv in the same conditions dips by 0.10 V too. The row bicmos_inv_vce therefore stands on ``signoff/pending`` with the measured values. Reverse VEB stays below 0.05 V, because XMND ties the base to Y. The collector current peaks in the heavy case.
+VCE exceeds 1.4 V only at the slow process and −40 °C, with 1.413 V in the light case. The typical process at −40 °C lies just below, at 1.3997 V. The falling edge of A couples through the gate-drain capacitance of the cell's MOS devices into Y, which dips 93 mV below VSS there while the collector sits on VDD. The 50 mV budget for that undershoot holds only with 100 fF on Y. In the schematic sweep of section 3.2 the unloaded ring at the slow process and −40 °C dipped by 71 mV to 133 mV. The sizings that stayed within 80 mV all had three or four base-drive fingers and one finisher finger. Their periods at 100 fF were two to three times that of the chosen sizing, most of them drew more than 3.5 mA per emitter at the fast corner, and the one run at every corner did not start at 125 °C. The row bicmos_inv_vce therefore stands on ``signoff/pending`` with the measured values. Reverse VEB stays below 0.05 V, because XMND ties the base to Y. The collector current peaks in the heavy case.
 
-The row bicmos_inv_ic_hand of ``signoff/stress.toml`` checks the collector current against the load. In the heavy case the post script takes the load capacitance from the charge into the 100 fF and the next stage over each rising edge of Y, divided by the swing, about 145 fF, and prints the peak collector current over that capacitance times the slope of Y at the same instant. XMPF supplies the rest of the load current, so the ratio lies well below one. At each corner's own supply and temperature it was 0.394 at typ_1p20V_25C, 0.401 at slow_1p08V_125C and 0.462 at fast_1p32V_m40C, and the row bounds it between 0.35 and 0.70. A collector current off by a factor of 2, or taken on the falling edge, where the ratio turns negative, leaves that band at every corner.
+The row bicmos_inv_ic_hand of ``signoff/stress.toml`` checks the collector current against the load. In the heavy case the post script takes the load capacitance from the charge into the 100 fF and the next stage over each rising edge of Y, divided by the swing, about 145 fF, and prints the peak collector current over that capacitance times the slope of Y at the same instant. XMPF supplies the rest of the load current, so the ratio lies well below one. At each corner's own supply and temperature the spec check of ``signoff run signoff/stress.toml`` gave 0.407 at typ_1p20V_25C, 0.409 at slow_1p08V_125C and 0.482 at fast_1p32V_m40C, and the row bounds it between 0.35 and 0.70. A collector current off by a factor of 2, or taken on the falling edge, where the ratio turns negative, leaves that band at every corner.
 
 4. ring_en
 ==========
@@ -266,7 +277,7 @@ The row bicmos_inv_ic_hand of ``signoff/stress.toml`` checks the collector curre
 4.1 Function and ports
 ----------------------
 
-ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring of N stages is ring_en followed by N − 1 inverters (architecture, section 6.2). While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, ring_en inverts A and the ring runs, so a rising EN starts it. Its ports are listed in the table below.
+ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring of N stages is ring_en followed by N − 1 inverters (jetring design, section 6.2). While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, ring_en inverts A and the ring runs, so a rising EN starts it. Its ports are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +350,7 @@ The schematic bench of section 4.4 compares the A to Y delays of ring_en with th
 4.3 Layout
 ----------
 
-The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (``doc/template.rst``, section 2). One NMOS row and one PMOS row share two straight gate columns, EN's at the left and A's at the right, which cross between the rows. The NMOS row has VSS at its left end and Y at its right, and the PMOS row has VDD at both ends and Y in the middle.
+The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (jetring slice template, section 2). One NMOS row and one PMOS row share two straight gate columns, EN's at the left and A's at the right, which cross between the rows. The NMOS row has VSS at its left end and Y at its right, and the PMOS row has VDD at both ends and Y in the middle.
 
 A takes the inner input slot because the tiler's return wire (section 7) lands on it on Metal3 from the right, which leaves the slot of EN open to Metal3. The contact of EN sits between the rows above the NMOS VSS column, and its GatPoly runs from there to the EN gate. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 0.48 µm, so that a router lands on it from above. The contact of A sits on its own gate between the rows, and its Via1 lies at the left of its slot, where its Metal1 keeps M1.b from that of EN. Y leaves the NMOS row and the PMOS row on Metal2, below and above the Metal2 band, and joins a Metal1 drop beside the last column that carries the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
 
@@ -432,7 +443,7 @@ The hand figure of the MIM is 100.01 fF, 1.5 fF/µm² times its area of 65.77 µ
 6.3 Capacitance
 ---------------
 
-The stated bench ``benches/cap_load_charge.sp`` drives A of one extracted cap_load from 0 V to VDD in 0.1 ns and holds it there until 1 ns. It divides the charge drawn from the source by the swing of A and prints that capacitance as c_ff, and c_over_hand, the capacitance over the hand figure of section 6.2. That bench stands in for the logic and arcs checks, which a cell without logic cannot have. The figures below were printed by ``signoff sim signoff/jetring.toml cap_load_charge --corner CORNER`` and agree with the spec check of ``signoff run signoff/jetring.toml --only drc,lvs,pex,lef,original,abutment,spec``.
+The stated bench ``benches/cap_load_charge.sp`` drives A of one extracted cap_load from 0 V to VDD in 0.1 ns and holds it there until 1 ns. It divides the charge drawn from the source by the swing of A and prints that capacitance as c_ff, and c_over_hand, the capacitance over the hand figure of section 6.2. That bench stands in for the logic and arcs checks, which a cell without logic cannot have. The figures of the spec check of ``signoff run signoff/jetring.toml``, read from each corner's ``run.log``, are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -444,10 +455,10 @@ The stated bench ``benches/cap_load_charge.sp`` drives A of one extracted cap_lo
      - 102.83
      - 1.028
    * - slow_1p08V_125C
-     - 112.73
+     - 112.74
      - 1.127
 
-The extracted netlist adds 2.82 fF of wiring capacitance to A, 2.61 fF to VSS and 0.21 fF to VDD. At slow_1p08V_125C the kit's model takes an area capacitance 10% above the typical one, the maximum of 1.65 fF/µm² in the Process Specification. The temperature coefficient of 3.6 ppm/K changes the value by less than 0.04% at 125 °C.
+The extracted netlist adds 2.82 fF of wiring capacitance to A, 2.61 fF of it to VSS and 0.21 fF to VDD, and 47.9 Ω of wiring resistance in series with A. At slow_1p08V_125C the kit's model takes an area capacitance 10% above the typical one, the maximum of 1.65 fF/µm² in the Process Specification. The temperature coefficient of 3.6 ppm/K changes the value by less than 0.04% at 125 °C.
 
 The row cap_load_capacitance of ``signoff/jetring.toml`` holds the capacitance between 90 fF and 115 fF. The Process Specification allows the area capacitance 10% either side of the typical value, which gives 90 fF to 110 fF for the drawn MIM, and up to 5 fF of the slice's own wiring is allowed above that. The row cap_load_hand holds the ratio between 0.9 and 1.2. A capacitance off by a factor of 2, or one printed in pF, leaves that band, and so does a hand figure that takes the perimeter figure as 40 fF/µm. The row cannot catch the width and length exchanged, because the hand figure is symmetric in both.
 
@@ -490,20 +501,50 @@ Each ring has the ports EN (input, Metal2, the EN pin of ring_en), OUT (output, 
 7.2 Period bench
 ----------------
 
-The benches ``benches/ring7_bicmos.sp``, ``ring7_cmos.sp``, ``ring27_bicmos.sp`` and ``ring27_cmos.sp`` run each ring on the netlist that ``signoff extract`` writes from its layout, at both corners. Each ring has a supply of its own, and OUT drives one cmos_inv. The supplies ramp from zero to VDD in 0.5 ns and EN rises at 3 ns, after the stopped ring has settled. The ramp is needed because at full supply the operating point of ring27_bicmos does not converge. The thermal node of the npn13G2 model turns NaN on the first iteration, and neither gmin nor source stepping recovered at either corner. The runs last 330 ns for the loaded rings, 115 ns for ring27_bicmos and 100 ns for ring27_cmos, which hold the 35 periods that the post script reads with a margin of 13 ns or more at the slow corner. The greatest time step is 5 ps for the loaded rings and 2 ps for the unloaded ones (section 7.5).
+The benches ``benches/ring7_bicmos.sp``, ``ring7_cmos.sp``, ``ring27_bicmos.sp`` and ``ring27_cmos.sp`` run each ring on the netlist that ``signoff extract`` writes from its layout, at both corners. Each ring has a supply of its own, and OUT drives one cmos_inv. The two BiCMOS benches also run the CMOS ring of the same length, from a supply of its own, as the reference of section 7.3. The supplies ramp from zero to VDD in 0.5 ns and EN rises at 3 ns, after the stopped ring has settled. The ramp is needed because at full supply the operating point of ring27_bicmos does not converge. The thermal node of the npn13G2 model turns NaN on the first iteration, and neither gmin nor source stepping recovered at either corner.
 
-The post script ``python3 -m jetring.measure.ring`` reads the waveform of one stage node, the fourth, and of OUT. It skips the first five rising crossings and keeps exactly the next 30 periods, and a run with fewer fails. Crossings are taken at mid-swing of the kept window, with a band of 10% of the swing on either side before an edge counts. The figures it prints are defined as follows.
+Each run lasts 40 expected periods of its corner after EN rises, which hold the start-up, the 36 rising crossings that the post script reads and three to spare. The slow corner, the only one below 1.14 V, has an expected period of its own, and the typical one serves the faster corners. The expected periods that the decks set are listed in the table below, with those of the kit's ring of section 7.4. The greatest time step is 5 ps in every ring bench (section 7.5).
 
-* period_ps is the mean interval of the kept rising crossings of the stage node, and stage_delay_ps is the period over twice the stage count.
-* swing_v is the highest less the lowest voltage of the stage node over the kept window, over- and undershoot included.
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - expected period below 1.14 V (ns)
+     - expected period at 1.14 V and above (ns)
+   * - ``benches/ring7_bicmos.sp``, ``benches/ring7_cmos.sp``
+     - 8.1
+     - 4.6
+   * - ``benches/ring27_bicmos.sp``
+     - 3.1
+     - 1.95
+   * - ``benches/ring27_cmos.sp``
+     - 2.28
+     - 1.42
+   * - ``benches/ring27_kit.sp``
+     - 2.45
+     - 1.52
+
+The stages of a ring of N stages are numbered 0 to N − 1 in ring order. Stage 0 is ring_en, whose input is the node nN and whose output is n1. Stage k has the input nk and the output n(k + 1), so stage N − 1 drives the A input of ring_en. The output buffer taps nN, the output of stage N − 1, which also carries the return wire. Every deck writes the waveforms of the stage nodes n1 to nN to ``nodes.dat``.
+
+The post script ``jetring/measure/ring.py``, run on the project's Python in ``build/venv``, reads the waveform of the stage node n4 and of OUT. It skips the first five rising crossings and keeps exactly the next 30 periods, and a run with fewer fails. Crossings are taken at mid-swing of the kept window, with a band of 10% of the swing on either side before an edge counts. Over the same 30 periods it then takes the delay of every stage from ``nodes.dat``. Each node's edges are taken at its own mid-swing over the kept window, with the same band. Each edge of a stage's input in the window is paired with the next edge of its output, which must move the other way, and the pairs give the stage's rising and falling delays. The figures it prints are defined as follows.
+
+* period_ps is the mean interval of the kept rising crossings of n4.
+* swing_v is the highest less the lowest voltage of n4 over the kept window, over- and undershoot included.
 * supply_current_ua is the mean current of the ring's own supply over the kept window, which holds a whole number of periods, the output buffer included.
-* fft_error_pct compares the FFT peak of the same window with the zero-crossing frequency. The window is resampled at 64 points a period or more, its mean is removed, and it is weighted by a Hann window and padded with zeros to eight times its length or more. A parabola through the logarithms of the three highest bins places the peak. The figure is the worse of the stage node and OUT.
-* period_ratio_to_cmos, printed by the BiCMOS benches, is the ring's period over that of the CMOS ring of the same length, which runs in the same deck from its own supply.
+* fft_error_pct compares the FFT peak of the same window with the zero-crossing frequency. The window is resampled at 64 points a period or more, its mean is removed, and it is weighted by a Hann window and padded with zeros to eight times its length or more. A parabola through the logarithms of the three highest bins places the peak. The figure is the worse of n4 and OUT.
+* stageK_rise_ps and stageK_fall_ps are the mean delays of stage K to a rising and to a falling output.
+* enable_delay_ps is the mean of the rising and falling delays of stage 0, and driver_delay_ps that of stage N − 1.
+* settled_delay_ps is the mean of the same figure over stages 3 to N − 2, leaving out any stage whose output node the buffer taps. enable_over_settled and driver_over_settled are enable_delay_ps and driver_delay_ps over it.
+* stage_sum_over_period is the sum of all rising and falling delays over the period. In one period an edge goes twice round the ring and passes every stage once rising and once falling, so the figure is 1 when the edges are paired rightly, and the script fails a run where it lies more than 1% from 1.
+* period_ratio_to_cmos, printed by the BiCMOS benches, is the ring's period over that of the CMOS ring of the same length in the same deck.
+* chain_period_ps, period_over_chain and settled_over_chain are printed by the benches with an open chain (section 7.5).
+
+The settled window leaves out the enable stage and the two stages after it, and it leaves out stage N − 1, which carries the return wire and the buffer. A mean that took in stage N − 1 would hide a slow driver. In a ring of 7 stages whose stage 6 is 1.138 times as slow as the others, such a mean would give driver_over_settled as 1.100, and a case of ``tests/test_ring_measure.py`` requires the script to give 1.138. In a ring of 7 stages the settled window holds stages 3 to 5.
 
 7.3 Results
 -----------
 
-The table below lists the figures printed by the spec check of ``signoff run signoff/jetring.toml`` at each corner, read from each run's ``post.log``. The area per stage is that of section 7.1.
+The table below lists the figures of the spec check of ``signoff run signoff/jetring.toml`` at each corner, read from each run's ``post.log``. The last column is the period over that of the CMOS ring of the same length and pitch that runs in the same deck, ring7_cmos for ring7_bicmos and ring27_cmos for ring27_bicmos. It compares rings of equal stage count and pitch, not of equal input capacitance or equal area. The area per stage is that of section 7.1.
 
 .. list-table::
    :header-rows: 1
@@ -511,123 +552,241 @@ The table below lists the figures printed by the spec check of ``signoff run sig
    * - ring
      - corner
      - period (ps)
-     - stage delay (ps)
+     - settled stage delay (ps)
+     - enable stage delay (ps)
+     - driver delay (ps)
      - swing (V)
      - supply current (µA)
      - period over the CMOS ring's
    * - ring7_bicmos
      - typ_1p20V_25C
-     - 1454.9
-     - 103.9
-     - 1.237
-     - 1028.6
-     - 0.327
+     - 1536.0
+     - 75.04
+     - 238.0
+     - 74.08
+     - 1.228
+     - 970.1
+     - 0.343
    * - ring7_cmos
      - typ_1p20V_25C
-     - 4452.8
-     - 318.1
-     - 1.207
-     - 223.4
-     - 1
+     - 4481.1
+     - 316.6
+     - 313.8
+     - 345.1
+     - 1.206
+     - 221.9
+     - reference
    * - ring27_bicmos
      - typ_1p20V_25C
-     - 1682.2
-     - 31.15
-     - 1.326
-     - 1507.0
-     - 1.236
+     - 1899.7
+     - 32.06
+     - 81.95
+     - 35.54
+     - 1.278
+     - 1298.4
+     - 1.373
    * - ring27_cmos
      - typ_1p20V_25C
-     - 1361.0
-     - 25.20
-     - 1.352
-     - 234.5
-     - 1
+     - 1384.1
+     - 24.37
+     - 37.66
+     - 41.19
+     - 1.346
+     - 230.4
+     - reference
    * - ring7_bicmos
      - slow_1p08V_125C
-     - 2474.1
-     - 176.7
-     - 1.112
-     - 571.3
-     - 0.314
+     - 2565.8
+     - 122.9
+     - 401.6
+     - 121.3
+     - 1.107
+     - 549.2
+     - 0.324
    * - ring7_cmos
      - slow_1p08V_125C
-     - 7877.6
-     - 562.7
-     - 1.086
-     - 122.9
-     - 1
+     - 7912.9
+     - 561.5
+     - 549.9
+     - 606.1
+     - 1.085
+     - 122.4
+     - reference
    * - ring27_bicmos
      - slow_1p08V_125C
-     - 2664.4
-     - 49.34
-     - 1.198
-     - 847.6
-     - 1.214
+     - 2891.7
+     - 48.78
+     - 121.7
+     - 54.15
+     - 1.169
+     - 766.3
+     - 1.304
    * - ring27_cmos
      - slow_1p08V_125C
-     - 2194.5
-     - 40.64
-     - 1.220
-     - 129.5
-     - 1
+     - 2217.3
+     - 39.06
+     - 60.51
+     - 65.42
+     - 1.216
+     - 128.0
+     - reference
 
-With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.327 times that of ring7_cmos at the typical corner and 0.314 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 4.6 times the supply current, and its area per stage is 1.5 times that of ring7_cmos.
+With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.343 times that of ring7_cmos at the typical corner and 0.324 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 4.4 times the supply current, and its area per stage is 1.5 times that of ring7_cmos.
 
-Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.236 times the period of ring27_cmos at the typical corner and 1.214 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the next one's input capacitance of 49.96 fF, eight times the 6.26 fF of a cmos_inv (the schematic figures of the table in section 3.3), and the npn13G2 conducts over only part of the swing at 1.2 V (jetring architecture, section 6.1). The comparison is one of equal stage count. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
+Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.373 times the period of ring27_cmos at the typical corner and 1.304 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the input capacitance of the next, which is eight times that of a cmos_inv (section 3.3), and the npn13G2 conducts over only part of the swing at 1.2 V (jetring design, section 6.1). Stage for stage, the settled stage delay of ring27_bicmos is 1.32 times that of ring27_cmos at the typical corner. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
 
-The swing of the unloaded rings exceeds VDD because each node overshoots VDD and undershoots VSS through the gate-drain capacitance of the next stage's devices. The loaded nodes, slowed by 100 fF, swing 1.207 V in ring7_cmos and 1.237 V in ring7_bicmos at the typical corner.
+The enable stage is ring_en in every ring, with the drive of one cmos_inv (section 4.2). In the BiCMOS rings it drives a bicmos_inv, whose input capacitance of 49.96 fF is eight times the 6.26 fF of the cmos_inv that it drives in the CMOS rings (the schematic figures of the table in section 3.3). Twice the enable stage delay takes the share of each ring's period listed in the table below, where a stage matched to its ring would take one part in N, 14.3% of a ring of 7 and 3.7% of a ring of 27.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - enable stage over settled stage delay, typ_1p20V_25C
+     - share of the period, typ_1p20V_25C
+     - share of the period, slow_1p08V_125C
+   * - ring7_bicmos
+     - 3.17
+     - 31.0%
+     - 31.3%
+   * - ring7_cmos
+     - 0.99
+     - 14.0%
+     - 13.9%
+   * - ring27_bicmos
+     - 2.56
+     - 8.6%
+     - 8.4%
+   * - ring27_cmos
+     - 1.55
+     - 5.4%
+     - 5.5%
+
+The enable stage of ring7_cmos matches its ring. In the other rings it is slower than a settled stage, most of all in the BiCMOS rings. Stage N − 1 carries the return wire along the row and the output buffer, and its delay is 1.69 times the settled stage delay in ring27_cmos at the typical corner. The next repair matches the enable stage to its ring. The cell bicmos_en, the enable stage in the form of bicmos_inv, and folded tiling, which takes the long return wire off stage N − 1 (jetring design, section 6.2), stand in ``signoff/pending``, with the rows that will hold enable_over_settled and driver_over_settled between 0.9 and 1.1.
+
+Extraction with resistance lengthens the periods. Runs of ``signoff sim`` on a copy of ``signoff/jetring.toml`` with ``parasitics = "c"``, with the same decks at typ_1p20V_25C, gave 1454.9 ps for ring7_bicmos with capacitance only against 1536.0 ps with resistance and capacitance, and 1363.6 ps against 1384.1 ps for ring27_cmos.
+
+The swing of the unloaded rings exceeds VDD because each node overshoots VDD and undershoots VSS through the gate-drain capacitance of the next stage's devices. The loaded nodes, slowed by 100 fF, swing less beyond the rails.
 
 7.4 Reference ring of the kit's cells
 -------------------------------------
 
 ring27_kit is built by the tiler's kit ring ``jetring/arrays/kit_ring.py`` from the kit's sg13g2_nand2_1, whose B input takes the ring and whose A input is EN, followed by 26 sg13g2_inv_1 and one sg13g2_inv_1 as the output buffer. The cells are read from the kit's GDS at build time, instanced by reference and never copied into the repository. The track links run on Metal2 through one Via1 on each pin, and the return wire on Metal3. The row is 41.04 µm × 3.78 µm, 5.75 µm² per stage. It is a measurement fixture under ``signoff/kit_ring.toml``, which signs off its drawing and runs the bench ``benches/ring27_kit.sp``, the bench of section 7.2 with the kit's cells, at three corners.
 
-The table below lists its figures beside ring27_cmos, printed by the spec check of ``signoff run signoff/kit_ring.toml`` and read from each run's ``post.log``.
+The table below lists its figures from the spec check of ``signoff run signoff/kit_ring.toml``, read from each run's ``post.log``, beside the period of ring27_cmos from section 7.3.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - period (ps)
-     - stage delay (ps)
+     - settled stage delay (ps)
+     - enable stage delay (ps)
+     - driver delay (ps)
      - swing (V)
      - supply current (µA)
      - period of ring27_cmos (ps)
    * - typ_1p20V_25C
-     - 1450.5
-     - 26.86
-     - 1.357
-     - 140.6
-     - 1361.0
+     - 1466.8
+     - 25.60
+     - 46.51
+     - 40.96
+     - 1.352
+     - 139.0
+     - 1384.1
    * - slow_1p08V_125C
-     - 2338.0
-     - 43.30
-     - 1.227
-     - 77.8
-     - 2194.5
+     - 2354.0
+     - 41.05
+     - 75.61
+     - 65.13
+     - 1.225
+     - 77.2
+     - 2217.3
    * - fast_1p32V_m40C
-     - 942.4
-     - 17.45
-     - 1.476
-     - 241.7
+     - 959.5
+     - 16.74
+     - 30.23
+     - 27.03
+     - 1.473
+     - 237.6
      - not run
 
-ring27_cmos runs 6.2% faster than ring27_kit at the typical corner and 6.1% faster at the slow corner, with 1.67 times its supply current and 3.3 times its area per stage. Of the three unloaded rings of 27 stages, ring27_cmos is the fastest, ring27_kit follows and ring27_bicmos is the slowest.
+ring27_cmos runs 5.6% faster than ring27_kit at the typical corner and 5.8% faster at the slow corner, with 1.66 times its supply current and 3.3 times its area per stage. Its settled stage delay is 4.8% shorter at the typical corner. The enable stage of ring27_kit, sg13g2_nand2_1, takes 1.82 times its settled stage delay there. Of the three unloaded rings of 27 stages, ring27_cmos is the fastest, ring27_kit follows and ring27_bicmos is the slowest.
 
 7.5 Checks of the bench
 -----------------------
 
-The four locked rows ring7_bicmos_fft, ring27_bicmos_fft, ring7_cmos_fft and ring27_cmos_fft bound fft_error_pct at 2%, and every run met them with less than 0.0001%. The FFT window holds exactly 30 periods, so that a strictly periodic waveform puts its peak on the zero-crossing frequency. The row therefore catches miscounted crossings and a period that drifts within the window, not an error that moves both figures together, such as a wrong time axis.
+The four locked rows ring7_bicmos_fft, ring27_bicmos_fft, ring7_cmos_fft and ring27_cmos_fft bound fft_error_pct at 2%, and every run met them with less than 0.0005%, as did ring27_kit_fft of ``signoff/kit_ring.toml``. The FFT window holds exactly 30 periods, so that a strictly periodic waveform puts its peak on the zero-crossing frequency. The row therefore catches miscounted crossings and a period that drifts within the window, not an error that moves both figures together, such as a wrong time axis.
 
-The period of ring27_cmos is compared with a second simulation in the same deck. An open chain of one ring_en and one cmos_inv, each driven by a stage of its own kind and loaded by the next, gives each stage's delay as the mean of its rising and falling 50% delays. Twice the sum over the ring, ring_en once and cmos_inv 26 times, gave 1394.3 ps at the typical corner and 2252.0 ps at the slow corner. The row ring27_cmos_chain holds the period over that figure between 0.9 and 1.15, and it measured 0.976 and 0.974. A period off by a factor of 2 on either side leaves the band. The row ring27_kit_chain does the same for the kit's ring, with 0.957, 0.950 and 0.956 at the three corners. Each ring runs 2.4% to 5.0% faster than its chain. The cause of that difference was not examined.
+The period of ring27_cmos is compared with a second simulation in the same deck. An open chain holds ring_en, the cmos_inv that it drives, and a cmos_inv driven by a cmos_inv, which stands for the other 25. A shaping cmos_inv drives the A input of ring_en, whose EN is held at VDD, and one more cmos_inv loads the chain's end, so that each stage is driven and loaded as in the ring but for the track links, the return wire and the buffer. Each stage's delay is the mean of its rising and falling delays, taken at the mid-swing of each node over the whole run. Twice the sum of the stage delays over the ring, with the counts 1, 1 and 25, gives the chain figure. The row ring27_cmos_chain holds the period over the chain figure between 0.9 and 1.15, and a period off by a factor of 2 on either side leaves the band. The row ring27_cmos_settled_chain holds the settled stage delay over the delay of the chain's last cmos_inv between 0.9 and 1.15. The rows ring27_kit_chain and ring27_kit_settled_chain of ``signoff/kit_ring.toml`` do the same for the kit's ring, with a chain of sg13g2_nand2_1 and sg13g2_inv_1. The figures of both rings, from the spec checks of ``signoff run signoff/jetring.toml`` and ``signoff run signoff/kit_ring.toml``, are listed in the table below.
 
-The greatest time step of ngspice moves the period. The ring27_cmos deck at the typical corner gave 1361.0 ps with a step of 2 ps, 1363.6 ps with 5 ps, 1372.3 ps with 10 ps and 1405.7 ps with 20 ps, in separate ngspice runs of the deck that signoff wrote, with only the step changed. The unloaded rings therefore run at 2 ps. The loaded ring7_bicmos deck gave 1454.9 ps at 5 ps and 1454.7 ps at 2.5 ps, so the loaded rings run at 5 ps.
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - corner
+     - chain figure (ps)
+     - period over chain
+     - settled stage delay over the chain's last inverter
+   * - ring27_cmos
+     - typ_1p20V_25C
+     - 1334.4
+     - 1.037
+     - 0.995
+   * - ring27_cmos
+     - slow_1p08V_125C
+     - 2133.2
+     - 1.039
+     - 0.997
+   * - ring27_kit
+     - typ_1p20V_25C
+     - 1347.5
+     - 1.089
+     - 1.045
+   * - ring27_kit
+     - slow_1p08V_125C
+     - 2166.6
+     - 1.087
+     - 1.043
+   * - ring27_kit
+     - fast_1p32V_m40C
+     - 884.0
+     - 1.086
+     - 1.043
+
+Each ring runs 3.7% to 8.9% slower than its chain, and its settled stage delay lies within 4.5% of the delay of the chain's last inverter. The share of the track links, the return wire and the buffer in that difference was not examined.
+
+The greatest time step of ngspice moves the period. It was chosen from separate ngspice runs of the ring27_bicmos deck that signoff wrote at typ_1p20V_25C, on the netlists extracted with resistance, with only the greatest step and the stop time, 25 ns, changed. Each run gave the period of both rings of the deck over 8 periods after skipping 2, as listed in the table below with the wall-clock time of each run. The four runs ran at once, one thread each, beside other runs of the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - greatest step (ps)
+     - ring27_bicmos period (ps)
+     - ring27_cmos period (ps)
+     - run time (s)
+   * - 0.5
+     - 1898.14
+     - 1381.13
+     - 1628
+   * - 1
+     - 1898.19
+     - 1381.22
+     - 730
+   * - 2
+     - 1898.38
+     - 1381.59
+     - 363
+   * - 5
+     - 1899.72
+     - 1384.12
+     - 179
+
+At 5 ps the periods lie 0.08% and 0.22% from those at 0.5 ps, within the 0.5% that the jetring design, section 14, allows, in a ninth of the run time. Every ring bench therefore runs at 5 ps.
 
 8. Comparison with the kit's inverters
 ======================================
 
-The kit's sg13g2_inv_1 and sg13g2_inv_2 run in the bench of section 2.3 beside cmos_inv, each in a chain of its own kind, with the same measurements. signoff extracts them from the kit's layout for each run, as it does for any kit cell that a deck instantiates, so nothing of the kit is copied into the project. The fixture configuration ``signoff/kit_inv.toml`` writes the same netlists to ``build/extracted`` for reading, through ``make extract``.
+The kit's sg13g2_inv_1 and sg13g2_inv_2 run in the bench ``benches/kit_inv_fo4.sp``, each in a chain of its own kind built as that of section 2.3, with the measures of ``benches/cmos_inv_fo4.sp`` under the prefixes ``kit1_`` and ``kit2_``. The test ``tests/test_fo4_bench.py`` holds the measures of the two benches equal. The bench runs under the fixture configuration ``signoff/kit_inv.toml``, which lists both cells, so that signoff extracts them from the kit's layout with resistance and capacitance. A kit cell that a deck of ``signoff/jetring.toml`` instantiates without a listing would be extracted with capacitance only. ``make kit-inv`` runs ``signoff sim signoff/kit_inv.toml kit_inv_fo4`` at the three corners of that configuration, and ``make extract`` writes the netlists to ``build/extracted`` for reading. Nothing of the kit is copied into the project.
 
 The figures are defined as follows.
 
@@ -635,7 +794,7 @@ The figures are defined as follows.
 * Leakage is the current drawn from the device's own supply with A held low and with A held high. It is averaged over the last 0.4 ns of each half period, more than 1.2 ns after A switched. With A low, Y is high, and the figure includes the gate current that the four loads draw through the device.
 * Energy per cycle is the energy drawn from the device's own supply over one full cycle of A, from 0.3 ns before the source rises to 0.3 ns before it rises again, less each leakage current times half a period and VDD. It includes charging the four loads and the device's own output, and the current that flows through both devices during the edges.
 
-The table below lists the figures printed by ``signoff sim signoff/jetring.toml cmos_inv_fo4 --corner CORNER`` on the extracted netlists at each corner. The area is the SIZE of each cell's LEF, from the kit's ``sg13g2_stdcell.lef`` and from ``lef/cmos_inv.lef``.
+The table below lists the figures of cmos_inv from the spec check of ``signoff run signoff/jetring.toml`` and those of the kit's inverters printed by ``signoff sim signoff/kit_inv.toml kit_inv_fo4``, each read from the run's ``run.log``, at the two corners of ``signoff/jetring.toml``. The area is the SIZE of each cell's LEF, from the kit's ``sg13g2_stdcell.lef`` and from ``lef/cmos_inv.lef``.
 
 .. list-table::
    :header-rows: 1
@@ -655,10 +814,10 @@ The table below lists the figures printed by ``signoff sim signoff/jetring.toml 
      - typ_1p20V_25C
      - 18.14
      - 5.00
-     - 62.0
-     - 56.7
-     - 51.2
-     - 52.8
+     - 62.8
+     - 57.4
+     - 52.0
+     - 53.8
      - 174
      - 76.9
      - 34.5
@@ -666,10 +825,10 @@ The table below lists the figures printed by ``signoff sim signoff/jetring.toml 
      - typ_1p20V_25C
      - 5.44
      - 3.10
-     - 60.5
-     - 59.4
-     - 56.8
-     - 49.2
+     - 60.9
+     - 59.8
+     - 57.2
+     - 49.7
      - 113
      - 45.0
      - 21.3
@@ -677,10 +836,10 @@ The table below lists the figures printed by ``signoff sim signoff/jetring.toml 
      - typ_1p20V_25C
      - 7.26
      - 5.98
-     - 57.0
-     - 55.9
-     - 53.6
-     - 46.4
+     - 57.4
+     - 56.4
+     - 54.1
+     - 46.9
      - 226
      - 90.1
      - 40.2
@@ -688,10 +847,10 @@ The table below lists the figures printed by ``signoff sim signoff/jetring.toml 
      - slow_1p08V_125C
      - 18.14
      - 4.80
-     - 98.2
-     - 90.5
-     - 76.8
-     - 82.2
+     - 99.1
+     - 91.2
+     - 77.5
+     - 83.2
      - 210
      - 820
      - 27.2
@@ -699,10 +858,10 @@ The table below lists the figures printed by ``signoff sim signoff/jetring.toml 
      - slow_1p08V_125C
      - 5.44
      - 2.98
-     - 96.1
-     - 94.1
-     - 84.1
-     - 76.7
+     - 96.6
+     - 94.6
+     - 84.5
+     - 77.2
      - 138
      - 436
      - 16.7
@@ -710,10 +869,10 @@ The table below lists the figures printed by ``signoff sim signoff/jetring.toml 
      - slow_1p08V_125C
      - 7.26
      - 5.74
-     - 90.0
-     - 88.1
-     - 78.8
-     - 71.9
+     - 90.5
+     - 88.6
+     - 79.3
+     - 72.4
      - 276
      - 872
      - 31.5

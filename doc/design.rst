@@ -360,7 +360,7 @@ Every measurement function gets a case just past each limit, unequal values in b
 14. Budgets
 ===========
 
-CI runs ``.ci/run`` on a clean clone and must end within 60 minutes on a machine with 2 to 8 cores. Parallel work is budgeted in core-minutes together with the longest single run, because a machine with 2 cores takes four times as long as one with 8 for the same core-minutes. Each issue reports the measured time of its CI run on its machine and with two workers. A time over the budget is a row of ``signoff/pending``, and grids, sweep points and fault rebuilds are sized to fit. Extraction with resistance slows the ring benches most. Each deck therefore runs one ring, its stop time is set by the corner's period and the count of kept periods, and its maximum step is the largest at which the period stays within 0.5% of a run at 0.5 ps. The ``patience`` setting of signoff raises a time-out but not the budget.
+CI runs ``.ci/run`` on a clean clone and must end within 60 minutes on a machine with 2 to 8 cores. Parallel work is budgeted in core-minutes together with the longest single run, because a machine with 2 cores takes four times as long as one with 8 for the same core-minutes. Each issue reports the measured time of its CI run on its machine and with two workers. A time over the budget is a row of ``signoff/pending``, and grids, sweep points and fault rebuilds are sized to fit. Extraction with resistance slows the ring benches most. A ring deck therefore stops at a time set by the corner's period and the count of kept periods, and its maximum step is the largest at which the period stays within 0.5% of a run at 0.5 ps. A deck runs one ring, but for the BiCMOS decks, which also run the CMOS ring of the same pitch for the ratio of the two periods that their bench prints. The ``patience`` setting of signoff raises a time-out but not the budget.
 
 The split of the budget is given in the table below.
 
