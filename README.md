@@ -4,9 +4,9 @@
 
 jetring is a small IHP SG13G2 shuttle test block for speed. Ring oscillators compare a SiGe BiCMOS inverter, an npn13G2 with sg13_lv MOS devices at 1.2 V, against CMOS inverters. TSPC divider chains bring the ring and prescaler outputs down to a rate that an sg13g2_io output pad can carry. The circuits come from an old BiMOS driver report and are re-sized for the kit's devices.
 
-Every cell is a slice of one template, drawn by klayout.db scripts from one rule table with no PCells. The plan, its review and the datasheets are in doc/.
+Every cell is a slice of one template, drawn by klayout.db scripts from one rule table with no PCells. The folder doc/ holds the design document (jetring design), the slice template, the datasheet and the design review.
 
-The cells that exist now are listed in the table below. Everything else of the plan stands in signoff/pending.
+The cells that exist now are listed in the table below. Every other part of the design stands in signoff/pending.
 
 | cell | function | size (um) |
 |---|---|---|
@@ -28,15 +28,38 @@ The project runs on a machine with the IHP SG13G2 kit under `$PDK_ROOT` (default
 
 ## 3. Use
 
-The main job draws every cell, writes its views and prints the sign-off verdict.
+The main job draws every cell, writes its views, runs the three sign-off configurations of section 5 and writes the measured table.
 
     make
 
-The project's own tests, which include the rule-table recomputation against the kit's DRC decks and the template checks, run with one command.
+It took about 17 minutes on 8 cores and about 25 minutes on 2 in the CI runs of this version. After the abutment check of each configuration it prints nothing while the benches run, up to about 14 minutes in the library's run, where ring27_bicmos at the slow corner is the longest bench. The kit's reference ring runs first, then the stress configuration and then the library, and the job ends with one verdict line for each, the library's last. Today every verdict but the reference ring's is SIGNOFF OPEN, with every open item on signoff/pending.
+
+The results land in the places listed in the table below.
+
+| result | place |
+|---|---|
+| drawn cells and arrays | build/gds/CELL.gds |
+| LEF written from the drawings | build/lef/CELL.lef |
+| verdict, figures and every check's items | build/signoff/NAME/report.json |
+| each bench's deck, ngspice log and printed figures | build/signoff/NAME/spec/BENCH/CORNER/ (run.sp, run.log, post.log) |
+| netlists extracted with resistance | build/signoff/NAME/netlists/CELL.spice |
+| measured table of swing, supply current, delay, period and maximum rate | build/table.md |
+
+The project's own tests, which include the rule-table recomputation against the kit's DRC decks and the template checks, run with one command in under 2 minutes on 8 cores and on 2.
 
     make test
 
-Further targets are `make draw`, `make lef`, `make extract`, `make slicecheck`, `make rulecheck`, `make sizing`, `make ring-schematic`, which prints the schematic ring periods of bicmos_inv and cmos_inv, and `make lef-update`, which copies freshly written LEF files into lef/ for a commit. `make extract` also writes the netlists of the kit's sg13g2_inv_1 and sg13g2_inv_2 through the fixture configuration signoff/kit_inv.toml, for reading beside cmos_inv.
+Further targets are listed in the table below.
+
+| target | does |
+|---|---|
+| `make draw`, `make lef` | the drawings and their LEF in build/ |
+| `make lef-update` | copies freshly written LEF files into lef/ for a commit |
+| `make extract` | writes build/extracted/CELL.spice for the library and for the kit's sg13g2_inv_1 and sg13g2_inv_2 |
+| `make table` | writes build/table.md again from the last sign-off reports |
+| `make kit-inv` | runs the fanout-of-four bench of the kit's inverters, extracted with resistance, at three corners |
+| `make slicecheck`, `make rulecheck` | the slice template check and the rule-table recomputation alone |
+| `make sizing`, `make ring-schematic` | schematic sizing runs of cmos_inv, and the schematic ring periods of bicmos_inv and cmos_inv |
 
 ## 4. Tools
 
@@ -52,7 +75,11 @@ The tools below are needed and are found on the path.
 
 ## 5. Sign-off
 
-The commands `signoff run signoff/jetring.toml` for the library and `signoff run signoff/stress.toml` for the npn13G2 stress rows at three corners, both run by `make`, sign the library off. Only a last line of SIGNOFF PASS, from each of the two runs, is signed off. `make` also runs `signoff run signoff/kit_ring.toml`, which measures the reference ring of the kit's cells at three corners and signs off no part of the library. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and no release is cut while that list holds a row. The locked specification limits in signoff/*.limits.toml are copied from the project's shared lock folder with `rsync -rl --exclude pending ../shared/lock/ .` and never edited. When the lock check fails because locked rows were added, the same command copies them again.
+The command `signoff` signs the library off and is needed for it. Two configurations cover the library, `signoff run signoff/jetring.toml` for the cells, arrays and benches at the typical and slow corners, and `signoff run signoff/stress.toml` for the npn13G2 stress rows at three corners. Only a last line of SIGNOFF PASS, from each of the two runs, is signed off. `signoff run signoff/kit_ring.toml` measures the reference ring of the kit's cells at three corners and signs off no part of the library. A last line of SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason, and no release is cut while that list holds a row. Every cell, the kit's reference cells included, is extracted with resistance and capacitance.
+
+The locked specification limits, signoff/jetring.limits.toml and signoff/stress.limits.toml, are kept with the specification in a folder beside the repository, ../shared/lock, and copied in with the command below. They are never edited here. When the lock check fails because locked rows were added, the same command copies them again. A clone without that folder beside it reports the lock as not applicable.
+
+    rsync -rl --exclude pending ../shared/lock/ .
 
 ## 6. Repository
 
@@ -60,11 +87,11 @@ The folders are listed in the table below.
 
 | folder | contents |
 |---|---|
-| jetring/ | rule table, layer names, slice template, devices with the drawn npn13G2, slice generators (slices/), the tiler and its ring arrays (arrays/), LEF writer, slice check, rule-table check (rulecheck/), bench measurements (measure/) |
+| jetring/ | rule table, layer names, slice template, devices with the drawn npn13G2, slice generators (slices/), the tiler and its ring arrays (arrays/), LEF writer, slice check, rule-table check (rulecheck/), bench measurements (measure/), measured table (table.py) |
 | cells/ | schematics written apart from the layout |
 | verilog/ | Verilog models |
 | lef/ | committed LEF, generated by `python -m jetring.lef` |
 | benches/ | ngspice decks, with their post scripts in jetring/measure |
 | signoff/ | sign-off configurations, locked limits and the pending list |
-| doc/ | template, datasheet and design review |
+| doc/ | design document, slice template, datasheet and design review |
 | tests/ | pytest tests, hand-written inputs (cases/) and planted faults (faults/) |
