@@ -511,21 +511,22 @@ def report(path, stages, skip, periods, reference=None, chain=None, counts=None,
 # Command line
 # ----------------------------------------------------------------------------
 
-def counts_argument(text):
+def whole_numbers(text):
     try:
-        counts = [int(word) for word in text.split(",")]
+        return [int(word) for word in text.split(",")]
     except ValueError:
         raise argparse.ArgumentTypeError(f"'{text}' is not a list of whole numbers") from None
+
+
+def counts_argument(text):
+    counts = whole_numbers(text)
     if min(counts) < 1:
         raise argparse.ArgumentTypeError(f"'{text}' holds a count below 1")
     return counts
 
 
 def tapped_argument(text):
-    try:
-        numbers = [int(word) for word in text.split(",")]
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"'{text}' is not a list of whole numbers") from None
+    numbers = whole_numbers(text)
     if len(set(numbers)) != len(numbers):
         raise argparse.ArgumentTypeError(f"'{text}' names a stage twice")
     return numbers
