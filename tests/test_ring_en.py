@@ -14,7 +14,7 @@ from jetring.layers import layer
 from jetring.rules import GRID
 from jetring.slices import ring_en
 
-from edits import labels, nanometres, outline, region
+from edits import cut, labels, nanometres, outline, region
 
 ROOT       = Path(__file__).resolve().parents[1]
 SCHEMATIC  = ROOT / "cells" / "ring_en.spice"
@@ -37,17 +37,17 @@ INNER = "inner"
 # Reading the schematic
 # ----------------------------------------------------------------------------
 
-def schematic_devices(path):
-    """MOS devices of the subcircuit ring_en, its nets that are no port named INNER."""
+def schematic_devices(path, name="ring_en", others=()):
+    """MOS devices of a subcircuit, its nets that are no port named INNER; devices of the models in others are passed over."""
     text = path.read_text()
-    body = re.search(r"^\.subckt\s+ring_en\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    body = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not body:
-        raise ValueError(f"{path.name} holds no subcircuit ring_en")
+        raise ValueError(f"{path.name} holds no subcircuit {name}")
     ports = body[1].split()
     devices = []
     for line in body[2].splitlines():
         words = line.split()
-        if not words or words[0].startswith("*"):
+        if not words or words[0].startswith("*") or (len(words) > 5 and words[5] in others):
             continue
         if len(words) < 6 or words[5] not in KINDS:
             raise ValueError(f"{path.name}: '{line.strip()}' is no MOS device of the kit")
@@ -58,7 +58,7 @@ def schematic_devices(path):
         devices.append(Device(KINDS[words[5]], gate, tuple(sorted((drain, source))),
                               nanometres(sizes["w"]), nanometres(sizes["l"])))
     if not devices:
-        raise ValueError(f"{path.name}: ring_en holds no device")
+        raise ValueError(f"{path.name}: {name} holds no device")
     return devices
 
 
@@ -66,8 +66,8 @@ def schematic_devices(path):
 # Reading the layout
 # ----------------------------------------------------------------------------
 
-def drawn_devices(cell, ports=ring_en.PORTS):
-    """MOS devices extracted from the drawn cell, nets named by their labels."""
+def extracted(cell):
+    """The MOS devices and nets of the drawn cell, nets named by their labels."""
     layout = cell.layout()
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
@@ -100,6 +100,14 @@ def drawn_devices(cell, ports=ring_en.PORTS):
     extractor.connect(metal1, texts("Metal1"))
     extractor.connect(metal2, texts("Metal2"))
     extractor.extract_netlist()
+    return extractor
+
+
+def drawn_devices(cell, ports=ring_en.PORTS, combined=True):
+    """MOS devices extracted from the drawn cell, its nets that are no port named INNER, fingers in parallel combined."""
+    extractor = extracted(cell)
+    if combined:
+        extractor.netlist().combine_devices()
 
     def net(device, terminal):
         name = device.net_for_terminal(device.device_class().terminal_id(terminal)).name
@@ -179,6 +187,13 @@ def test_enable_landing_lies_on_a_metal3_track(cell):
     assert vias[0].center().x % template.SITE_WIDTH == 0
 
 
+# Metal3 and above belong to the tiler and the router
+@pytest.mark.parametrize("name", ["Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+                                  "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"])
+def test_nothing_drawn_above_metal2(cell, name):
+    assert region(cell, name).is_empty()
+
+
 # ----------------------------------------------------------------------------
 # Devices against the schematic
 # ----------------------------------------------------------------------------
@@ -197,22 +212,43 @@ def test_a_drives_the_nmos_next_to_y(cell):
     assert nmos == {"A": ("Y", INNER), "EN": ("VSS", INNER)}
 
 
-@pytest.mark.parametrize("name, width", [("NMOS_WIDTH", ring_en.NMOS_WIDTH - GRID),
-                                         ("PMOS_WIDTH", ring_en.PMOS_WIDTH + GRID)])
-def test_width_a_grid_step_off_is_found(monkeypatch, name, width):
+def test_enable_nmos_is_drawn_in_fingers(cell):
+    fingers = [device for device in drawn_devices(cell, combined=False)
+               if device.kind == "NMOS" and device.gate == "EN"]
+    assert len(fingers) == ring_en.ENABLE_FINGERS
+    assert {device.width for device in fingers} == {ring_en.ENABLE_NMOS_WIDTH // ring_en.ENABLE_FINGERS}
+
+
+def test_enable_fingers_on_two_stack_nets_are_found():
+    # The Metal2 below the NMOS row joins the stack columns on either side of VSS
+    layout, cell = drawn()
+    cut(cell, "Metal2", db.Box(0, 0, outline(cell).width(), template.TRACK_BOTTOM - template.TRACK_SPACE))
+    finger = ring_en.ENABLE_NMOS_WIDTH // ring_en.ENABLE_FINGERS
+    assert differences(drawn_devices(cell), schematic_devices(SCHEMATIC)) == \
+        [f"drawn only: {Device('NMOS', 'EN', ('VSS', INNER), finger, 130)}"] * ring_en.ENABLE_FINGERS + \
+        [f"schematic only: {Device('NMOS', 'EN', ('VSS', INNER), ring_en.ENABLE_NMOS_WIDTH, 130)}"]
+
+
+@pytest.mark.parametrize("name, gate, kind, step", [("NMOS_WIDTH",        "A",  "NMOS", -GRID),
+                                                    ("PMOS_WIDTH",        "A",  "PMOS", GRID),
+                                                    ("ENABLE_NMOS_WIDTH", "EN", "NMOS", ring_en.ENABLE_FINGERS * GRID),
+                                                    ("ENABLE_PMOS_WIDTH", "EN", "PMOS", GRID)])
+def test_width_a_grid_step_off_is_found(monkeypatch, name, gate, kind, step):
+    width = getattr(ring_en, name) + step
     monkeypatch.setattr(ring_en, name, width)
     layout, cell = drawn()
     found = differences(drawn_devices(cell), schematic_devices(SCHEMATIC))
-    assert len(found) == 4
-    assert all(f"width={width}" in line for line in found if line.startswith("drawn only"))
+    assert len(found) == 2
+    assert f"kind='{kind}', gate='{gate}'" in found[0] and f"width={width}" in found[0]
+    assert found[0].startswith("drawn only") and found[1].startswith("schematic only")
 
 
 def test_stack_swapped_in_the_schematic_is_found(cell):
     found = differences(drawn_devices(cell), schematic_devices(CASES / "stack_swapped.spice"))
-    assert found == [f"drawn only: {Device('NMOS', 'A', ('Y', INNER), 2000, 130)}",
-                     f"drawn only: {Device('NMOS', 'EN', ('VSS', INNER), 2000, 130)}",
-                     f"schematic only: {Device('NMOS', 'A', ('VSS', INNER), 2000, 130)}",
-                     f"schematic only: {Device('NMOS', 'EN', ('Y', INNER), 2000, 130)}"]
+    assert found == [f"drawn only: {Device('NMOS', 'A', ('Y', INNER), 1300, 130)}",
+                     f"drawn only: {Device('NMOS', 'EN', ('VSS', INNER), 4000, 130)}",
+                     f"schematic only: {Device('NMOS', 'A', ('VSS', INNER), 1300, 130)}",
+                     f"schematic only: {Device('NMOS', 'EN', ('Y', INNER), 4000, 130)}"]
 
 
 def test_missing_label_is_found():

@@ -25,6 +25,10 @@ BASE_DRIVE      = 2
 # Diffusion columns repeat at this pitch in both rows
 COLUMN_PITCH    = value("Gat.a") + INNER_DIFFUSION
 
+# Gates of both rows end on the track, under the gate bar
+GATE_BOTTOM     = template.TRACK_Y - value("Gat.a") // 2
+GATE_TOP        = GATE_BOTTOM + value("Gat.a")
+
 # The first Y column keeps the Metal2 of Y at M2.b from the A pin
 FIRST_Y         = template.PIN_INSET + template.PIN_LENGTH + value("M2.b") + value("V1.a") // 2 + value("M2.c1")
 
@@ -160,67 +164,58 @@ def cmos_right(left):
     return max(nmos_right, pmos_right + value("NW.c")) + template.EDGE_INSET
 
 
-def slice_sites():
-    """The fewest sites whose CMOS part holds both rows."""
-    need = cmos_right(nmos_left())
+def slice_sites(need):
+    """The fewest sites whose CMOS part reaches need."""
     sites = 1
     while keep_out(sites * template.SITE_WIDTH) < need:
         sites += 1
     return sites
 
 
-SITES = slice_sites()
+SITES = slice_sites(cmos_right(nmos_left()))
 
 
-def draw(layout):
-    width = SITES * template.SITE_WIDTH
-    cell = layout.create_cell(NAME)
-    template.draw_frame(cell, width)
-    part = keep_out(width)
-    plan = template.row_plan(part, NMOS_WIDTH, PMOS_WIDTH)
-    vss_strap = template.draw_ties(cell, width, part)
+# ----------------------------------------------------------------------------
+# Drawing
+# ----------------------------------------------------------------------------
 
-    pins = place_device(cell, width)
-    tie_contacts(cell, pins)
+def draw_rows(cell, plan, nmos_x):
+    """Both rows of the column grid, the NMOS Activ from nmos_x; returns (gates, straps by (column, row)).
 
-    # Transistors
-    grid, shift = columns()
-    length = value("Gat.a")
-    nmos_x = nmos_left()
-    pmos_x = nmos_x + shift * COLUMN_PITCH
-    poly_bottom = template.TRACK_Y - length // 2
-    poly_top = poly_bottom + length
+    The gates of each row reach the track, where a gate bar joins them.
+    """
+    _, shift = columns()
     nmos = draw_mos(cell, "sg13_lv_nmos", nmos_x, plan["nmos_bottom"], NMOS_WIDTH,
-                    fingers=len(nmos_columns()) - 1, above=poly_top - plan["nmos_top"])
-    pmos = draw_mos(cell, "sg13_lv_pmos", pmos_x, plan["pmos_bottom"], PMOS_WIDTH,
-                    fingers=len(pmos_columns()) - 1, below=plan["pmos_bottom"] - poly_bottom)
+                    fingers=len(nmos_columns()) - 1, above=GATE_TOP - plan["nmos_top"])
+    pmos = draw_mos(cell, "sg13_lv_pmos", nmos_x + shift * COLUMN_PITCH, plan["pmos_bottom"], PMOS_WIDTH,
+                    fingers=len(pmos_columns()) - 1, below=plan["pmos_bottom"] - GATE_BOTTOM)
     straps = {}
     for index, strap in enumerate(nmos.straps):
         straps[(index, "nmos")] = strap
     for index, strap in enumerate(pmos.straps):
         straps[(index + shift, "pmos")] = strap
+    return nmos.gates + pmos.gates, straps
 
-    # Gate bar and the A contact
-    contact_x = column_x(nmos_x, contact_column(grid))
-    pad, metal = poly_contact(cell, db.Point(contact_x, template.TRACK_Y))
-    gate_right = max(gate.right for gate in nmos.gates + pmos.gates)
-    put(cell, "GatPoly", db.Box(pad.left, pad.bottom, gate_right, pad.top))
-    pin_a = template.ring_pin(width, "left")
-    a_via = via1(cell, db.Point(pin_a.left + value("M2.c1") + value("V1.a") // 2, template.TRACK_Y))
-    landing = grown(a_via, value("V1.c1"))
-    put(cell, "Metal1", db.Box(landing.left, metal.bottom, metal.right, metal.top))
-    template.draw_pin(cell, "Metal2", pin_a, "A")
 
-    # Rails and the collector
+def gate_bar(cell, x, gates):
+    """A poly contact on the track at x and a GatPoly bar from it across the gates; returns its Metal1."""
+    pad, metal = poly_contact(cell, db.Point(x, template.TRACK_Y))
+    put(cell, "GatPoly", db.Box(pad.left, pad.bottom, max(gate.right for gate in gates), pad.top))
+    return metal
+
+
+def to_rails(cell, width, vss_strap, down=(), up=()):
+    """Metal1 from the straps down to the substrate tie strap and up to the VDD rail."""
     top = template.vdd_rail(width).bottom
-    for index, (low, high) in grid.items():
-        if low == "VSS":
-            strap = straps[(index, "nmos")]
-            put(cell, "Metal1", db.Box(strap.left, vss_strap.top - value("M1.a"), strap.right, strap.bottom))
-        if high == "VDD":
-            strap = straps[(index, "pmos")]
-            put(cell, "Metal1", db.Box(strap.left, strap.top, strap.right, top))
-    put(cell, "Metal1", db.Box(pins["C"].left, pins["C"].bottom, pins["C"].right, top))
+    for strap in down:
+        put(cell, "Metal1", db.Box(strap.left, vss_strap.top - value("M1.a"), strap.right, strap.bottom))
+    for strap in up:
+        put(cell, "Metal1", db.Box(strap.left, strap.top, strap.right, top))
+
+
+def wire_device(cell, width, grid, straps, pins):
+    """The collector to VDD, Y and base columns to the emitter and the B strip, and the emitter to the Y pin."""
+    put(cell, "Metal1", db.Box(pins["C"].left, pins["C"].bottom, pins["C"].right, template.vdd_rail(width).bottom))
 
     # Y columns to the middle, on Metal2 to the emitter
     y_vias = []
@@ -256,4 +251,36 @@ def draw(layout):
     out_landing = grown(out_via, value("V1.c1"))
     put(cell, "Metal1", db.Box(pins["emitter"].left, out_landing.bottom, out_landing.right, out_landing.top))
     template.draw_pin(cell, "Metal2", pin_y, "Y")
+
+
+def draw(layout):
+    width = SITES * template.SITE_WIDTH
+    cell = layout.create_cell(NAME)
+    template.draw_frame(cell, width)
+    part = keep_out(width)
+    plan = template.row_plan(part, NMOS_WIDTH, PMOS_WIDTH)
+    vss_strap = template.draw_ties(cell, width, part)
+
+    pins = place_device(cell, width)
+    tie_contacts(cell, pins)
+
+    # Transistors
+    grid, _ = columns()
+    nmos_x = nmos_left()
+    gates, straps = draw_rows(cell, plan, nmos_x)
+
+    # Gate bar and the A contact
+    metal = gate_bar(cell, column_x(nmos_x, contact_column(grid)), gates)
+    pin_a = template.ring_pin(width, "left")
+    a_via = via1(cell, db.Point(pin_a.left + value("M2.c1") + value("V1.a") // 2, template.TRACK_Y))
+    landing = grown(a_via, value("V1.c1"))
+    put(cell, "Metal1", db.Box(landing.left, metal.bottom, metal.right, metal.top))
+    template.draw_pin(cell, "Metal2", pin_a, "A")
+
+    # Rails
+    to_rails(cell, width, vss_strap,
+             down=[straps[(index, "nmos")] for index, (low, _) in grid.items() if low == "VSS"],
+             up=[straps[(index, "pmos")] for index, (_, high) in grid.items() if high == "VDD"])
+
+    wire_device(cell, width, grid, straps, pins)
     return cell
