@@ -226,13 +226,13 @@ def top_inset(drawn):
             for violation in inset(drawn, name, drawn.region(name), EDGES, limit)]
 
 
-def return_band(drawn):
-    """Metal3 in the band of the tiler's return wire."""
-    found = (drawn.region("Metal3") & db.Region(template.return_band(drawn.width))).merged()
+def link_band(drawn):
+    """Metal3 in the band of the tiler's link tracks."""
+    found = (drawn.region("Metal3") & db.Region(template.link_band(drawn.width))).merged()
     if found.is_empty():
         return []
     box = found.bbox()
-    return [f"Metal3 lies in the return band at x = {box.left}..{box.right} nm, y = {box.bottom}..{box.top} nm"]
+    return [f"Metal3 lies in the link band at x = {box.left}..{box.right} nm, y = {box.bottom}..{box.top} nm"]
 
 
 def outline_reach(drawn):
@@ -420,7 +420,7 @@ def nwell_ties(drawn):
 
 
 CHECKS = (site_fit, rails, ring_pins, well_inset, implant_inset, gate_inset, trans_inset, metal_inset, top_inset,
-          return_band, nwell_ties, outline_reach)
+          link_band, nwell_ties, outline_reach)
 
 
 def check(cell, ports=None):

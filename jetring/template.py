@@ -55,9 +55,12 @@ PIN_LENGTH          = rules.snap(-(-value("M2.d") // TRACK_WIDTH))
 # Slots repeat on whole sites, so that each sits alike on the vertical Metal3 tracks
 SLOT_PITCH          = -(-(PIN_LENGTH + TRACK_SPACE) // SITE_WIDTH) * SITE_WIDTH
 
-# The tiler's return wire runs on Metal3 over the ring track, so no slice draws Metal3 near it
-RETURN_WIDTH        = value("M3.a")
-RETURN_REACH        = RETURN_WIDTH // 2 + value("M3.b")
+# The tiler's links that pass over a slice run on two Metal3 tracks, one
+# above and one below the ring track. A Via2 on a ring pin of either track
+# keeps M3.b from a wire of the other, and no slice draws Metal3 in the band.
+LINK_WIDTH          = value("M3.a")
+LINK_OFFSET         = value("V2.a") // 2 + value("M3.c1") + value("M3.b") + LINK_WIDTH // 2
+LINK_REACH          = LINK_OFFSET + LINK_WIDTH // 2 + value("M3.b")
 
 
 # ----------------------------------------------------------------------------
@@ -88,9 +91,9 @@ def track_band(width):
     return db.Box(0, TRACK_Y - reach, width, TRACK_Y + reach)
 
 
-def return_band(width):
-    """The Metal3 return wire over the ring track and its spacing, which no slice may use."""
-    return db.Box(0, TRACK_Y - RETURN_REACH, width, TRACK_Y + RETURN_REACH)
+def link_band(width):
+    """Both Metal3 link tracks and their spacing, which no slice may use."""
+    return db.Box(0, TRACK_Y - LINK_REACH, width, TRACK_Y + LINK_REACH)
 
 
 # ----------------------------------------------------------------------------

@@ -61,8 +61,8 @@ def track_metal2_outside_pin(cell):
     return ((region(cell, "Metal2") + region(cell, "Metal2", "pin")) & db.Region(band)) - room
 
 
-def return_metal3(cell):
-    return region(cell, "Metal3") & db.Region(template.return_band(outline(cell).width()))
+def link_metal3(cell):
+    return region(cell, "Metal3") & db.Region(template.link_band(outline(cell).width()))
 
 
 # ----------------------------------------------------------------------------
@@ -117,7 +117,7 @@ def test_garbled_bench_raises(text):
 
 
 # ----------------------------------------------------------------------------
-# Ring track and return band
+# Ring track and link band
 # ----------------------------------------------------------------------------
 
 def test_ring_track_holds_no_metal2_beyond_the_pin(copy):
@@ -132,20 +132,20 @@ def test_metal2_reaching_into_the_track_band_is_found(copy, steps, found):
     assert (not track_metal2_outside_pin(cell).is_empty()) == found
 
 
-def test_return_band_holds_no_metal3(copy):
+def test_link_band_holds_no_metal3(copy):
     cell = copy("cap_load")
     assert not region(cell, "Metal3").is_empty()
-    assert return_metal3(cell).is_empty()
+    assert link_metal3(cell).is_empty()
 
 
-def test_a_stack_lowered_by_one_step_meets_the_return_band(copy):
+def test_a_stack_lowered_by_one_step_meets_the_link_band(copy):
     cell = copy("cap_load")
-    band = template.return_band(outline(cell).width())
+    band = template.link_band(outline(cell).width())
     (pad,) = [shape for shape in shapes(cell, "Metal3").each() if shape.box.bottom >= band.top]
     assert pad.box.bottom == band.top
     pad.box = pad.box.moved(0, -GRID)
-    assert not return_metal3(cell).is_empty()
-    assert check(cell) == [f"Metal3 lies in the return band at x = {pad.box.left}..{pad.box.right} nm, "
+    assert not link_metal3(cell).is_empty()
+    assert check(cell) == [f"Metal3 lies in the link band at x = {pad.box.left}..{pad.box.right} nm, "
                            f"y = {band.top - GRID}..{band.top} nm"]
 
 

@@ -22,8 +22,8 @@ PROBE   = 200
 # Probes on the sides sit below the ring track, clear of pSD and of the pins
 LOW_Y   = 2000
 
-# Second probes on the sides sit above the Metal2 band
-HIGH_Y  = 4200
+# Second probes on the sides sit above the Metal2 band and the link band
+HIGH_Y  = 4600
 
 # Layers the inset rules read, with the limit and the name in the violation
 INSETS = {
@@ -553,9 +553,10 @@ def test_pin_of_two_boxes(copy):
 # Insets
 # ----------------------------------------------------------------------------
 
-# The npn13G2 tie of bicmos_inv covers its right edge zone with pSD, so that an
-# N+ Activ or NWell probe there is no probe of the CMOS part
-DEVICE_EDGES = {("bicmos_inv", "NWell", "right"), ("bicmos_inv", "Activ", "right")}
+# The npn13G2 tie of bicmos_inv and bicmos_en covers their right edge zone with
+# pSD, so that an N+ Activ or NWell probe there is no probe of the CMOS part
+DEVICE_EDGES = {(name, layer_name, "right") for name in ("bicmos_inv", "bicmos_en")
+                for layer_name in ("NWell", "Activ")}
 
 
 def inset_cases():
@@ -675,12 +676,12 @@ def test_wide_metal1_line_at_the_narrow_inset_fails(copy):
 
 
 # ----------------------------------------------------------------------------
-# Return band and upper layers
+# Link band and upper layers
 # ----------------------------------------------------------------------------
 
-def return_probe(side, steps):
-    """Metal3 below or above the return band, reaching into it by steps grid points."""
-    band = template.return_band(5 * template.SITE_WIDTH)
+def link_probe(side, steps):
+    """Metal3 below or above the link band, reaching into it by steps grid points."""
+    band = template.link_band(5 * template.SITE_WIDTH)
     if side == "below":
         return db.Box(1000, band.bottom + steps * GRID - 2 * PROBE, 1000 + PROBE, band.bottom + steps * GRID)
     return db.Box(1000, band.top - steps * GRID, 1000 + PROBE, band.top - steps * GRID + 2 * PROBE)
@@ -688,13 +689,13 @@ def return_probe(side, steps):
 
 @pytest.mark.parametrize("side", ["below", "above"])
 @pytest.mark.parametrize("steps", [1, 0])
-def test_metal3_in_the_return_band(copy, side, steps):
+def test_metal3_in_the_link_band(copy, side, steps):
     cell = copy()
-    box = return_probe(side, steps)
+    box = link_probe(side, steps)
     put(cell, "Metal3", box)
-    band = template.return_band(outline(cell).width())
+    band = template.link_band(outline(cell).width())
     inside = box & band
-    found = [f"Metal3 lies in the return band at x = {inside.left}..{inside.right} nm, "
+    found = [f"Metal3 lies in the link band at x = {inside.left}..{inside.right} nm, "
              f"y = {inside.bottom}..{inside.top} nm"]
     assert check(cell) == (found if steps else [])
 

@@ -2,6 +2,7 @@
 # test_tiler.py   ring arrays, their schematics and the kit ring
 # ----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -9,8 +10,9 @@ import pytest
 
 from jetring import build, lef, template
 from jetring.arrays import ARRAYS, kit_ring
-from jetring.arrays.rings import PORTS, RING_PINS, ring
-from jetring.arrays.tiler import Array, Pin, TilerError, check_array, cut_spot, labelled_pins, tile
+from jetring.arrays.rings import PORTS, RING_PINS, folded, middle, ring
+from jetring.arrays.tiler import (LOWER, OVER_METAL, UPPER, Array, Pin, Row, TilerError, check_array, cut_spot,
+                                  labelled_pins, tile, wires)
 from jetring.layers import layer
 from jetring.rules import value
 from jetring.slices import SLICES
@@ -79,21 +81,29 @@ def region(cell, name, purpose="drawing"):
 # Array descriptions
 # ----------------------------------------------------------------------------
 
+@pytest.mark.parametrize("stages, order", [(3, [0, 2, 1]), (7, [0, 6, 1, 5, 2, 4, 3]), (9, [0, 8, 1, 7, 2, 6, 3, 5, 4])])
+def test_folded_order(stages, order):
+    assert folded(stages) == order
+    assert order[-1] == middle(stages)
+
+
 @pytest.mark.parametrize("stages, load, count", [(7, "cap_load", 15), (27, None, 28), (3, None, 4)])
 def test_ring_order(stages, load, count):
-    array = ring("probe", "cmos_inv", stages, load)
+    array = ring("probe", "ring_en", "cmos_inv", stages, load)
     assert len(array.slices) == count
     assert array.slices[0] == "ring_en" and array.slices[-1] == "cmos_inv"
     assert array.slices.count("cmos_inv") == stages
     if load:
         assert array.slices.count(load) == stages
-    assert array.back == (Pin(count - 2 - (1 if load else 0), "Y"), Pin(0, "A"))
+    back = (stages - 1) // 2 * (2 if load else 1)
+    assert len(array.mirrored) == back
+    assert array.ports == {"EN": Pin(0, "EN"), "OUT": Pin(count - 1, "Y")}
 
 
 @pytest.mark.parametrize("stages", [2, 1, 8])
 def test_ring_needs_odd_stages(stages):
     with pytest.raises(ValueError, match="odd number"):
-        ring("probe", "cmos_inv", stages)
+        ring("probe", "ring_en", "cmos_inv", stages)
 
 
 @pytest.mark.parametrize("name", sorted(ARRAYS))
@@ -108,17 +118,31 @@ def test_schematic_matches_description(name):
             if pin in ("A", "EN", "Y"):
                 nets.setdefault(net, []).append((index, pin))
     from_schematic = sorted(sorted(items) for net, items in nets.items() if net not in array.ports)
-    pairs = [(start, end) for start, end in array.links] + [array.back]
-    pairs = [((first.index, first.name), (second.index, second.name)) for first, second in pairs]
+    pairs = [((first.index, first.name), (second.index, second.name)) for first, second in array.links]
     assert from_schematic == groups(pairs)
     for port, pin in array.ports.items():
         assert nets[port] == [(pin.index, pin.name)]
 
 
-@pytest.mark.parametrize("start, end", [(0, 2), (1, 0), (1, 1)])
-def test_check_array_refuses_a_link_to_no_right_neighbour(start, end):
-    array = Array("probe", ["cmos_inv", "cmos_inv", "cmos_inv"], [(Pin(start, "Y"), Pin(end, "A"))])
-    with pytest.raises(TilerError, match="not neighbours"):
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_buffer_taps_the_turn(name):
+    array, rows = ARRAYS[name], schematic(name)
+    stages = sum(1 for _, _, subcircuit in rows[:-1] if subcircuit != "cap_load")
+    assert rows[-1][1][0] == f"n{middle(stages) + 1}"
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_bench_leaves_out_the_tapped_stage(name):
+    """The ring bench's post script names the stage whose node the buffer taps."""
+    benches = {bench["name"]: bench for bench in tomllib.loads((ROOT / "signoff" / "jetring.toml").read_text())["bench"]}
+    words = benches[name]["post"].split()
+    stages = int(words[words.index("--stages") + 1])
+    assert words[words.index("--tapped") + 1] == str(middle(stages))
+
+
+def test_check_array_refuses_a_link_to_itself():
+    array = Array("probe", ["cmos_inv", "cmos_inv"], [(Pin(1, "Y"), Pin(1, "Y"))])
+    with pytest.raises(TilerError, match="to itself"):
         check_array(array, {"cmos_inv": {"A": None, "Y": None}})
 
 
@@ -126,6 +150,12 @@ def test_check_array_refuses_a_link_to_no_right_neighbour(start, end):
 def test_check_array_refuses_missing_pin(pin, message):
     array = Array("probe", ["cmos_inv", "cmos_inv"], [(Pin(0, "Y"), pin)])
     with pytest.raises(TilerError, match=message):
+        check_array(array, {"cmos_inv": {"A": None, "Y": None}})
+
+
+def test_check_array_refuses_a_mirror_off_the_row():
+    array = Array("probe", ["cmos_inv", "cmos_inv"], mirrored=frozenset({2}))
+    with pytest.raises(TilerError, match="no slice 2 to mirror"):
         check_array(array, {"cmos_inv": {"A": None, "Y": None}})
 
 
@@ -140,7 +170,7 @@ def test_every_ring_slice_has_its_pins():
 
 
 # ----------------------------------------------------------------------------
-# Pins and the return cut
+# Pins and the link cut
 # ----------------------------------------------------------------------------
 
 def fresh(name):
@@ -165,7 +195,7 @@ def test_labelled_pins_refuses_a_label_over_a_bent_pin():
 
 
 @pytest.mark.parametrize("pin, end", [("A", "right"), ("Y", "left")])
-def test_return_cut_keeps_away_from_via1(pin, end):
+def test_link_cut_keeps_away_from_via1(pin, end):
     """cmos_inv lands A's Via1 at the left end of the slot and Y's at the right end."""
     _, cell = fresh("cmos_inv")
     box = labelled_pins(cell, "Metal2")[pin]
@@ -176,7 +206,7 @@ def test_return_cut_keeps_away_from_via1(pin, end):
     assert spot.bottom - template.TRACK_BOTTOM >= value("V2.c")
 
 
-def test_return_cut_refuses_a_short_pin():
+def test_link_cut_refuses_a_short_pin():
     _, cell = fresh("cmos_inv")
     box = labelled_pins(cell, "Metal2")["A"]
     with pytest.raises(TilerError, match="holds no Via2"):
@@ -196,12 +226,88 @@ def test_array_abuts_and_spans(name):
     assert boundary.bbox() == db.Box(0, 0, width, template.HEIGHT)
     assert cell.child_instances() == len(array.slices)
 
-    # One Metal3 wire, on the return band, from the last stage back to ring_en
-    wire = region(cell, "Metal3") & db.Region(template.return_band(width))
-    assert wire.count() == 1
-    assert wire.bbox().height() == template.RETURN_WIDTH
-    assert wire.bbox().left < SLICES["ring_en"].SITES * template.SITE_WIDTH
-    assert cell.shapes(layout.layer(*layer("Via2"))).size() == 2
+    # Every Metal3 link inside the link band, with a Via2 at each end
+    over = [wire for wire in wires(placed_row(name)) if wire.metal == OVER_METAL]
+    drawn = db.Region(cell.shapes(layout.layer(*layer("Metal3")))).merged()
+    assert drawn.count() == len(over) > 0
+    assert (drawn - db.Region(template.link_band(width))).is_empty()
+    assert cell.shapes(layout.layer(*layer("Via2"))).size() == 2 * len(over)
+
+
+def placed_row(name, array=None):
+    array = array or ARRAYS[name]
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cells = {part: SLICES[part].draw(layout) for part in dict.fromkeys(array.slices)}
+    return Row(layout, array, cells)
+
+
+def nodes(array):
+    """{pin: set of slice indexes that hold a pin of the pin's node}."""
+    joined = groups([((first.index, first.name), (second.index, second.name)) for first, second in array.links])
+    found = {}
+    for group in joined:
+        for index, name in group:
+            found[Pin(index, name)] = {item[0] for item in group}
+    return found
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_every_link_spans_at_most_two_slices(name):
+    """A link passes over at most two slices of other nodes, and no farther than two slice widths."""
+    row = placed_row(name)
+    own = nodes(row.array)
+    widest = max(row.widths)
+    for wire in wires(row):
+        passed = []
+        for index in range(len(row.array.slices)):
+            box = row.slice_box(index)
+            run = min(box.right, wire.span.right) - max(box.left, wire.span.left)
+            if run > 0 and index not in own[wire.start]:
+                passed.append(run)
+        assert len(passed) <= 2, f"{wire.start} to {wire.end}"
+        assert sum(passed) <= 2 * widest, f"{wire.start} to {wire.end}"
+
+
+@pytest.mark.parametrize("name", sorted(ARRAYS))
+def test_links_head_right_above_and_left_below(name):
+    for wire in wires(placed_row(name)):
+        if wire.metal != OVER_METAL:
+            continue
+        rightward = placed_row(name).placed(wire.end).center().x > placed_row(name).placed(wire.start).center().x
+        assert wire.span.center().y == (UPPER if rightward else LOWER)
+
+
+def probe_array(links, mirrored=frozenset()):
+    return Array("probe", ["cmos_inv"] * 4, links, {}, frozenset(mirrored))
+
+
+def test_neighbours_join_on_the_track_and_others_over_the_slices():
+    row = placed_row("probe", probe_array([(Pin(0, "Y"), Pin(1, "A")), (Pin(1, "Y"), Pin(3, "A")),
+                                           (Pin(3, "Y"), Pin(2, "A"))], mirrored={2}))
+    track, right, left = wires(row)
+    assert track.metal == "Metal2"
+    assert right.metal == OVER_METAL and right.span.center().y == UPPER
+    assert left.metal == OVER_METAL and left.span.center().y == LOWER
+
+
+def test_links_too_close_are_refused():
+    row = placed_row("probe", probe_array([(Pin(0, "Y"), Pin(2, "A")), (Pin(1, "Y"), Pin(3, "A"))]))
+    with pytest.raises(TilerError, match="come closer than"):
+        wires(row)
+
+
+def test_a_pin_with_two_cuts_is_refused():
+    row = placed_row("probe", probe_array([(Pin(0, "Y"), Pin(2, "A")), (Pin(0, "Y"), Pin(3, "A"))]))
+    with pytest.raises(TilerError, match="more than one Via2"):
+        wires(row)
+
+
+def test_mirrored_slice_has_its_pins_swapped():
+    row = placed_row("probe", probe_array([], mirrored={1}))
+    width = SLICES["cmos_inv"].SITES * template.SITE_WIDTH
+    assert row.placed(Pin(1, "A")).left == 2 * width - template.ring_pin(width, "left").right
+    assert row.placed(Pin(1, "Y")).right == width + width - template.ring_pin(width, "right").left
 
 
 @pytest.mark.parametrize("name", sorted(ARRAYS))

@@ -75,9 +75,9 @@ def plan():
     """The slice width, and boxes of the capacitor and of the A stack in slice coordinates."""
     shapes = {}
 
-    # A stack just above the Metal2 band and the return band, under its TopVia1
+    # A stack just above the Metal2 band and the link band, under its TopVia1
     top_via_left = template.TOP_METAL1_INSET + value("TV1.d")
-    above = max(template.track_band(template.SITE_WIDTH).top, template.return_band(template.SITE_WIDTH).top)
+    above = max(template.track_band(template.SITE_WIDTH).top, template.link_band(template.SITE_WIDTH).top)
     shapes["a_stack"] = db.Point(top_via_left + value("TV1.a") // 2, above + PAD // 2)
     shapes["a_top_via"] = square(shapes["a_stack"], value("TV1.a"))
     shapes["a_island"] = grown(shapes["a_top_via"], value("TV1.c"))
