@@ -310,7 +310,7 @@ ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring 
 4.2 Circuit and sizes
 ---------------------
 
-Two NMOS in series pull Y down, and two PMOS in parallel pull it up. The devices of ``cells/ring_en.spice`` are listed in the table below, each with one finger and L = 0.13 µm.
+ring_en is a skewed NAND2. Its A devices are those of cmos_inv, and the EN devices are sized for a signal that does not move while the ring runs. The devices of ``cells/ring_en.spice`` are listed in the table below, with L = 0.13 µm.
 
 .. list-table::
    :header-rows: 1
@@ -320,39 +320,42 @@ Two NMOS in series pull Y down, and two PMOS in parallel pull it up. The devices
      - gate
      - from, to
      - width (µm)
+     - fingers
    * - XMNA
      - sg13_lv_nmos
      - A
      - Y to ``stack``
-     - 2.00
+     - 1.00
+     - 1
    * - XMNE
      - sg13_lv_nmos
      - EN
      - ``stack`` to VSS
-     - 2.00
+     - 4.00
+     - 2
    * - XMPA
      - sg13_lv_pmos
      - A
      - VDD to Y
      - 2.15
+     - 1
    * - XMPE
      - sg13_lv_pmos
      - EN
      - VDD to Y
-     - 2.15
+     - 0.30
+     - 1
 
-ring_en appears once in every ring, BiCMOS and CMOS alike, and drives 100 fF in the loaded rings. It therefore has the pull-down and pull-up strength of cmos_inv, so that it adds about the delay of one cmos_inv stage to whichever ring it starts. Each NMOS has twice the width of cmos_inv's NMOS, so that the series pair matches it, and each PMOS has the width of cmos_inv's PMOS, which alone pulls Y up while the ring runs. The layout allows these sizes, since a 2.00 µm NMOS fits in one finger below the NWell, where 2.655 µm is free.
+A ring measures its inverter only where the enable stage matches it (jetring design, section 6.2). An ordinary NAND2 cannot have both the drive and the input load of cmos_inv, so the A input sees exactly the devices of cmos_inv, and XMNE in series is four times as wide as XMNA, which slows the pull-down by a few percent only. XMPE, which holds Y at VDD while EN is low, has the least width that takes a contact, so that it adds little capacitance to Y. A schematic ring of 27 stages, the study of section 3.7, put the enable stage at 1.04 of the settled stage delay with this sizing, 1.09 with XMNE twice as wide as XMNA, and 1.55 with the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS. The skew costs no area, since the slice keeps its 6 sites.
 
 A, the ring signal, drives the NMOS next to Y, and EN the one next to VSS. While the ring runs, EN is high and holds the node ``stack`` at VSS, so an edge of A that arrives late switches Y without first moving that node.
-
-The schematic bench of section 4.4 compares the A to Y delays of ring_en with those of cmos_inv at 100 fF. The pull-down of ring_en is 11% faster, because in a short-channel process a stack of two devices of twice the width drives more than one device of the single width. The pull-up is 5% slower, with more capacitance on A and on Y than cmos_inv has.
 
 4.3 Layout
 ----------
 
-The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (jetring slice template, section 2). One NMOS row and one PMOS row share two straight gate columns, EN's at the left and A's at the right, which cross between the rows. The NMOS row has VSS at its left end and Y at its right, and the PMOS row has VDD at both ends and Y in the middle.
+The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (jetring slice template, section 2). The NMOS row is one Activ that steps down in height, with the columns ``stack``, EN, VSS, EN, ``stack``, A and Y from the left. It is 2.00 µm tall under the two EN fingers and 1.00 µm under A. The two ``stack`` columns are joined on Metal2 below the ring track. The PMOS row is one stepped Activ with the columns Y, EN, VDD, A and Y, 0.30 µm tall under EN and 2.15 µm under A, and its two Y columns are joined on Metal2 above the ring track. Each step of the Activ keeps Gat.d from the end cap of the narrower gate. Three straight gate columns run up the slice, the first EN finger in the NMOS row only, then EN and A through both rows.
 
-A takes the inner input slot because the tiler's return wire (section 7) lands on it on Metal3 from the right, which leaves the slot of EN open to Metal3. The contact of EN sits between the rows above the NMOS VSS column, and its GatPoly runs from there to the EN gate. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 0.48 µm, so that a router lands on it from above. The contact of A sits on its own gate between the rows, and its Via1 lies at the left of its slot, where its Metal1 keeps M1.b from that of EN. Y leaves the NMOS row and the PMOS row on Metal2, below and above the Metal2 band, and joins a Metal1 drop beside the last column that carries the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
+A takes the inner input slot, and EN the outer one, which leaves EN open to a router on Metal3 (section 7.1). The contact of EN sits between the rows above the NMOS VSS column. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 0.48 µm, so that a router lands on it from above. The contact of A sits just right of the second EN gate between the rows. One Metal1 column at the right end takes Y from both rows to the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
 
 4.4 Schematic figures
 ---------------------
@@ -365,7 +368,7 @@ The deck ``benches/ring_en_input.sp`` runs on the schematics ``cells/ring_en.spi
       cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && \
       PDK=ihp-sg13g2 ngspice -b ../../benches/ring_en_input.sp
 
-The input capacitances are listed in the table below. A carries more than EN, because its NMOS drains into Y, which swings fully, while EN's drains into ``stack``.
+The input capacitances are listed in the table below. A carries 6.26 fF, the figure of cmos_inv in section 3.3, since it drives the same devices. EN carries more, through its 4.00 µm NMOS.
 
 .. list-table::
    :header-rows: 1
@@ -373,11 +376,11 @@ The input capacitances are listed in the table below. A carries more than EN, be
    * - input
      - input capacitance (fF)
    * - A
-     - 8.51
+     - 6.26
    * - EN
-     - 8.17
+     - 7.74
 
-The same deck drives ring_en from A and cmos_inv side by side, each through a shaping cmos_inv and a driving cmos_inv and each carrying 100 fF beside its next stage. Delays run from 50% of the input to 50% of the output on the second cycle. They are listed in the table below.
+The same deck drives ring_en from A and cmos_inv side by side, each through a shaping cmos_inv and a driving cmos_inv and each carrying 100 fF beside its next stage. Delays run from 50% of the input to 50% of the output on the second cycle. They are listed in the table below. The rising output matches cmos_inv within 0.3%. The falling output is 16% slower at 100 fF, where the series XMNE counts most. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
 
 .. list-table::
    :header-rows: 1
@@ -386,8 +389,8 @@ The same deck drives ring_en from A and cmos_inv side by side, each through a sh
      - A rise to Y fall (ps)
      - A fall to Y rise (ps)
    * - ring_en
-     - 169.3
-     - 181.9
+     - 220.5
+     - 173.8
    * - cmos_inv
      - 189.5
      - 173.3
@@ -468,9 +471,13 @@ The row cap_load_capacitance of ``signoff/jetring.toml`` holds the capacitance b
 7.1 Design
 ----------
 
-A ring of N stages is ring_en followed by N − 1 inverters of one kind, so that EN low holds the ring at rest and EN rising starts it. One cmos_inv after the last stage restores full swing and takes the ring's output OUT. The loaded rings place one cap_load on every stage node, the node that feeds OUT included. The tiler ``jetring/arrays/tiler.py`` abuts the slices from left to right in one row. It joins each output pin to the next input pin with Metal2 on the ring track, passes a cap_load's A on to the next stage, and draws the return wire from the last stage to the A pin of ring_en on Metal3 over the ring track, with one Via2 at each end. The descriptions of the four rings are in ``jetring/arrays/rings.py``. Each ring has a hand-written schematic, a netlist of slices in ``cells/``, and the test ``tests/test_tiler.py`` requires it to join exactly the pins that the tiler joins.
+A ring of N stages is an enable stage followed by N − 1 inverters of one kind, so that EN low holds the ring at rest and EN rising starts it. The enable stage is bicmos_en (section 9) in the BiCMOS rings and ring_en (section 4) in the CMOS rings, each skewed to match the ring's inverter. One cmos_inv restores full swing and takes the ring's output OUT. The loaded rings place one cap_load on every stage node. The descriptions of the four rings are in ``jetring/arrays/rings.py``, and the tiler ``jetring/arrays/tiler.py`` abuts their slices in one row.
 
-The rings are listed in the table below. The size is that of each block LEF in ``lef/``, and the area per stage is the ring's area divided by its stage count, with ring_en, the loads and the buffer included.
+The rings are tiled folded. Along the row the stages run in the order 0, N − 1, 1, N − 2, 2 and so on, and the stage (N − 1)/2 ends the row at the turn of the fold. The stages of the first half face right, and those of the second half are mirrored, so that each stage's output pin faces the next stage across one stage of the other half. A stage's cap_load sits on its output side, mirrored with it. Pins that face each other across a slice edge, and a cap_load's A pin and the pin beyond its free ring track, are joined by Metal2 on the ring track. Every other link runs on Metal3 over the slices between its pins, with a Via2 on each pin, placed at the end of the pin away from its Via1. A link that heads right runs on a Metal3 track 0.455 µm above the ring track and one that heads left on a track 0.455 µm below it, so the two links that cross each slice edge never meet, and a Via2 of either track keeps M3.b from a wire of the other. The template keeps every slice's Metal3 out of the band of both tracks, 0.765 µm either side of the ring track. The output buffer sits at the right end and taps the output of the middle stage, so that stage N − 1, which drives the enable stage, carries the same wiring as every other stage.
+
+The tiler refuses a link whose pins do not exist, a pin with two Via2, and two Metal3 links closer than M3.b. The test ``tests/test_tiler.py`` requires every link to pass over at most two slices that hold none of its node's pins, over no more than twice the width of the widest slice. Each ring has a hand-written schematic in ``cells/``, with its instances in row order, and the same test requires it to join exactly the pins that the tiler joins, its buffer to tap the middle stage, and the ring bench to leave that stage out of the settled stage delay.
+
+The rings are listed in the table below. The size is that of each block LEF in ``lef/``, and the area per stage is the ring's area divided by its stage count, with the enable stage, the loads and the buffer included. The Metal3 links of ring27_bicmos are 12.7 µm to 17.4 µm long and those of ring27_cmos 2.6 µm to 4.0 µm. In the loaded rings a link passes over a cap_load and a stage of the other half, and the longest, from a cap_load's pin over its own load, reaches 44.9 µm in ring7_bicmos.
 
 .. list-table::
    :header-rows: 1
@@ -480,23 +487,23 @@ The rings are listed in the table below. The size is that of each block LEF in `
      - size (µm)
      - area per stage (µm²)
    * - ring7_bicmos
-     - ring_en, 6 bicmos_inv, 7 cap_load, cmos_inv
-     - 180.96 × 7.56
-     - 195.4
+     - bicmos_en, 6 bicmos_inv, 7 cap_load, cmos_inv
+     - 195.84 × 7.56
+     - 211.5
    * - ring7_cmos
      - ring_en, 6 cmos_inv, 7 cap_load, cmos_inv
      - 120.48 × 7.56
      - 130.1
    * - ring27_bicmos
-     - ring_en, 26 bicmos_inv, cmos_inv
-     - 329.76 × 7.56
-     - 92.3
+     - bicmos_en, 26 bicmos_inv, cmos_inv
+     - 344.64 × 7.56
+     - 96.5
    * - ring27_cmos
      - ring_en, 26 cmos_inv, cmos_inv
      - 67.68 × 7.56
      - 19.0
 
-Each ring has the ports EN (input, Metal2, the EN pin of ring_en), OUT (output, Metal2, the Y pin of the buffer), and VDD and VSS on the Metal1 rails. Its LEF has class BLOCK, with all other metal as obstruction. In ring_en, EN takes the outer input slot, so that the return wire stops short of it and leaves it open to Metal3 (section 4.3).
+Each ring has the ports EN (input, Metal2, the EN pin of the enable stage), OUT (output, Metal2, the Y pin of the buffer), and VDD and VSS on the Metal1 rails. Its LEF has class BLOCK, with all other metal as obstruction. In both enable stages EN takes the outer input slot, where no Metal3 link reaches, so it stays open to a router on Metal3.
 
 7.2 Period bench
 ----------------
@@ -524,7 +531,7 @@ Each run lasts 40 expected periods of its corner after EN rises, which hold the 
      - 2.45
      - 1.52
 
-The stages of a ring of N stages are numbered 0 to N − 1 in ring order. Stage 0 is ring_en, whose input is the node nN and whose output is n1. Stage k has the input nk and the output n(k + 1), so stage N − 1 drives the A input of ring_en. The output buffer taps nN, the output of stage N − 1, which also carries the return wire. Every deck writes the waveforms of the stage nodes n1 to nN to ``nodes.dat``.
+The stages of a ring of N stages are numbered 0 to N − 1 in ring order. Stage 0 is the enable stage, whose input is the node nN and whose output is n1. Stage k has the input nk and the output n(k + 1), so stage N − 1 drives the A input of the enable stage. The output buffer taps the output of the middle stage (N − 1)/2, n4 in the rings of 7 stages and n14 in those of 27. Every deck writes the waveforms of the stage nodes n1 to nN to ``nodes.dat``.
 
 The post script ``jetring/measure/ring.py``, run on the project's Python in ``build/venv``, reads the waveform of the stage node n4 and of OUT. It skips the first five rising crossings and keeps exactly the next 30 periods, and a run with fewer fails. Crossings are taken at mid-swing of the kept window, with a band of 10% of the swing on either side before an edge counts. Over the same 30 periods it then takes the delay of every stage from ``nodes.dat``. Each node's edges are taken at its own mid-swing over the kept window, with the same band. Each edge of a stage's input in the window is paired with the next edge of its output, which must move the other way, and the pairs give the stage's rising and falling delays. The figures it prints are defined as follows.
 
@@ -539,7 +546,7 @@ The post script ``jetring/measure/ring.py``, run on the project's Python in ``bu
 * period_ratio_to_cmos, printed by the BiCMOS benches, is the ring's period over that of the CMOS ring of the same length in the same deck.
 * chain_period_ps, period_over_chain and settled_over_chain are printed by the benches with an open chain (section 7.5).
 
-The settled window leaves out the enable stage and the two stages after it, and it leaves out stage N − 1, which carries the return wire and the buffer. A mean that took in stage N − 1 would hide a slow driver. In a ring of 7 stages whose stage 6 is 1.138 times as slow as the others, such a mean would give driver_over_settled as 1.100, and a case of ``tests/test_ring_measure.py`` requires the script to give 1.138. In a ring of 7 stages the settled window holds stages 3 to 5.
+The settled window leaves out the enable stage and the two stages after it, stage N − 1, which drives the enable stage, and the middle stage, whose output the buffer taps. The post script names the tapped stage with ``--tapped``, and ``tests/test_tiler.py`` holds it to the ring's schematic. A mean that took in stage N − 1 would hide a slow driver. In a ring of 7 stages whose stage 6 is 1.138 times as slow as the others, such a mean would give driver_over_settled as 1.100, and a case of ``tests/test_ring_measure.py`` requires the script to give 1.138. In a ring of 7 stages the settled window holds stages 4 and 5, and in a ring of 27 stages 3 to 25 less 13.
 
 7.3 Results
 -----------
@@ -876,3 +883,164 @@ The table below lists the figures of cmos_inv from the spec check of ``signoff r
      - 276
      - 872
      - 31.5
+
+9. bicmos_en
+============
+
+9.1 Function and ports
+----------------------
+
+bicmos_en is the first stage of the BiCMOS rings, with Y = !(A & EN), in the form of bicmos_inv. While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, bicmos_en inverts A as a bicmos_inv does, and a rising EN starts the ring. Its ports are those of ring_en in section 4.1, in the same slots.
+
+9.2 Circuit and sizes
+---------------------
+
+The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sources into the node ``stack``, which the EN NMOS XMNE takes to VSS, and the EN PMOS XMPE pulls Y up while EN is low. The devices of ``cells/bicmos_en.spice`` are listed in the table below, with L = 0.13 µm for every MOS device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - kind
+     - from, to
+     - fingers × width (µm)
+   * - XQ1
+     - npn13G2, Nx = 1
+     - collector VDD, base ``base``, emitter Y
+     - one 0.07 × 0.90 µm emitter
+   * - XMPB
+     - sg13_lv_pmos
+     - VDD to ``base``
+     - 2 × 2.2
+   * - XMPF
+     - sg13_lv_pmos
+     - VDD to Y
+     - 4 × 2.2
+   * - XMPE
+     - sg13_lv_pmos
+     - VDD to Y, gate EN
+     - 1 × 0.3
+   * - XMND
+     - sg13_lv_nmos
+     - ``base`` to Y
+     - 1 × 2.4
+   * - XMNP
+     - sg13_lv_nmos
+     - Y to ``stack``
+     - 5 × 2.4
+   * - XMNE
+     - sg13_lv_nmos
+     - ``stack`` to VSS, gate EN
+     - 10 × 2.4
+
+The enable stage must match a bicmos_inv stage in drive and input load, so A sees exactly the devices of bicmos_inv. EN does not move while the ring runs, so its devices are skewed. XMNE is twice as wide as XMNP, which it slows by a few percent, and XMPE has the least width that takes a contact, which adds little capacitance to Y. With EN low and A high, the stopped state of the ring, XMND ties the base to Y and XMPE holds Y at VDD, so the npn13G2 carries no current. The study of section 9.6 chose the width of XMNE.
+
+9.3 Layout
+----------
+
+The slice is 17.76 µm wide (37 sites) and 7.56 µm high, 134.27 µm² by the SIZE of ``lef/bicmos_en.lef``, 42% more than bicmos_inv. The A devices and the npn13G2 at the right are drawn as in bicmos_inv by the functions of ``jetring/slices/bicmos_inv.py``. Left of them, at the Activ space, lies the 10-finger XMNE with VSS at both ends. A Metal2 bus across the middle of the NMOS row, with a Via1 on each of the eight ``stack`` straps, makes ``stack`` one net. The EN contact sits under the Via1 of the EN pin, on the vertical Metal3 track of its slot at x = 0.48 µm. The A contact sits over the gap between the two NMOS parts, and A reaches it on Metal1 along the ring track from its pin, since Metal2 joined to a pin stays in its slot. XMPE stands over the last EN gate at the bottom of the NWell, and its drain joins the Y track on Metal2. The slice draws no Metal3.
+
+``signoff extract`` gives 16.88 fF of wiring capacitance in all, against 9.49 fF for bicmos_inv. Y carries 5.73 fF against 5.46 fF, A 2.74 fF against 1.87 fF, and ``stack`` 6.90 fF, of which about 2 fF couples to Y where the bus crosses the Y straps.
+
+9.4 Schematic figures
+---------------------
+
+The deck ``benches/bicmos_en_input.sp`` is the deck of section 4.4 for bicmos_en, with bicmos_inv as shaper, driver and next stage and the HBT models of the typical corner. It runs from the project's root with the following command.
+
+::
+
+    mkdir -p build/bicmos_en_input && cd build/bicmos_en_input && \
+      cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && \
+      PDK=ihp-sg13g2 ngspice -b ../../benches/bicmos_en_input.sp
+
+The input capacitances are listed in the table below. A carries 49.96 fF, the figure of bicmos_inv in section 3.3. While EN switches with A high, Y reaches only 0.99 V in the window of the measure, because XMPE alone pulls it up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - input
+     - input capacitance (fF)
+   * - A
+     - 49.96
+   * - EN
+     - 38.10
+
+The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the second cycle, are listed in the table below. The rising output matches bicmos_inv within 0.4%, and the falling output through the series XMNE is 18% slower. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - A rise to Y fall (ps)
+     - A fall to Y rise (ps)
+   * - bicmos_en
+     - 48.05
+     - 63.78
+   * - bicmos_inv
+     - 40.87
+     - 63.54
+
+9.5 Stress
+----------
+
+The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). In the light and heavy cases bicmos_en, with EN high, is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone and with 100 fF on Y and on A. The stop case is the light case in which EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, so that XMPE alone pulls Y up while the ring runs. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process. The table below lists the worst figure of the three cases at each condition, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - condition
+     - VCE (V)
+     - case of the VCE
+     - reverse VEB (V)
+     - collector current (mA per emitter)
+   * - tt
+     - 1.20 V, 25 °C
+     - 1.296
+     - stop
+     - 0.079
+     - 1.00
+   * - tt
+     - 1.32 V, −40 °C
+     - 1.420
+     - stop
+     - 0.099
+     - 1.58
+   * - tt
+     - 1.32 V, 125 °C
+     - 1.408
+     - stop
+     - 0.076
+     - 2.27
+   * - ss
+     - 1.08 V, 125 °C
+     - 1.176
+     - stop
+     - 0.044
+     - 0.58
+   * - ss
+     - 1.32 V, −40 °C
+     - 1.427
+     - stop
+     - 0.086
+     - 1.22
+   * - ss
+     - 1.32 V, 125 °C
+     - 1.417
+     - stop
+     - 0.066
+     - 1.82
+   * - ff
+     - 1.32 V, −40 °C
+     - 1.411
+     - light
+     - 0.107
+     - 2.16
+   * - ff
+     - 1.32 V, 125 °C
+     - 1.399
+     - light
+     - 0.092
+     - 2.93
+
+VCE exceeds 1.4 V at five of the six conditions at 1.32 V. In the light case the falling edge of A couples into Y through the gate-drain capacitance of the MOS devices, as in bicmos_inv, and Y dips below VSS while the collector sits on VDD, 1.426 V at the slow process and −40 °C against 1.413 V for bicmos_inv. The falling EN of the stop case couples the same way through XMNE and ``stack`` and adds at most 15 mV to that. The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. Reverse VEB peaks at 0.107 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.93 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.426 at typ_1p20V_25C, 0.426 at slow_1p08V_125C and 0.500 at fast_1p32V_m40C.

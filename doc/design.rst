@@ -194,7 +194,9 @@ A ring measures its inverter only where every stage is alike. The enable stage t
 
 The settled stage delay is the mean delay over stages 3 to N − 2, leaving out any stage whose output node is tapped. Every ring carries two rows at both corners, the delay of the enable stage over the settled stage delay and the delay of stage N − 1 over the settled stage delay. The specification holds each between 0.9 and 1.1.
 
-The tiler places every ring folded, in the stage order 0, N − 1, 1, N − 2, 2 and so on along the row. No link then spans more than two slices and no return wire runs the length of the row. Such a wire would load only the stage that drives the enable stage and break its match.
+The tiler places every ring folded, in the stage order 0, N − 1, 1, N − 2, 2 and so on along the row. No link then passes over more than two slices of other nodes and no return wire runs the length of the row. Such a wire would load only the stage that drives the enable stage and break its match. The stages of the second half are mirrored, so that each link runs from an output pin to the next input pin across one stage of the other half. Links between neighbouring pins stay on the Metal2 ring track, and links over a slice run on Metal3, on a track above the ring track when they head right and on one below it when they head left, with a Via2 on each of their two pins. The output buffer taps the middle stage, (N − 1)/2, at the turn of the fold, which leaves the stage that drives the enable stage loaded as the others are.
+
+The enable stage of the CMOS rings keeps the A PMOS of cmos_inv, and its A NMOS is 30% wider than cmos_inv's. With the NMOS of cmos_inv the falling edge through the series stack left the extracted enable stage of ring27_cmos at 1.12 of the settled stage, and the wider NMOS brings it within the rows while adding little to the input load.
 
 6.3 TSPC dividers
 -----------------
