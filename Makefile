@@ -14,7 +14,7 @@ NGSPICE    := ngspice
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff table kit-inv sizing ring-schematic clean
+.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff table kit-inv sizing ring-schematic enable-sizing clean
 
 all: draw lef signoff
 
@@ -86,6 +86,34 @@ ring-schematic:
 	mkdir -p build/ring_schematic
 	cd build/ring_schematic && cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit . && \
 	  $(NGSPICE) -b $(CURDIR)/benches/ring_schematic.sp | sed -n '/^ring /,/^input_capacitance_ff cmos_inv/p'
+
+ENABLE_SIZING := build/enable_sizing
+ENABLE_RINGS  := ring27_cmos:ring_en ring27_cmos:ring_en_x2 ring27_cmos:ring_en_equal \
+                 ring27_bicmos:bicmos_en ring27_bicmos:bicmos_en_x1 \
+                 ring7_bicmos:bicmos_en ring7_bicmos:bicmos_en_x1
+ENABLE_ROW    := %-14s %-14s %-7s %10s %17s %20s %20s\n
+
+# Each corner runs from a deck of its own that sets the kit's corner and
+# includes the bench, and the two run side by side. Every ring then goes
+# through the post script, whose stage count is the number in the ring's name.
+enable-sizing: setup
+	rm -rf $(ENABLE_SIZING)
+	for corner in "typ mos_tt hbt_typ 25 1.2" "slow mos_ss hbt_wcs 125 1.08"; do \
+	  set -- $$corner; mkdir -p $(ENABLE_SIZING)/$$1; \
+	  cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(ENABLE_SIZING)/$$1; \
+	  printf '* enable_sizing at %s\n.lib cornerMOSlv.lib %s\n.lib cornerHBT.lib %s\n.temp %s\n.param vdd = %s\n.include %s\n.end\n' \
+	    $$1 $$2 $$3 $$4 $$5 $(CURDIR)/benches/enable_sizing.sp > $(ENABLE_SIZING)/$$1/run.sp; \
+	  (cd $(ENABLE_SIZING)/$$1 && $(NGSPICE) -b run.sp > run.log 2>&1) & \
+	done; wait
+	@printf '$(ENABLE_ROW)' ring variant corner period_ps settled_delay_ps enable_over_settled driver_over_settled
+	@for corner in typ slow; do for pair in $(ENABLE_RINGS); do \
+	  ring=$${pair%:*}; variant=$${pair#*:}; stages=$${ring#ring}; stages=$${stages%%_*}; \
+	  files=$(ENABLE_SIZING)/$$corner/$${ring}_$$variant; \
+	  $(PYTHON) -m jetring.measure.ring --stages $$stages --skip 5 --periods 30 \
+	    --nodes $$files.nodes.dat --tapped $$(( (stages - 1) / 2 )) $$files.dat > $$files.post || exit 1; \
+	  sed -nE 's/^(period_ps|settled_delay_ps|enable_over_settled|driver_over_settled) = //p' $$files.post | \
+	    xargs printf '$(ENABLE_ROW)' $$ring $$variant $$corner; \
+	done; done
 
 clean:
 	rm -rf build spec
