@@ -89,8 +89,8 @@ ring-schematic:
 
 ENABLE_SIZING := build/enable_sizing
 ENABLE_RINGS  := ring27_cmos:ring_en ring27_cmos:ring_en_x2 ring27_cmos:ring_en_equal \
-                 ring27_bicmos:bicmos_en ring27_bicmos:bicmos_en_x1 \
-                 ring7_bicmos:bicmos_en ring7_bicmos:bicmos_en_x1
+                 ring27_bicmos:bicmos_en ring27_bicmos:bicmos_en_x1 ring27_bicmos:bicmos_en_x2 \
+                 ring7_bicmos:bicmos_en ring7_bicmos:bicmos_en_x1 ring7_bicmos:bicmos_en_x2
 ENABLE_ROW    := %-14s %-14s %-7s %10s %17s %20s %20s\n
 
 # Each corner runs from a deck of its own that sets the kit's corner and

@@ -30,7 +30,18 @@ XMPA  Y      A   VDD    VDD  sg13_lv_pmos  w=2.15u  l=0.13u  ng=1
 XMPE  Y      EN  VDD    VDD  sg13_lv_pmos  w=2.15u  l=0.13u  ng=1
 .ends ring_en_equal
 
-* bicmos_en with its EN NMOS as wide as the A pull-down instead of twice
+* bicmos_en with its EN NMOS twice as wide as the A pull-down
+.subckt bicmos_en_x2 A EN Y VDD VSS
+XQ1   VDD    base  Y      VSS  npn13G2       Nx=1
+XMPB  base   A     VDD    VDD  sg13_lv_pmos  w=4.4u   l=0.13u  ng=2
+XMPF  Y      A     VDD    VDD  sg13_lv_pmos  w=8.8u   l=0.13u  ng=4
+XMPE  Y      EN    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
+XMND  base   A     Y      VSS  sg13_lv_nmos  w=2.4u   l=0.13u  ng=1
+XMNP  Y      A     stack  VSS  sg13_lv_nmos  w=12.0u  l=0.13u  ng=5
+XMNE  stack  EN    VSS    VSS  sg13_lv_nmos  w=24.0u  l=0.13u  ng=10
+.ends bicmos_en_x2
+
+* bicmos_en with its EN NMOS as wide as the A pull-down
 .subckt bicmos_en_x1 A EN Y VDD VSS
 XQ1   VDD    base  Y      VSS  npn13G2       Nx=1
 XMPB  base   A     VDD    VDD  sg13_lv_pmos  w=4.4u   l=0.13u  ng=2
@@ -224,6 +235,10 @@ vring27_bicmos_bicmos_en_x1        ring27_bicmos_bicmos_en_x1_vdd  0            
 xring27_bicmos_bicmos_en_x1        ring27_bicmos_bicmos_en_x1_n1   ring27_bicmos_bicmos_en_x1_n27  ring27_bicmos_bicmos_en_x1_out  ring27_bicmos_bicmos_en_x1_vdd  0       bicmos_chain27
 xring27_bicmos_bicmos_en_x1_stage  ring27_bicmos_bicmos_en_x1_n27  en                              ring27_bicmos_bicmos_en_x1_n1   ring27_bicmos_bicmos_en_x1_vdd  0       bicmos_en_x1
 
+vring27_bicmos_bicmos_en_x2        ring27_bicmos_bicmos_en_x2_vdd  0                               pwl(0 0 {ramp} {vdd})
+xring27_bicmos_bicmos_en_x2        ring27_bicmos_bicmos_en_x2_n1   ring27_bicmos_bicmos_en_x2_n27  ring27_bicmos_bicmos_en_x2_out  ring27_bicmos_bicmos_en_x2_vdd  0       bicmos_chain27
+xring27_bicmos_bicmos_en_x2_stage  ring27_bicmos_bicmos_en_x2_n27  en                              ring27_bicmos_bicmos_en_x2_n1   ring27_bicmos_bicmos_en_x2_vdd  0       bicmos_en_x2
+
 vring7_bicmos_bicmos_en            ring7_bicmos_bicmos_en_vdd      0                               pwl(0 0 {ramp} {vdd})
 xring7_bicmos_bicmos_en            ring7_bicmos_bicmos_en_n1       ring7_bicmos_bicmos_en_n7       ring7_bicmos_bicmos_en_out      ring7_bicmos_bicmos_en_vdd      0       bicmos_chain7
 xring7_bicmos_bicmos_en_stage      ring7_bicmos_bicmos_en_n7       en                              ring7_bicmos_bicmos_en_n1       ring7_bicmos_bicmos_en_vdd      0       bicmos_en
@@ -231,6 +246,10 @@ xring7_bicmos_bicmos_en_stage      ring7_bicmos_bicmos_en_n7       en           
 vring7_bicmos_bicmos_en_x1         ring7_bicmos_bicmos_en_x1_vdd   0                               pwl(0 0 {ramp} {vdd})
 xring7_bicmos_bicmos_en_x1         ring7_bicmos_bicmos_en_x1_n1    ring7_bicmos_bicmos_en_x1_n7    ring7_bicmos_bicmos_en_x1_out   ring7_bicmos_bicmos_en_x1_vdd   0       bicmos_chain7
 xring7_bicmos_bicmos_en_x1_stage   ring7_bicmos_bicmos_en_x1_n7    en                              ring7_bicmos_bicmos_en_x1_n1    ring7_bicmos_bicmos_en_x1_vdd   0       bicmos_en_x1
+
+vring7_bicmos_bicmos_en_x2         ring7_bicmos_bicmos_en_x2_vdd   0                               pwl(0 0 {ramp} {vdd})
+xring7_bicmos_bicmos_en_x2         ring7_bicmos_bicmos_en_x2_n1    ring7_bicmos_bicmos_en_x2_n7    ring7_bicmos_bicmos_en_x2_out   ring7_bicmos_bicmos_en_x2_vdd   0       bicmos_chain7
+xring7_bicmos_bicmos_en_x2_stage   ring7_bicmos_bicmos_en_x2_n7    en                              ring7_bicmos_bicmos_en_x2_n1    ring7_bicmos_bicmos_en_x2_vdd   0       bicmos_en_x2
 
 * ----------------------------------------------------------------------------
 * Run
@@ -242,13 +261,13 @@ xring7_bicmos_bicmos_en_x1_stage   ring7_bicmos_bicmos_en_x1_n7    en           
 set num_threads=1
 
 * Saved vectors
-foreach ring ring27_cmos_ring_en ring27_cmos_ring_en_x2 ring27_cmos_ring_en_equal ring27_bicmos_bicmos_en ring27_bicmos_bicmos_en_x1
+foreach ring ring27_cmos_ring_en ring27_cmos_ring_en_x2 ring27_cmos_ring_en_equal ring27_bicmos_bicmos_en ring27_bicmos_bicmos_en_x1 ring27_bicmos_bicmos_en_x2
   save v({$ring}_n1) v({$ring}_n27) v({$ring}_out) i(v{$ring})
   foreach stage 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
     save v(x{$ring}.n$stage)
   end
 end
-foreach ring ring7_bicmos_bicmos_en ring7_bicmos_bicmos_en_x1
+foreach ring ring7_bicmos_bicmos_en ring7_bicmos_bicmos_en_x1 ring7_bicmos_bicmos_en_x2
   save v({$ring}_n1) v({$ring}_n7) v({$ring}_out) i(v{$ring})
   foreach stage 2 3 4 5 6
     save v(x{$ring}.n$stage)
@@ -259,7 +278,7 @@ run
 * Waveform files
 set wr_singlescale
 set wr_vecnames
-foreach ring ring27_cmos_ring_en ring27_cmos_ring_en_x2 ring27_cmos_ring_en_equal ring27_bicmos_bicmos_en ring27_bicmos_bicmos_en_x1
+foreach ring ring27_cmos_ring_en ring27_cmos_ring_en_x2 ring27_cmos_ring_en_equal ring27_bicmos_bicmos_en ring27_bicmos_bicmos_en_x1 ring27_bicmos_bicmos_en_x2
   let node   = v(x{$ring}.n14)
   let out    = v({$ring}_out)
   let supply = i(v{$ring})
@@ -273,7 +292,7 @@ foreach ring ring27_cmos_ring_en ring27_cmos_ring_en_x2 ring27_cmos_ring_en_equa
   wrdata {$ring}.nodes.dat n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27
 end
 
-foreach ring ring7_bicmos_bicmos_en ring7_bicmos_bicmos_en_x1
+foreach ring ring7_bicmos_bicmos_en ring7_bicmos_bicmos_en_x1 ring7_bicmos_bicmos_en_x2
   let node   = v(x{$ring}.n4)
   let out    = v({$ring}_out)
   let supply = i(v{$ring})

@@ -5,7 +5,7 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, bicmos_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
 
 Every extracted figure of this datasheet comes from a netlist that ``signoff extract`` writes from the layout with resistance and capacitance, as ``parasitics = "rc"`` sets in ``signoff/jetring.toml``, ``signoff/stress.toml``, ``signoff/kit_ring.toml`` and ``signoff/kit_inv.toml``. The kit's cells of sections 7.4 and 8 are extracted in the same way. Magic extracts no resistance in the wires to an npn13G2, as the pex check of ``signoff run signoff/jetring.toml`` notes, so those wires carry their capacitance only.
 
@@ -277,7 +277,7 @@ The row bicmos_inv_ic_hand of ``signoff/stress.toml`` checks the collector curre
 4.1 Function and ports
 ----------------------
 
-ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring of N stages is ring_en followed by N − 1 inverters (jetring design, section 6.2). While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, ring_en inverts A and the ring runs, so a rising EN starts it. Its ports are listed in the table below.
+ring_en is the first stage of the CMOS ring oscillators, with Y = !(A & EN). A ring of N stages is an enable stage followed by N − 1 inverters (jetring design, section 6.2). While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, ring_en inverts A and the ring runs, so a rising EN starts it. Its ports are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +310,7 @@ ring_en is the first stage of every ring oscillator, with Y = !(A & EN). A ring 
 4.2 Circuit and sizes
 ---------------------
 
-ring_en is a skewed NAND2. Its A devices are those of cmos_inv, and the EN devices are sized for a signal that does not move while the ring runs. The devices of ``cells/ring_en.spice`` are listed in the table below, with L = 0.13 µm.
+ring_en is a skewed NAND2. Its A devices are sized to cmos_inv, and the EN devices for a signal that does not move while the ring runs. The devices of ``cells/ring_en.spice`` are listed in the table below, with L = 0.13 µm.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +325,7 @@ ring_en is a skewed NAND2. Its A devices are those of cmos_inv, and the EN devic
      - sg13_lv_nmos
      - A
      - Y to ``stack``
-     - 1.00
+     - 1.30
      - 1
    * - XMNE
      - sg13_lv_nmos
@@ -346,14 +346,14 @@ ring_en is a skewed NAND2. Its A devices are those of cmos_inv, and the EN devic
      - 0.30
      - 1
 
-A ring measures its inverter only where the enable stage matches it (jetring design, section 6.2). An ordinary NAND2 cannot have both the drive and the input load of cmos_inv, so the A input sees exactly the devices of cmos_inv, and XMNE in series is four times as wide as XMNA, which slows the pull-down by a few percent only. XMPE, which holds Y at VDD while EN is low, has the least width that takes a contact, so that it adds little capacitance to Y. A schematic ring of 27 stages, the study of section 3.7, put the enable stage at 1.04 of the settled stage delay with this sizing, 1.09 with XMNE twice as wide as XMNA, and 1.55 with the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS. The skew costs no area, since the slice keeps its 6 sites.
+A ring measures its inverter only where the enable stage matches it (jetring design, section 6.2). An ordinary NAND2 cannot have both the drive and the input load of cmos_inv, so ring_en is skewed. The A PMOS is that of cmos_inv. XMNE in series is four times as wide as cmos_inv's NMOS, and XMPE, which holds Y at VDD while EN is low, has the least width that takes a contact, so that it adds little capacitance to Y. With the A NMOS of cmos_inv, 1.0 µm, a ``signoff sim`` run of the ring27_cmos bench on the first layout of this circuit put the extracted enable stage at 1.125 of the settled stage at typ_1p20V_25C, beyond the 1.1 of the match rows, with its falling edge through the series stack the slow one. The A NMOS is therefore 30% wider than cmos_inv's, which brings the extracted figure to 1.082 (section 7.3) and raises the input capacitance of A by 0.3 µm of NMOS gate. The study of section 9.6 compares this sizing with a narrower XMNE and with the earlier ring_en. The skew costs no area, since the slice keeps its 6 sites.
 
 A, the ring signal, drives the NMOS next to Y, and EN the one next to VSS. While the ring runs, EN is high and holds the node ``stack`` at VSS, so an edge of A that arrives late switches Y without first moving that node.
 
 4.3 Layout
 ----------
 
-The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (jetring slice template, section 2). The NMOS row is one Activ that steps down in height, with the columns ``stack``, EN, VSS, EN, ``stack``, A and Y from the left. It is 2.00 µm tall under the two EN fingers and 1.00 µm under A. The two ``stack`` columns are joined on Metal2 below the ring track. The PMOS row is one stepped Activ with the columns Y, EN, VDD, A and Y, 0.30 µm tall under EN and 2.15 µm under A, and its two Y columns are joined on Metal2 above the ring track. Each step of the Activ keeps Gat.d from the end cap of the narrower gate. Three straight gate columns run up the slice, the first EN finger in the NMOS row only, then EN and A through both rows.
+The slice is 2.88 µm wide (6 sites) and 7.56 µm high, 21.77 µm² from the SIZE of ``lef/ring_en.lef``. Six sites are the least that hold two inputs and one output on the ring track (jetring slice template, section 2). The NMOS row is one Activ that steps down in height, with the columns ``stack``, EN, VSS, EN, ``stack``, A and Y from the left. It is 2.00 µm tall under the two EN fingers and 1.30 µm under A. The two ``stack`` columns are joined on Metal2 below the ring track. The PMOS row is one stepped Activ with the columns Y, EN, VDD, A and Y, 0.30 µm tall under EN and 2.15 µm under A, and its two Y columns are joined on Metal2 above the ring track. Each step of the Activ keeps Gat.d from the end cap of the narrower gate. Three straight gate columns run up the slice, the first EN finger in the NMOS row only, then EN and A through both rows.
 
 A takes the inner input slot, and EN the outer one, which leaves EN open to a router on Metal3 (section 7.1). The contact of EN sits between the rows above the NMOS VSS column. The Via1 of EN lies on the vertical Metal3 track that crosses its slot, at x = 0.48 µm, so that a router lands on it from above. The contact of A sits just right of the second EN gate between the rows. One Metal1 column at the right end takes Y from both rows to the Via1 of the output pin. The pins hold their slots and Via1 landing pads only, as in every slice.
 
@@ -368,7 +368,7 @@ The deck ``benches/ring_en_input.sp`` runs on the schematics ``cells/ring_en.spi
       cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && \
       PDK=ihp-sg13g2 ngspice -b ../../benches/ring_en_input.sp
 
-The input capacitances are listed in the table below. A carries 6.26 fF, the figure of cmos_inv in section 3.3, since it drives the same devices. EN carries more, through its 4.00 µm NMOS.
+The input capacitances are listed in the table below. A carries 6.94 fF, 11% more than the 6.26 fF of cmos_inv in section 3.3, through its wider NMOS. EN carries more, through its 4.00 µm NMOS.
 
 .. list-table::
    :header-rows: 1
@@ -376,11 +376,11 @@ The input capacitances are listed in the table below. A carries 6.26 fF, the fig
    * - input
      - input capacitance (fF)
    * - A
-     - 6.26
+     - 6.94
    * - EN
-     - 7.74
+     - 7.76
 
-The same deck drives ring_en from A and cmos_inv side by side, each through a shaping cmos_inv and a driving cmos_inv and each carrying 100 fF beside its next stage. Delays run from 50% of the input to 50% of the output on the second cycle. They are listed in the table below. The rising output matches cmos_inv within 0.3%. The falling output is 16% slower at 100 fF, where the series XMNE counts most. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
+The same deck drives ring_en from A and cmos_inv side by side, each through a shaping cmos_inv and a driving cmos_inv and each carrying 100 fF beside its next stage. Delays run from 50% of the input to 50% of the output on the second cycle. They are listed in the table below. The rising output is 1.3% slower than that of cmos_inv and the falling output 6% faster at 100 fF, where the wider A NMOS outweighs the series XMNE. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
 
 .. list-table::
    :header-rows: 1
@@ -389,8 +389,8 @@ The same deck drives ring_en from A and cmos_inv side by side, each through a sh
      - A rise to Y fall (ps)
      - A fall to Y rise (ps)
    * - ring_en
-     - 220.5
-     - 173.8
+     - 178.1
+     - 175.5
    * - cmos_inv
      - 189.5
      - 173.3
@@ -430,16 +430,16 @@ cap_load is the load of RING7 in the BiMOS driver report, section 5.3, scaled to
      - Metal1
      - bottom rail
 
-In a ring the tiler's Metal2 link goes on from A along the ring track to the next stage. The slice therefore has no Metal2 on the ring track beyond its A pin, and no Metal3 in the return band of the template.
+In a ring the tiler's Metal2 link goes on from A along the ring track to the next stage. The slice therefore has no Metal2 on the ring track beyond its A pin, and no Metal3 in the link band of the template.
 
 6.2 Design
 ----------
 
 The slice is 14.40 µm wide (30 sites), 108.86 µm² by the SIZE of ``lef/cap_load.lef``. The capacitor is drawn from the rule table with no PCell. Its MIM is 10.80 µm wide and 6.09 µm long, w and l of the schematic. The Metal5 bottom plate encloses the MIM by 0.60 µm (MIM.c) and lies the wide-line inset of 0.135 µm inside the top and bottom edges, which sets the MIM length. The TopMetal1 top plate covers the MIM from 0.82 µm above the bottom edge to 0.82 µm below the top edge, the TopMetal1 inset, and reaches its right edge. 72 Vmim cuts of 0.42 µm at a space of 0.42 µm join the top plate to the MIM, at least 0.36 µm inside the MIM (MIM.d) and 0.42 µm inside TopMetal1 (TV1.d).
 
-The top plate is on A and the bottom plate on VSS. The bottom plate lies over the ring track and the return wire and shields them, and its own capacitance to the substrate does not load A.
+The top plate is on A and the bottom plate on VSS. The bottom plate lies over the ring track and the Metal3 links and shields them, and its own capacitance to the substrate does not load A.
 
-A reaches the top plate off the ring track. Metal1 runs from the Via1 landing pad of the A pin to a stack of Via1 to Via4 just above the Metal2 band and the return band. The stack ends on a Metal5 island beside the bottom plate, and a TopVia1 on the island lies under the left end of the top plate, outside the MIM. At each end of the bottom plate a stack of Via1 to Via4 in its margin joins it to the substrate tie strap and the VSS rail. The slice carries the template's substrate tie, NWell band and NWell tie, as tap_fill does.
+A reaches the top plate off the ring track. Metal1 runs from the Via1 landing pad of the A pin to a stack of Via1 to Via4 just above the Metal2 band and the link band. The stack ends on a Metal5 island beside the bottom plate, and a TopVia1 on the island lies under the left end of the top plate, outside the MIM. At each end of the bottom plate a stack of Via1 to Via4 in its margin joins it to the substrate tie strap and the VSS rail. The slice carries the template's substrate tie, NWell band and NWell tie, as tap_fill does.
 
 The hand figure of the MIM is 100.01 fF, 1.5 fF/µm² times its area of 65.77 µm² plus 40 aF/µm times its perimeter of 33.78 µm. These are the typical values of the SG13G2 Process Specification, section 2.12. The width of 10.80 µm is the least on the 5 nm grid for which the hand figure reaches 100 fF. The kit's model card computes cap_cmim from the same two figures.
 
@@ -455,13 +455,13 @@ The stated bench ``benches/cap_load_charge.sp`` drives A of one extracted cap_lo
      - capacitance (fF)
      - over the hand figure
    * - typ_1p20V_25C
-     - 102.83
-     - 1.028
+     - 102.87
+     - 1.029
    * - slow_1p08V_125C
-     - 112.74
-     - 1.127
+     - 112.78
+     - 1.128
 
-The extracted netlist adds 2.82 fF of wiring capacitance to A, 2.61 fF of it to VSS and 0.21 fF to VDD, and 47.9 Ω of wiring resistance in series with A. At slow_1p08V_125C the kit's model takes an area capacitance 10% above the typical one, the maximum of 1.65 fF/µm² in the Process Specification. The temperature coefficient of 3.6 ppm/K changes the value by less than 0.04% at 125 °C.
+The extracted netlist adds 3.10 fF of wiring capacitance to A, 2.86 fF of it to VSS and 0.23 fF to VDD, and 48.1 Ω of wiring resistance in series with A. At slow_1p08V_125C the kit's model takes an area capacitance 10% above the typical one, the maximum of 1.65 fF/µm² in the Process Specification. The temperature coefficient of 3.6 ppm/K changes the value by less than 0.04% at 125 °C.
 
 The row cap_load_capacitance of ``signoff/jetring.toml`` holds the capacitance between 90 fF and 115 fF. The Process Specification allows the area capacitance 10% either side of the typical value, which gives 90 fF to 110 fF for the drawn MIM, and up to 5 fF of the slice's own wiring is allowed above that. The row cap_load_hand holds the ratio between 0.9 and 1.2. A capacitance off by a factor of 2, or one printed in pF, leaves that band, and so does a hand figure that takes the perimeter figure as 40 fF/µm. The row cannot catch the width and length exchanged, because the hand figure is symmetric in both.
 
@@ -488,16 +488,16 @@ The rings are listed in the table below. The size is that of each block LEF in `
      - area per stage (µm²)
    * - ring7_bicmos
      - bicmos_en, 6 bicmos_inv, 7 cap_load, cmos_inv
-     - 195.84 × 7.56
-     - 211.5
+     - 198.24 × 7.56
+     - 214.1
    * - ring7_cmos
      - ring_en, 6 cmos_inv, 7 cap_load, cmos_inv
      - 120.48 × 7.56
      - 130.1
    * - ring27_bicmos
      - bicmos_en, 26 bicmos_inv, cmos_inv
-     - 344.64 × 7.56
-     - 96.5
+     - 347.04 × 7.56
+     - 97.2
    * - ring27_cmos
      - ring_en, 26 cmos_inv, cmos_inv
      - 67.68 × 7.56
@@ -551,7 +551,7 @@ The settled window leaves out the enable stage and the two stages after it, stag
 7.3 Results
 -----------
 
-The table below lists the figures of the spec check of ``signoff run signoff/jetring.toml`` at each corner, read from each run's ``post.log``. The last column is the period over that of the CMOS ring of the same length and pitch that runs in the same deck, ring7_cmos for ring7_bicmos and ring27_cmos for ring27_bicmos. It compares rings of equal stage count and pitch, not of equal input capacitance or equal area. The area per stage is that of section 7.1.
+The table below lists the figures of the spec check of ``signoff run signoff/jetring.toml`` at each corner, read from each run's ``post.log``. The last column is the period over that of the CMOS ring of the same length and pitch that runs in the same deck, ring7_cmos for ring7_bicmos and ring27_cmos for ring27_bicmos. It compares rings of equal stage count and pitch, not of equal input capacitance or equal area.
 
 .. list-table::
    :header-rows: 1
@@ -567,110 +567,179 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - period over the CMOS ring's
    * - ring7_bicmos
      - typ_1p20V_25C
-     - 1536.0
-     - 75.04
-     - 238.0
-     - 74.08
-     - 1.228
-     - 970.1
-     - 0.343
+     - 1120.5
+     - 78.66
+     - 86.33
+     - 77.53
+     - 1.241
+     - 1413.2
+     - 0.247
    * - ring7_cmos
      - typ_1p20V_25C
-     - 4481.1
-     - 316.6
-     - 313.8
-     - 345.1
-     - 1.206
-     - 221.9
+     - 4545.1
+     - 326.1
+     - 322.8
+     - 324.0
+     - 1.207
+     - 219.5
      - reference
    * - ring27_bicmos
      - typ_1p20V_25C
-     - 1899.7
-     - 32.06
-     - 81.95
-     - 35.54
-     - 1.278
-     - 1298.4
-     - 1.373
+     - 1853.3
+     - 33.82
+     - 38.72
+     - 34.95
+     - 1.290
+     - 1384.2
+     - 1.248
    * - ring27_cmos
      - typ_1p20V_25C
-     - 1384.1
-     - 24.37
-     - 37.66
-     - 41.19
-     - 1.346
-     - 230.4
+     - 1484.4
+     - 27.16
+     - 29.38
+     - 27.05
+     - 1.330
+     - 227.6
      - reference
    * - ring7_bicmos
      - slow_1p08V_125C
-     - 2565.8
-     - 122.9
-     - 401.6
-     - 121.3
-     - 1.107
-     - 549.2
-     - 0.324
+     - 1808.3
+     - 127.1
+     - 138.0
+     - 125.8
+     - 1.116
+     - 825.7
+     - 0.225
    * - ring7_cmos
      - slow_1p08V_125C
-     - 7912.9
-     - 561.5
-     - 549.9
-     - 606.1
-     - 1.085
-     - 122.4
+     - 8028.3
+     - 576.6
+     - 567.6
+     - 573.5
+     - 1.086
+     - 121.0
      - reference
    * - ring27_bicmos
      - slow_1p08V_125C
-     - 2891.7
-     - 48.78
-     - 121.7
-     - 54.15
-     - 1.169
-     - 766.3
-     - 1.304
+     - 2787.5
+     - 50.99
+     - 57.32
+     - 52.33
+     - 1.182
+     - 827.2
+     - 1.172
    * - ring27_cmos
      - slow_1p08V_125C
-     - 2217.3
-     - 39.06
-     - 60.51
-     - 65.42
-     - 1.216
-     - 128.0
+     - 2378.6
+     - 43.54
+     - 46.95
+     - 43.32
+     - 1.203
+     - 126.6
      - reference
 
-With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.343 times that of ring7_cmos at the typical corner and 0.324 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 4.4 times the supply current, and its area per stage is 1.5 times that of ring7_cmos.
-
-Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.373 times the period of ring27_cmos at the typical corner and 1.304 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the input capacitance of the next, which is eight times that of a cmos_inv (section 3.3), and the npn13G2 conducts over only part of the swing at 1.2 V (jetring design, section 6.1). Stage for stage, the settled stage delay of ring27_bicmos is 1.32 times that of ring27_cmos at the typical corner. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
-
-The enable stage is ring_en in every ring, with the drive of one cmos_inv (section 4.2). In the BiCMOS rings it drives a bicmos_inv, whose input capacitance of 49.96 fF is eight times the 6.26 fF of the cmos_inv that it drives in the CMOS rings (the schematic figures of the table in section 3.3). Twice the enable stage delay takes the share of each ring's period listed in the table below, where a stage matched to its ring would take one part in N, 14.3% of a ring of 7 and 3.7% of a ring of 27.
+The stage of each ring is set beside those figures in the table below, with the schematic input capacitance of section 3.3 and the area of the slice's LEF.
 
 .. list-table::
    :header-rows: 1
 
    * - ring
-     - enable stage over settled stage delay, typ_1p20V_25C
-     - share of the period, typ_1p20V_25C
-     - share of the period, slow_1p08V_125C
+     - stage
+     - input capacitance (fF)
+     - stage area (µm²)
+     - enable stage area (µm²)
+   * - ring7_bicmos, ring27_bicmos
+     - bicmos_inv
+     - 49.96
+     - 94.35
+     - 152.41
+   * - ring7_cmos, ring27_cmos
+     - cmos_inv
+     - 6.26
+     - 18.14
+     - 21.77
+
+With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.247 times that of ring7_cmos at the typical corner and 0.225 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 6.4 times the supply current, and its area per stage is 1.6 times that of ring7_cmos.
+
+Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.248 times the period of ring27_cmos at the typical corner and 1.172 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the input capacitance of the next, which is eight times that of a cmos_inv, and the npn13G2 conducts over only part of the swing at 1.2 V (jetring design, section 6.1). Stage for stage, the settled stage delay of ring27_bicmos is 1.25 times that of ring27_cmos at the typical corner. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
+
+The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enable_match and ring27_cmos_enable_match hold enable_over_settled between 0.9 and 1.1 at both corners, and the four rows named driver_match do the same for driver_over_settled. Their figures are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - enable stage over settled stage, typ_1p20V_25C
+     - enable stage over settled stage, slow_1p08V_125C
+     - driver over settled stage, typ_1p20V_25C
+     - driver over settled stage, slow_1p08V_125C
    * - ring7_bicmos
-     - 3.17
-     - 31.0%
-     - 31.3%
+     - 1.098
+     - 1.086
+     - 0.986
+     - 0.990
    * - ring7_cmos
-     - 0.99
-     - 14.0%
-     - 13.9%
+     - 0.990
+     - 0.984
+     - 0.994
+     - 0.995
    * - ring27_bicmos
-     - 2.56
-     - 8.6%
-     - 8.4%
+     - 1.145
+     - 1.124
+     - 1.033
+     - 1.026
    * - ring27_cmos
+     - 1.082
+     - 1.078
+     - 0.996
+     - 0.995
+
+Every row is met but ring27_bicmos_enable_match, which stands on ``signoff/pending`` with its values. Each enable stage is slower on its falling edge, which runs through the series EN device. In the unloaded ring27_bicmos a stage's own capacitance counts most, and bicmos_en adds the 6.9 fF of the Metal2 bus of its ``stack`` node, 2 fF of it coupled to Y (section 9.3). The folded tiling loads the stage that drives the enable stage as it loads every other, within 3.4%.
+
+The enable stage of each ring, and the ring itself, changed with this tiling. The table below lists the figures at typ_1p20V_25C before, with ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS as the enable stage of all four rings and the rings tiled in stage order with a Metal3 return wire, from the spec check of ``signoff run signoff/jetring.toml`` on the commit before the enable stages changed, and after, from the figures above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - period before (ps)
+     - period after (ps)
+     - enable stage over settled stage, before
+     - enable stage over settled stage, after
+     - period over the CMOS ring's, before
+     - period over the CMOS ring's, after
+   * - ring7_bicmos
+     - 1536.0
+     - 1120.5
+     - 3.17
+     - 1.098
+     - 0.343
+     - 0.247
+   * - ring7_cmos
+     - 4481.1
+     - 4545.1
+     - 0.99
+     - 0.990
+     - reference
+     - reference
+   * - ring27_bicmos
+     - 1899.7
+     - 1853.3
+     - 2.56
+     - 1.145
+     - 1.373
+     - 1.248
+   * - ring27_cmos
+     - 1384.1
+     - 1484.4
      - 1.55
-     - 5.4%
-     - 5.5%
+     - 1.082
+     - reference
+     - reference
 
-The enable stage of ring7_cmos matches its ring. In the other rings it is slower than a settled stage, most of all in the BiCMOS rings. Stage N − 1 carries the return wire along the row and the output buffer, and its delay is 1.69 times the settled stage delay in ring27_cmos at the typical corner. The next repair matches the enable stage to its ring. The cell bicmos_en, the enable stage in the form of bicmos_inv, and folded tiling, which takes the long return wire off stage N − 1 (jetring design, section 6.2), stand in ``signoff/pending``, with the rows that will hold enable_over_settled and driver_over_settled between 0.9 and 1.1.
+The BiCMOS rings ran faster once their enable stage matched, most of all ring7_bicmos, whose ring_en carried 100 fF and a bicmos_inv input. The CMOS rings ran slower, because every node now carries a Metal3 link over one stage of the other half, where the rings in stage order had short Metal2 links and one long return wire. The settled stage delay of ring27_cmos rose from 24.37 ps to 27.16 ps at the typical corner.
 
-Extraction with resistance lengthens the periods. Runs of ``signoff sim`` on a copy of ``signoff/jetring.toml`` with ``parasitics = "c"``, with the same decks at typ_1p20V_25C, gave 1454.9 ps for ring7_bicmos with capacitance only against 1536.0 ps with resistance and capacitance, and 1363.6 ps against 1384.1 ps for ring27_cmos.
+Extraction with resistance lengthens the periods. Runs of ``signoff sim`` on a copy of ``signoff/jetring.toml`` with ``parasitics = "c"``, with the decks of the rings in stage order at typ_1p20V_25C, gave 1454.9 ps for ring7_bicmos with capacitance only against 1536.0 ps with resistance and capacitance, and 1363.6 ps against 1384.1 ps for ring27_cmos.
 
 The swing of the unloaded rings exceeds VDD because each node overshoots VDD and undershoots VSS through the gate-drain capacitance of the next stage's devices. The loaded nodes, slowed by 100 fF, swing less beyond the rails.
 
@@ -699,7 +768,7 @@ The table below lists its figures from the spec check of ``signoff run signoff/k
      - 40.96
      - 1.352
      - 139.0
-     - 1384.1
+     - 1484.4
    * - slow_1p08V_125C
      - 2354.0
      - 41.05
@@ -707,7 +776,7 @@ The table below lists its figures from the spec check of ``signoff run signoff/k
      - 65.13
      - 1.225
      - 77.2
-     - 2217.3
+     - 2378.6
    * - fast_1p32V_m40C
      - 959.5
      - 16.74
@@ -717,14 +786,14 @@ The table below lists its figures from the spec check of ``signoff run signoff/k
      - 237.6
      - not run
 
-ring27_cmos runs 5.6% faster than ring27_kit at the typical corner and 5.8% faster at the slow corner, with 1.66 times its supply current and 3.3 times its area per stage. Its settled stage delay is 4.8% shorter at the typical corner. The enable stage of ring27_kit, sg13g2_nand2_1, takes 1.82 times its settled stage delay there. Of the three unloaded rings of 27 stages, ring27_cmos is the fastest, ring27_kit follows and ring27_bicmos is the slowest.
+ring27_kit runs 1.2% faster than ring27_cmos at the typical corner and 1.0% faster at the slow corner, with 0.61 times its supply current and 0.30 times its area per stage. The settled stage delay of ring27_cmos is 6.1% longer at the typical corner, since its folded links add wiring to every node that the kit's ring, tiled in stage order, does not have. The enable stage of ring27_kit, sg13g2_nand2_1, takes 1.82 times its settled stage delay there, and its return wire runs the length of the row. Of the three unloaded rings of 27 stages, ring27_kit is the fastest, ring27_cmos follows and ring27_bicmos is the slowest.
 
 7.5 Checks of the bench
 -----------------------
 
 The four locked rows ring7_bicmos_fft, ring27_bicmos_fft, ring7_cmos_fft and ring27_cmos_fft bound fft_error_pct at 2%, and every run met them with less than 0.0005%, as did ring27_kit_fft of ``signoff/kit_ring.toml``. The FFT window holds exactly 30 periods, so that a strictly periodic waveform puts its peak on the zero-crossing frequency. The row therefore catches miscounted crossings and a period that drifts within the window, not an error that moves both figures together, such as a wrong time axis.
 
-The period of ring27_cmos is compared with a second simulation in the same deck. An open chain holds ring_en, the cmos_inv that it drives, and a cmos_inv driven by a cmos_inv, which stands for the other 25. A shaping cmos_inv drives the A input of ring_en, whose EN is held at VDD, and one more cmos_inv loads the chain's end, so that each stage is driven and loaded as in the ring but for the track links, the return wire and the buffer. Each stage's delay is the mean of its rising and falling delays, taken at the mid-swing of each node over the whole run. Twice the sum of the stage delays over the ring, with the counts 1, 1 and 25, gives the chain figure. The row ring27_cmos_chain holds the period over the chain figure between 0.9 and 1.15, and a period off by a factor of 2 on either side leaves the band. The row ring27_cmos_settled_chain holds the settled stage delay over the delay of the chain's last cmos_inv between 0.9 and 1.15. The rows ring27_kit_chain and ring27_kit_settled_chain of ``signoff/kit_ring.toml`` do the same for the kit's ring, with a chain of sg13g2_nand2_1 and sg13g2_inv_1. The figures of both rings, from the spec checks of ``signoff run signoff/jetring.toml`` and ``signoff run signoff/kit_ring.toml``, are listed in the table below.
+The period of ring27_cmos is compared with a second simulation in the same deck. An open chain holds ring_en, the cmos_inv that it drives, and a cmos_inv driven by a cmos_inv, which stands for the other 25. A shaping cmos_inv drives the A input of ring_en, whose EN is held at VDD, and one more cmos_inv loads the chain's end, so that each stage is driven and loaded as in the ring but for the track links and the buffer. Each stage's delay is the mean of its rising and falling delays, taken at the mid-swing of each node over the whole run. Twice the sum of the stage delays over the ring, with the counts 1, 1 and 25, gives the chain figure. The row ring27_cmos_chain holds the period over the chain figure between 0.9 and 1.15, and a period off by a factor of 2 on either side leaves the band. The row ring27_cmos_settled_chain holds the settled stage delay over the delay of the chain's last cmos_inv between 0.9 and 1.15. The rows ring27_kit_chain and ring27_kit_settled_chain of ``signoff/kit_ring.toml`` do the same for the kit's ring, with a chain of sg13g2_nand2_1 and sg13g2_inv_1. The figures of both rings, from the spec checks of ``signoff run signoff/jetring.toml`` and ``signoff run signoff/kit_ring.toml``, are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -736,14 +805,14 @@ The period of ring27_cmos is compared with a second simulation in the same deck.
      - settled stage delay over the chain's last inverter
    * - ring27_cmos
      - typ_1p20V_25C
-     - 1334.4
-     - 1.037
-     - 0.995
+     - 1320.3
+     - 1.124
+     - 1.114
    * - ring27_cmos
      - slow_1p08V_125C
-     - 2133.2
-     - 1.039
-     - 0.997
+     - 2110.1
+     - 1.127
+     - 1.118
    * - ring27_kit
      - typ_1p20V_25C
      - 1347.5
@@ -760,7 +829,7 @@ The period of ring27_cmos is compared with a second simulation in the same deck.
      - 1.086
      - 1.043
 
-Each ring runs 3.7% to 8.9% slower than its chain, and its settled stage delay lies within 4.5% of the delay of the chain's last inverter. The share of the track links, the return wire and the buffer in that difference was not examined.
+ring27_cmos runs 12.4% to 12.7% slower than its chain, and its settled stage delay lies 11.4% to 11.8% above the delay of the chain's last inverter, which is the share of the Metal3 link that every node of the folded ring carries. In the ring tiled in stage order the two differed by 3.7% and 0.5% at the typical corner. ring27_kit, still tiled in stage order, runs 8.6% to 8.9% slower than its chain, with its settled stage delay within 4.5% of the chain's last inverter. The share of each kind of wiring in these differences was not examined.
 
 The greatest time step of ngspice moves the period. It was chosen from separate ngspice runs of the ring27_bicmos deck that signoff wrote at typ_1p20V_25C, on the netlists extracted with resistance, with only the greatest step and the stop time, 25 ns, changed. Each run gave the period of both rings of the deck over 8 periods after skipping 2, as listed in the table below with the wall-clock time of each run. The four runs ran at once, one thread each, beside other runs of the machine.
 
@@ -931,14 +1000,14 @@ The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sou
    * - XMNE
      - sg13_lv_nmos
      - ``stack`` to VSS, gate EN
-     - 10 × 2.4
+     - 14 × 2.4
 
-The enable stage must match a bicmos_inv stage in drive and input load, so A sees exactly the devices of bicmos_inv. EN does not move while the ring runs, so its devices are skewed. XMNE is twice as wide as XMNP, which it slows by a few percent, and XMPE has the least width that takes a contact, which adds little capacitance to Y. With EN low and A high, the stopped state of the ring, XMND ties the base to Y and XMPE holds Y at VDD, so the npn13G2 carries no current. The study of section 9.6 chose the width of XMNE.
+The enable stage must match a bicmos_inv stage in drive and input load, so A sees exactly the devices of bicmos_inv. EN does not move while the ring runs, so its devices are skewed. XMNE is 2.8 times as wide as XMNP, which it slows by a few percent, and XMPE has the least width that takes a contact, which adds little capacitance to Y. With EN low and A high, the stopped state of the ring, XMND ties the base to Y and XMPE holds Y at VDD, so the npn13G2 carries no current. The study of section 9.6 chose the width of XMNE.
 
 9.3 Layout
 ----------
 
-The slice is 17.76 µm wide (37 sites) and 7.56 µm high, 134.27 µm² by the SIZE of ``lef/bicmos_en.lef``, 42% more than bicmos_inv. The A devices and the npn13G2 at the right are drawn as in bicmos_inv by the functions of ``jetring/slices/bicmos_inv.py``. Left of them, at the Activ space, lies the 10-finger XMNE with VSS at both ends. A Metal2 bus across the middle of the NMOS row, with a Via1 on each of the eight ``stack`` straps, makes ``stack`` one net. The EN contact sits under the Via1 of the EN pin, on the vertical Metal3 track of its slot at x = 0.48 µm. The A contact sits over the gap between the two NMOS parts, and A reaches it on Metal1 along the ring track from its pin, since Metal2 joined to a pin stays in its slot. XMPE stands over the last EN gate at the bottom of the NWell, and its drain joins the Y track on Metal2. The slice draws no Metal3.
+The slice is 20.16 µm wide (42 sites) and 7.56 µm high, 152.41 µm² by the SIZE of ``lef/bicmos_en.lef``, 62% more than bicmos_inv. The A devices and the npn13G2 at the right are drawn as in bicmos_inv by the functions of ``jetring/slices/bicmos_inv.py``. Left of them, at the Activ space, lies the 14-finger XMNE with VSS at both ends. A Metal2 bus across the NMOS row makes ``stack`` one net. The pull-down current crosses it twice, so each of the ten ``stack`` straps carries a column of five Via1 under the bus, which keeps the wiring resistance of the stack path to a few ohms. The EN contact sits under the Via1 of the EN pin, on the vertical Metal3 track of its slot at x = 0.48 µm. The A contact sits over the gap between the two NMOS parts, and A reaches it on Metal1 along the ring track from its pin, since Metal2 joined to a pin stays in its slot. XMPE stands over the last EN gate at the bottom of the NWell, and its drain joins the Y track on Metal2. The slice draws no Metal3.
 
 ``signoff extract`` gives 16.88 fF of wiring capacitance in all, against 9.49 fF for bicmos_inv. Y carries 5.73 fF against 5.46 fF, A 2.74 fF against 1.87 fF, and ``stack`` 6.90 fF, of which about 2 fF couples to Y where the bus crosses the Y straps.
 
@@ -1044,3 +1113,54 @@ The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as 
      - 2.93
 
 VCE exceeds 1.4 V at five of the six conditions at 1.32 V. In the light case the falling edge of A couples into Y through the gate-drain capacitance of the MOS devices, as in bicmos_inv, and Y dips below VSS while the collector sits on VDD, 1.426 V at the slow process and −40 °C against 1.413 V for bicmos_inv. The falling EN of the stop case couples the same way through XMNE and ``stack`` and adds at most 15 mV to that. The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. Reverse VEB peaks at 0.107 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.93 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.426 at typ_1p20V_25C, 0.426 at slow_1p08V_125C and 0.500 at fast_1p32V_m40C.
+
+9.6 Sizing of the enable stages
+-------------------------------
+
+``make enable-sizing`` runs the schematic study ``benches/enable_sizing.sp`` at the typical corner (tt, 1.2 V, 25 °C) and the slow one (ss, 1.08 V, 125 °C), one ngspice thread a corner, in about 12 minutes. Each ring is an enable stage and N − 1 inverters of the schematics in ``cells/``, with 1 fF on every node of the CMOS rings and 3 fF on the unloaded BiCMOS ones for wiring, and 105 fF on every node of ring7_bicmos. Every ring starts as the period benches do, its buffer taps the middle stage, and the ring post script measures it as in section 7.2. The variants are the cells ring_en and bicmos_en, ring_en_x2 with XMNE twice cmos_inv's NMOS, ring_en_equal, the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS, and bicmos_en_x1 with XMNE as wide as XMNP. The figures that the target printed are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - enable stage
+     - enable over settled stage, typ
+     - enable over settled stage, slow
+     - driver over settled stage, typ
+   * - 27 stages of cmos_inv
+     - ring_en
+     - 1.017
+     - 1.014
+     - 1.012
+   * - 27 stages of cmos_inv
+     - ring_en_x2
+     - 1.072
+     - 1.067
+     - 1.010
+   * - 27 stages of cmos_inv
+     - ring_en_equal
+     - 1.149
+     - 1.146
+     - 1.070
+   * - 27 stages of bicmos_inv
+     - bicmos_en
+     - 1.060
+     - 1.057
+     - 0.995
+   * - 27 stages of bicmos_inv
+     - bicmos_en_x1
+     - 1.122
+     - 1.116
+     - 0.992
+   * - 7 stages of bicmos_inv at 105 fF
+     - bicmos_en
+     - 1.051
+     - 1.048
+     - 0.989
+   * - 7 stages of bicmos_inv at 105 fF
+     - bicmos_en_x1
+     - 1.112
+     - 1.107
+     - 0.989
+
+A series EN device as wide as the A device leaves the enable stage about 12% slow, and twice as wide about 6%. XMNE of bicmos_en is twice XMNP, 10 fingers of 2.4 µm, which keeps the schematic ring within 6% and costs 11 sites. The extracted rings add the wiring of the enable stage, most of all the ``stack`` bus of bicmos_en, so ring27_bicmos misses its row there (section 7.3). XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.

@@ -74,9 +74,9 @@ The values are listed in the table below with the reason for each. All distances
    * - TopVia1 and Vmim
      - at least 0.21 µm inside every edge
      - half of TV1.b. Vmim takes the place of TopVia1 inside a MIM (SG13G2 Layout Rules, section 6.11) and keeps its rules
-   * - Metal3 return band
-     - no Metal3 closer than 0.31 µm to the centre line of the ring track, across the whole width
-     - the tiler's return wire of a ring runs over the ring track on Metal3, M3.a wide, and keeps M3.b from the Metal3 of every slice
+   * - Metal3 link band
+     - no Metal3 closer than 0.765 µm to the centre line of the ring track, across the whole width
+     - the tiler's links over a slice run on two Metal3 tracks, M3.a wide, 0.455 µm above and below the centre line, and keep M3.b from the Metal3 of every slice. The offset lets a Via2 on a ring pin keep M3.b from a wire of the other track
    * - NWell band of CMOS slices
      - from y = 3.78 µm to y = H − 0.31 µm
      - the ring track divides the NMOS and PMOS halves

@@ -78,7 +78,11 @@ def test_stack_column_off_the_bus_is_found():
     layout, cell = drawn(bicmos_en)
     below = [polygon.bbox() for polygon in region(cell, "Via1").each()
              if polygon.bbox().top < template.TRACK_BOTTOM]
-    cut(cell, "Via1", min(below, key=lambda box: box.left))
+    first = min(box.left for box in below)
+    column = [box for box in below if box.left == first]
+    assert len(column) > 1
+    for box in column:
+        cut(cell, "Via1", box)
     assert [("NMOS", "EN")] in inner_nets(cell)
 
 

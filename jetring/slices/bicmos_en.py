@@ -19,7 +19,7 @@ PORTS           = ("A", "EN", "Y", "VDD", "VSS")
 # Row widths of bicmos_inv, and the EN devices of cells/bicmos_en.spice
 NMOS_WIDTH      = bicmos_inv.NMOS_WIDTH
 PMOS_WIDTH      = bicmos_inv.PMOS_WIDTH
-STACK_FINGERS   = 10
+STACK_FINGERS   = 14
 PULL_UP_WIDTH   = value("Cnt.a") + 2 * value("Cnt.c")
 
 # A Via1 over a lone Cont leaves less Metal1 than M1.d asks
@@ -47,6 +47,19 @@ def stack_columns():
 
 
 SITES = bicmos_inv.slice_sites(bicmos_inv.cmos_right(A_LEFT))
+
+
+def bus_vias(cell, strap):
+    """As many Via1 as the strap holds, centred on it, under one Metal1 and one Metal2 box; returns the Metal2."""
+    pitch = value("V1.a") + value("V1.b")
+    count = (strap.height() - 2 * value("V1.c1") + value("V1.b")) // pitch
+    if count < 1:
+        raise ValueError(f"a stack strap {strap.height()} nm high holds no Via1")
+    first = strap.center().y - (count - 1) * pitch // 2
+    cuts = [via1(cell, db.Point(strap.center().x, first + step * pitch), metal2=False) for step in range(count)]
+    span = cuts[0] + cuts[-1]
+    put(cell, "Metal1", grown(span, value("V1.c1")))
+    return put(cell, "Metal2", grown(span, value("M2.c1")))
 
 
 # ----------------------------------------------------------------------------
@@ -99,11 +112,11 @@ def draw(layout):
                         down=[strap for strap, net in zip(stack.straps, stack_columns()) if net == "VSS"],
                         up=[source] + [straps[(index, "pmos")] for index, (_, high) in grid.items() if high == "VDD"])
 
-    # Stack node, one Metal2 bus across the NMOS row
-    middle = plan["nmos_bottom"] + NMOS_WIDTH // 2
+    # Stack node, one Metal2 bus across the NMOS row. The pull-down current
+    # crosses it twice, so each strap takes a column of Via1 as long as it.
     bus = [strap for strap, net in zip(stack.straps, stack_columns()) if net == "stack"]
     bus += [straps[(index, "nmos")] for index, (low, _) in grid.items() if low == "stack"]
-    pads = [grown(via1(cell, db.Point(strap.center().x, middle)), value("M2.c1")) for strap in bus]
+    pads = [bus_vias(cell, strap) for strap in bus]
     put(cell, "Metal2", db.Box(pads[0].left, pads[0].bottom, pads[-1].right, pads[-1].top))
 
     # Output Y. The pull-up drain joins the Y track, which runs on from the

@@ -13,11 +13,11 @@ The cells that exist now are listed in the table below. Every other part of the 
 | cmos_inv | Y = !A | 2.40 × 7.56 |
 | bicmos_inv | Y = !A, npn13G2 follower with a full-swing PMOS | 12.48 × 7.56 |
 | ring_en | Y = !(A & EN), the skewed first stage of the CMOS rings | 2.88 × 7.56 |
-| bicmos_en | Y = !(A & EN), the first stage of the BiCMOS rings in the form of bicmos_inv | 17.76 × 7.56 |
+| bicmos_en | Y = !(A & EN), the first stage of the BiCMOS rings in the form of bicmos_inv | 20.16 × 7.56 |
 | tap_fill | NWell and substrate ties | 1.44 × 7.56 |
 | cap_load | 100 fF of cap_cmim from A to VSS | 14.40 × 7.56 |
-| ring7_bicmos, ring7_cmos | 7-stage folded ring with 100 fF on every stage node, enable and output buffer | 195.84 × 7.56, 120.48 × 7.56 |
-| ring27_bicmos, ring27_cmos | 27-stage folded unloaded ring with enable and output buffer | 344.64 × 7.56, 67.68 × 7.56 |
+| ring7_bicmos, ring7_cmos | 7-stage folded ring with 100 fF on every stage node, enable and output buffer | 198.24 × 7.56, 120.48 × 7.56 |
+| ring27_bicmos, ring27_cmos | 27-stage folded unloaded ring with enable and output buffer | 347.04 × 7.56, 67.68 × 7.56 |
 
 The ring arrays are abutted rows of slices, folded and wired by the tiler. ring27_kit, a ring of the kit's sg13g2_inv_1 built in stage order at build time, is a measurement fixture and not part of the library.
 
@@ -61,6 +61,7 @@ Further targets are listed in the table below.
 | `make kit-inv` | runs the fanout-of-four bench of the kit's inverters, extracted with resistance, at three corners |
 | `make slicecheck`, `make rulecheck` | the slice template check and the rule-table recomputation alone |
 | `make sizing`, `make ring-schematic` | schematic sizing runs of cmos_inv, and the schematic ring periods of bicmos_inv and cmos_inv |
+| `make enable-sizing` | schematic study of the enable stages' EN widths in rings of 7 and 27 stages, at both corners, in about 12 minutes |
 
 ## 4. Tools
 
