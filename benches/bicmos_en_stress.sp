@@ -4,9 +4,9 @@
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* Six full cycles with EN high, each with a rising and a falling output edge,
-* as in bicmos_inv_stress. The post script asks for five, which the stop
-* case still shows before its EN falls.
+* Six cycles, each with a rising and a falling output edge, as in
+* bicmos_inv_stress. The post script asks for five, which the light case
+* still shows before its EN falls.
 .param half     = 2n
 .param period   = {2 * half}
 .param start    = 0.5n
@@ -17,10 +17,11 @@
 vin  in   0  pulse(0 {vdd} {start} {edge} {edge} {half - edge} {period})
 vdd  vdd  0  {vdd}
 
-* In the stop case EN falls a quarter period into the sixth cycle, while A is
-* high and Y low, so that Y is pulled up by the EN PMOS alone.
+* In the light case EN falls a quarter period into the sixth cycle, while A
+* is high and Y low, so that Y is pulled up by the EN PMOS alone and the
+* case also takes the stop of a running ring.
 .param stop_at  = {start + 5 * period + half / 2}
-ven  stop_en  0  pwl(0 {vdd} {stop_at} {vdd} {stop_at + edge} 0)
+ven  light_en  0  pwl(0 {vdd} {stop_at} {vdd} {stop_at + edge} 0)
 
 * ----------------------------------------------------------------------------
 * Light case
@@ -31,7 +32,7 @@ ven  stop_en  0  pwl(0 {vdd} {stop_at} {vdd} {stop_at + edge} 0)
 xlight_shape  in            light_shaped  vdd        0       bicmos_inv
 xlight_drive  light_shaped  light_a       vdd        0       bicmos_inv
 vlight_vdd    light_vdd     0             {vdd}
-xlight_dut    light_a       vdd           light_y    light_vdd  0  bicmos_en
+xlight_dut    light_a       light_en      light_y    light_vdd  0  bicmos_en
 xlight_next   light_y       light_n       vdd        0       bicmos_inv
 xlight_end    light_n       light_t       vdd        0       bicmos_inv
 
@@ -53,18 +54,6 @@ xheavy_next   heavy_load    heavy_n       vdd        0       bicmos_inv
 xheavy_end    heavy_n       heavy_t       vdd        0       bicmos_inv
 
 * ----------------------------------------------------------------------------
-* Stop case
-* ----------------------------------------------------------------------------
-
-* The light case with EN falling while the ring runs
-xstop_shape   in            stop_shaped   vdd        0       bicmos_inv
-xstop_drive   stop_shaped   stop_a        vdd        0       bicmos_inv
-vstop_vdd     stop_vdd      0             {vdd}
-xstop_dut     stop_a        stop_en       stop_y     stop_vdd   0  bicmos_en
-xstop_next    stop_y        stop_n        vdd        0       bicmos_inv
-xstop_end     stop_n        stop_t        vdd        0       bicmos_inv
-
-* ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
 
@@ -78,7 +67,6 @@ xstop_end     stop_n        stop_t        vdd        0       bicmos_inv
 .control
 save v(light_vdd) v(xlight_dut.base) v(light_y) @q.xlight_dut.xq1.qnpn13g2[ic]
 save v(heavy_vdd) v(xheavy_dut.base) v(heavy_y) @q.xheavy_dut.xq1.qnpn13g2[ic] i(vheavy_load)
-save v(stop_vdd) v(xstop_dut.base) v(stop_y) @q.xstop_dut.xq1.qnpn13g2[ic]
 run
 set wr_singlescale
 set wr_vecnames
@@ -95,12 +83,6 @@ let dut_ve    = v(heavy_y)
 let dut_ic    = @q.xheavy_dut.xq1.qnpn13g2[ic]
 let dut_iload = i(vheavy_load)
 wrdata stress_heavy.dat dut_vc dut_vb dut_ve dut_ic dut_iload
-
-let dut_vc    = v(stop_vdd)
-let dut_vb    = v(xstop_dut.base)
-let dut_ve    = v(stop_y)
-let dut_ic    = @q.xstop_dut.xq1.qnpn13g2[ic]
-wrdata stress_stop.dat dut_vc dut_vb dut_ve dut_ic
 .endc
 
 .end

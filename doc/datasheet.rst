@@ -567,13 +567,13 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - period over the CMOS ring's
    * - ring7_bicmos
      - typ_1p20V_25C
-     - 1120.5
-     - 78.66
-     - 86.33
-     - 77.53
+     - 1115.7
+     - 78.72
+     - 84.69
+     - 77.75
      - 1.241
-     - 1413.2
-     - 0.247
+     - 1420.4
+     - 0.245
    * - ring7_cmos
      - typ_1p20V_25C
      - 4545.1
@@ -585,12 +585,12 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - reference
    * - ring27_bicmos
      - typ_1p20V_25C
-     - 1853.3
+     - 1852.2
      - 33.82
-     - 38.72
-     - 34.95
+     - 38.28
+     - 35.24
      - 1.290
-     - 1384.2
+     - 1385.7
      - 1.248
    * - ring27_cmos
      - typ_1p20V_25C
@@ -603,13 +603,13 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - reference
    * - ring7_bicmos
      - slow_1p08V_125C
-     - 1808.3
-     - 127.1
-     - 138.0
-     - 125.8
+     - 1801.2
+     - 127.2
+     - 135.7
+     - 126.1
      - 1.116
-     - 825.7
-     - 0.225
+     - 829.6
+     - 0.224
    * - ring7_cmos
      - slow_1p08V_125C
      - 8028.3
@@ -621,13 +621,13 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - reference
    * - ring27_bicmos
      - slow_1p08V_125C
-     - 2787.5
+     - 2786.1
      - 50.99
-     - 57.32
-     - 52.33
+     - 56.77
+     - 52.78
      - 1.182
-     - 827.2
-     - 1.172
+     - 828.1
+     - 1.171
    * - ring27_cmos
      - slow_1p08V_125C
      - 2378.6
@@ -659,9 +659,9 @@ The stage of each ring is set beside those figures in the table below, with the 
      - 18.14
      - 21.77
 
-With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.247 times that of ring7_cmos at the typical corner and 0.225 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 6.4 times the supply current, and its area per stage is 1.6 times that of ring7_cmos.
+With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.245 times that of ring7_cmos at the typical corner and 0.224 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 6.5 times the supply current, and its area per stage is 1.6 times that of ring7_cmos.
 
-Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.248 times the period of ring27_cmos at the typical corner and 1.172 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the input capacitance of the next, which is eight times that of a cmos_inv, and the npn13G2 conducts over only part of the swing at 1.2 V (jetring design, section 6.1). Stage for stage, the settled stage delay of ring27_bicmos is 1.25 times that of ring27_cmos at the typical corner. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
+Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.248 times the period of ring27_cmos at the typical corner and 1.171 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the input capacitance of the next, which is eight times that of a cmos_inv, and the npn13G2 conducts over only part of the swing at 1.2 V (jetring design, section 6.1). Stage for stage, the settled stage delay of ring27_bicmos is 1.25 times that of ring27_cmos at the typical corner. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
 
 The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enable_match and ring27_cmos_enable_match hold enable_over_settled between 0.9 and 1.1 at both corners, and the four rows named driver_match do the same for driver_over_settled. Their figures are listed in the table below.
 
@@ -674,27 +674,27 @@ The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enabl
      - driver over settled stage, typ_1p20V_25C
      - driver over settled stage, slow_1p08V_125C
    * - ring7_bicmos
-     - 1.098
-     - 1.086
-     - 0.986
-     - 0.990
+     - 1.076
+     - 1.067
+     - 0.988
+     - 0.992
    * - ring7_cmos
      - 0.990
      - 0.984
      - 0.994
      - 0.995
    * - ring27_bicmos
-     - 1.145
-     - 1.124
-     - 1.033
-     - 1.026
+     - 1.132
+     - 1.113
+     - 1.042
+     - 1.035
    * - ring27_cmos
      - 1.082
      - 1.078
      - 0.996
      - 0.995
 
-Every row is met but ring27_bicmos_enable_match, which stands on ``signoff/pending`` with its values. Each enable stage is slower on its falling edge, which runs through the series EN device. In the unloaded ring27_bicmos a stage's own capacitance counts most, and bicmos_en adds the 6.9 fF of the Metal2 bus of its ``stack`` node, 2 fF of it coupled to Y (section 9.3). The folded tiling loads the stage that drives the enable stage as it loads every other, within 3.4%.
+Every row is met but ring27_bicmos_enable_match, which stands on ``signoff/pending`` with its values. Each enable stage is slower on its falling edge, which runs through the series EN device. In ring27_bicmos at typ_1p20V_25C the falling delay of bicmos_en is 17% over the mean of the settled stages and its rising delay 10% over. The slow falling edge also slows the rising edge of stage 1 by 10%, and the node that drives bicmos_en carries the longer Metal3 link over its wider slice and its A wiring (section 9.3). The folded tiling loads the stage that drives the enable stage as it loads every other, within 4.2%.
 
 The enable stage of each ring, and the ring itself, changed with this tiling. The table below lists the figures at typ_1p20V_25C before, with ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS as the enable stage of all four rings and the rings tiled in stage order with a Metal3 return wire, from the spec check of ``signoff run signoff/jetring.toml`` on the commit before the enable stages changed, and after, from the figures above.
 
@@ -710,11 +710,11 @@ The enable stage of each ring, and the ring itself, changed with this tiling. Th
      - period over the CMOS ring's, after
    * - ring7_bicmos
      - 1536.0
-     - 1120.5
+     - 1115.7
      - 3.17
-     - 1.098
+     - 1.076
      - 0.343
-     - 0.247
+     - 0.245
    * - ring7_cmos
      - 4481.1
      - 4545.1
@@ -724,9 +724,9 @@ The enable stage of each ring, and the ring itself, changed with this tiling. Th
      - reference
    * - ring27_bicmos
      - 1899.7
-     - 1853.3
+     - 1852.2
      - 2.56
-     - 1.145
+     - 1.132
      - 1.373
      - 1.248
    * - ring27_cmos
@@ -1009,7 +1009,7 @@ The enable stage must match a bicmos_inv stage in drive and input load, so A see
 
 The slice is 20.16 µm wide (42 sites) and 7.56 µm high, 152.41 µm² by the SIZE of ``lef/bicmos_en.lef``, 62% more than bicmos_inv. The A devices and the npn13G2 at the right are drawn as in bicmos_inv by the functions of ``jetring/slices/bicmos_inv.py``. Left of them, at the Activ space, lies the 14-finger XMNE with VSS at both ends. A Metal2 bus across the NMOS row makes ``stack`` one net. The pull-down current crosses it twice, so each of the ten ``stack`` straps carries a column of five Via1 under the bus, which keeps the wiring resistance of the stack path to a few ohms. The EN contact sits under the Via1 of the EN pin, on the vertical Metal3 track of its slot at x = 0.48 µm. The A contact sits over the gap between the two NMOS parts, and A reaches it on Metal1 along the ring track from its pin, since Metal2 joined to a pin stays in its slot. XMPE stands over the last EN gate at the bottom of the NWell, and its drain joins the Y track on Metal2. The slice draws no Metal3.
 
-``signoff extract`` gives 16.88 fF of wiring capacitance in all, against 9.49 fF for bicmos_inv. Y carries 5.73 fF against 5.46 fF, A 2.74 fF against 1.87 fF, and ``stack`` 6.90 fF, of which about 2 fF couples to Y where the bus crosses the Y straps.
+The pex check of ``signoff run signoff/jetring.toml`` gives 21.01 fF of wiring capacitance in all, against 9.49 fF for bicmos_inv. Counting each coupling on both of its nets, Y carries 8.94 fF against 8.13 fF in bicmos_inv, and A 4.91 fF against 2.94 fF, most of the difference in the Metal1 of A over the EN part. ``stack`` carries 3.42 fF and EN 3.41 fF, nearly all of it to VSS.
 
 9.4 Schematic figures
 ---------------------
@@ -1022,7 +1022,7 @@ The deck ``benches/bicmos_en_input.sp`` is the deck of section 4.4 for bicmos_en
       cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && \
       PDK=ihp-sg13g2 ngspice -b ../../benches/bicmos_en_input.sp
 
-The input capacitances are listed in the table below. A carries 49.96 fF, the figure of bicmos_inv in section 3.3. While EN switches with A high, Y reaches only 0.99 V in the window of the measure, because XMPE alone pulls it up.
+The input capacitances are listed in the table below. A carries 49.96 fF, the figure of bicmos_inv in section 3.3. While EN switches with A high, Y reaches only 0.92 V in the window of the measure, because XMPE alone pulls it up.
 
 .. list-table::
    :header-rows: 1
@@ -1032,9 +1032,9 @@ The input capacitances are listed in the table below. A carries 49.96 fF, the fi
    * - A
      - 49.96
    * - EN
-     - 38.10
+     - 52.41
 
-The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the second cycle, are listed in the table below. The rising output matches bicmos_inv within 0.4%, and the falling output through the series XMNE is 18% slower. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
+The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the second cycle, are listed in the table below. The rising output matches bicmos_inv within 0.4%, and the falling output through the series XMNE is 12% slower. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
 
 .. list-table::
    :header-rows: 1
@@ -1043,8 +1043,8 @@ The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the s
      - A rise to Y fall (ps)
      - A fall to Y rise (ps)
    * - bicmos_en
-     - 48.05
-     - 63.78
+     - 45.92
+     - 63.74
    * - bicmos_inv
      - 40.87
      - 63.54
@@ -1052,7 +1052,7 @@ The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the s
 9.5 Stress
 ----------
 
-The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). In the light and heavy cases bicmos_en, with EN high, is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone and with 100 fF on Y and on A. The stop case is the light case in which EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, so that XMPE alone pulls Y up while the ring runs. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process. The table below lists the worst figure of the three cases at each condition, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
+The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). bicmos_en is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone in the light case and with 100 fF on Y and on A in the heavy case. EN is high in the heavy case. In the light case EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, so that XMPE alone pulls Y up while the ring runs, and the case also takes the stop of the ring. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process. The table below lists the worst figure of the two cases at each condition, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
 
 .. list-table::
    :header-rows: 1
@@ -1060,64 +1060,64 @@ The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as 
    * - process
      - condition
      - VCE (V)
-     - case of the VCE
+     - edge of the VCE
      - reverse VEB (V)
      - collector current (mA per emitter)
    * - tt
      - 1.20 V, 25 °C
-     - 1.296
-     - stop
-     - 0.079
-     - 1.00
+     - 1.317
+     - EN falling
+     - 0.075
+     - 0.98
    * - tt
      - 1.32 V, −40 °C
-     - 1.420
-     - stop
-     - 0.099
-     - 1.58
+     - 1.443
+     - EN falling
+     - 0.090
+     - 1.55
    * - tt
      - 1.32 V, 125 °C
-     - 1.408
-     - stop
-     - 0.076
-     - 2.27
+     - 1.428
+     - EN falling
+     - 0.069
+     - 2.25
    * - ss
      - 1.08 V, 125 °C
-     - 1.176
-     - stop
-     - 0.044
-     - 0.58
+     - 1.196
+     - EN falling
+     - 0.041
+     - 0.57
    * - ss
      - 1.32 V, −40 °C
-     - 1.427
-     - stop
-     - 0.086
-     - 1.22
+     - 1.452
+     - EN falling
+     - 0.083
+     - 1.20
    * - ss
      - 1.32 V, 125 °C
-     - 1.417
-     - stop
-     - 0.066
-     - 1.82
+     - 1.438
+     - EN falling
+     - 0.061
+     - 1.81
    * - ff
      - 1.32 V, −40 °C
-     - 1.411
-     - light
-     - 0.107
-     - 2.16
+     - 1.432
+     - EN falling
+     - 0.127
+     - 2.11
    * - ff
      - 1.32 V, 125 °C
-     - 1.399
-     - light
-     - 0.092
-     - 2.93
+     - 1.416
+     - EN falling
+     - 0.083
+     - 2.90
 
-VCE exceeds 1.4 V at five of the six conditions at 1.32 V. In the light case the falling edge of A couples into Y through the gate-drain capacitance of the MOS devices, as in bicmos_inv, and Y dips below VSS while the collector sits on VDD, 1.426 V at the slow process and −40 °C against 1.413 V for bicmos_inv. The falling EN of the stop case couples the same way through XMNE and ``stack`` and adds at most 15 mV to that. The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. Reverse VEB peaks at 0.107 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.93 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.426 at typ_1p20V_25C, 0.426 at slow_1p08V_125C and 0.500 at fast_1p32V_m40C.
+VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge of EN in the light case. That edge couples into ``stack`` through the gate-drain capacitance of the 33.6 µm of XMNE, and through XMNP on into Y, which dips below VSS while the collector sits on VDD. The falling edges of A couple into Y the same way, as in bicmos_inv (section 3.6). The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. An EN driven by a gate of the block, with its slower edge, was not simulated. Reverse VEB peaks at 0.127 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.90 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.420 at typ_1p20V_25C, 0.423 at slow_1p08V_125C and 0.495 at fast_1p32V_m40C.
 
 9.6 Sizing of the enable stages
 -------------------------------
 
-``make enable-sizing`` runs the schematic study ``benches/enable_sizing.sp`` at the typical corner (tt, 1.2 V, 25 °C) and the slow one (ss, 1.08 V, 125 °C), one ngspice thread a corner, in about 12 minutes. Each ring is an enable stage and N − 1 inverters of the schematics in ``cells/``, with 1 fF on every node of the CMOS rings and 3 fF on the unloaded BiCMOS ones for wiring, and 105 fF on every node of ring7_bicmos. Every ring starts as the period benches do, its buffer taps the middle stage, and the ring post script measures it as in section 7.2. The variants are the cells ring_en and bicmos_en, ring_en_x2 with XMNE twice cmos_inv's NMOS, ring_en_equal, the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS, and bicmos_en_x1 with XMNE as wide as XMNP. The figures that the target printed are listed in the table below.
+``make enable-sizing`` runs the schematic study ``benches/enable_sizing.sp`` at the typical corner (tt, 1.2 V, 25 °C) and the slow one (ss, 1.08 V, 125 °C), one ngspice thread a corner, in about 15 minutes. Each ring is an enable stage and N − 1 inverters of the schematics in ``cells/``, with 1 fF on every node of the CMOS rings and 3 fF on the unloaded BiCMOS ones for wiring, and 105 fF on every node of ring7_bicmos. Every ring starts as the period benches do, its buffer taps the middle stage, and the ring post script measures it as in section 7.2. The variants are the cells ring_en and bicmos_en, ring_en_x2 with XMNE twice cmos_inv's NMOS, ring_en_equal, the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS, and bicmos_en_x1 and bicmos_en_x2 with XMNE as wide as XMNP and twice as wide. The figures that the target printed are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1144,6 +1144,11 @@ VCE exceeds 1.4 V at five of the six conditions at 1.32 V. In the light case the
      - 1.070
    * - 27 stages of bicmos_inv
      - bicmos_en
+     - 1.043
+     - 1.041
+     - 0.996
+   * - 27 stages of bicmos_inv
+     - bicmos_en_x2
      - 1.060
      - 1.057
      - 0.995
@@ -1154,6 +1159,11 @@ VCE exceeds 1.4 V at five of the six conditions at 1.32 V. In the light case the
      - 0.992
    * - 7 stages of bicmos_inv at 105 fF
      - bicmos_en
+     - 1.034
+     - 1.032
+     - 0.990
+   * - 7 stages of bicmos_inv at 105 fF
+     - bicmos_en_x2
      - 1.051
      - 1.048
      - 0.989
@@ -1163,4 +1173,4 @@ VCE exceeds 1.4 V at five of the six conditions at 1.32 V. In the light case the
      - 1.107
      - 0.989
 
-A series EN device as wide as the A device leaves the enable stage about 12% slow, and twice as wide about 6%. XMNE of bicmos_en is twice XMNP, 10 fingers of 2.4 µm, which keeps the schematic ring within 6% and costs 11 sites. The extracted rings add the wiring of the enable stage, most of all the ``stack`` bus of bicmos_en, so ring27_bicmos misses its row there (section 7.3). XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.
+A series EN device as wide as the A device leaves the schematic enable stage about 12% slow, twice as wide about 6%, and 2.8 times as wide, the XMNE of bicmos_en, about 4%. The extracted rings add the wiring of the enable stage. A first layout of bicmos_en with XMNE twice XMNP and one Via1 on each ``stack`` strap gave 1.145 in ring27_bicmos and 1.098 in ring7_bicmos at typ_1p20V_25C in the period benches, and the wider XMNE with a column of Via1 on every strap gave the figures of section 7.3, at a cost of 5 more sites. The slow edge of the enable stage also slows the rising edge of the stage after it, and in the unloaded ring27_bicmos the enable stage still misses its row. XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.

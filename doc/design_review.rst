@@ -170,7 +170,7 @@ After the rings landed, their figures were rerun and split, and the findings in 
      - The BiCMOS ring measures its enable stage. ring_en, a CMOS NAND2, carries 100 fF and a bicmos_inv input in ring7_bicmos, so its period and its ratio to ring7_cmos describe ring_en more than bicmos_inv.
      - high
      - The ring bench prints the delay of every stage, the enable stage's and its driver's, and the settled stage delay over stages 3 to N − 2. An enable stage in the form of bicmos_inv and rows that hold the enable stage and its driver within 10% of the settled stage follow.
-     - The post script ``jetring/measure/ring.py`` prints every stage's delay, tested on made rings in ``tests/test_ring_measure.py``. bicmos_en, the enable stage in the form of bicmos_inv with a skewed EN path, starts ring7_bicmos and ring27_bicmos, and ring_en is skewed to cmos_inv (jetring datasheet, sections 4.2 and 9.2). The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enable_match and ring27_cmos_enable_match, and the four driver_match rows, hold each ring's enable stage and its driver within 0.9 to 1.1 of the settled stage at both corners in the spec check of ``signoff run signoff/jetring.toml``. In ring7_bicmos the enable stage takes 1.098 of the settled stage at typ_1p20V_25C, against 3.17 before. ring27_bicmos_enable_match is missed, with 1.145 at typ_1p20V_25C, and stands on ``signoff/pending`` with its values (jetring datasheet, section 7.3).
+     - The post script ``jetring/measure/ring.py`` prints every stage's delay, tested on made rings in ``tests/test_ring_measure.py``. bicmos_en, the enable stage in the form of bicmos_inv with a skewed EN path, starts ring7_bicmos and ring27_bicmos, and ring_en is skewed to cmos_inv (jetring datasheet, sections 4.2 and 9.2). The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enable_match and ring27_cmos_enable_match, and the four driver_match rows, hold each ring's enable stage and its driver within 0.9 to 1.1 of the settled stage at both corners in the spec check of ``signoff run signoff/jetring.toml``. In ring7_bicmos the enable stage takes 1.076 of the settled stage at typ_1p20V_25C, against 3.17 before. ring27_bicmos_enable_match is missed, with 1.132 at typ_1p20V_25C, and stands on ``signoff/pending`` with its values (jetring datasheet, section 7.3).
    * - E2
      - Extraction with capacitance alone flatters every figure. ring7_bicmos took 1454.9 ps with capacitance alone and about 5.6% more with resistance.
      - medium
@@ -225,7 +225,7 @@ The findings in the table below were read against the plan. F1, F4 and F5 are bu
      - An ordinary NAND2 cannot have both the inverter's drive and its input load.
      - medium
      - Every enable stage is skewed, with the A devices of the ring's inverter and a wide EN device in series.
-     - bicmos_en and ring_en are skewed, with XMNE twice and four times the width of the A NMOS in series. The A NMOS of ring_en is 30% wider than cmos_inv's, because the extracted enable stage of ring27_cmos took 1.12 of the settled stage with cmos_inv's (jetring datasheet, section 4.2). The enable_match rows of ``signoff/jetring.toml`` cover them, and ring27_bicmos_enable_match stands on ``signoff/pending``.
+     - bicmos_en and ring_en are skewed, with XMNE 2.8 times the A pull-down of bicmos_en and four times the NMOS of cmos_inv. The A NMOS of ring_en is 30% wider than cmos_inv's, because the extracted enable stage of ring27_cmos took 1.12 of the settled stage with cmos_inv's (jetring datasheet, section 4.2). The enable_match rows of ``signoff/jetring.toml`` cover them, and ring27_bicmos_enable_match stands on ``signoff/pending``.
    * - F5
      - A settled mean over stages 3 to 6 of a 7-stage ring includes stage 6, which drives the enable stage, so a stage 1.138 times slow reads 1.100.
      - low
