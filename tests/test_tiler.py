@@ -291,6 +291,16 @@ def test_neighbours_join_on_the_track_and_others_over_the_slices():
     assert left.metal == OVER_METAL and left.span.center().y == LOWER
 
 
+def test_metal2_on_a_free_track_turns_a_link_over_the_slice():
+    array = Array("probe", ["cap_load", "cap_load"], [(Pin(0, "A"), Pin(1, "A"))])
+    row = placed_row("probe", array)
+    assert wires(row)[0].metal == "Metal2"
+    width = row.widths[0]
+    stray = db.Box(width // 2, template.TRACK_BOTTOM, width // 2 + value("M2.a"), template.TRACK_TOP)
+    row.cells["cap_load"].shapes(row.layout.layer(*layer("Metal2"))).insert(stray)
+    assert wires(row)[0].metal == OVER_METAL
+
+
 def test_links_too_close_are_refused():
     row = placed_row("probe", probe_array([(Pin(0, "Y"), Pin(2, "A")), (Pin(1, "Y"), Pin(3, "A"))]))
     with pytest.raises(TilerError, match="come closer than"):

@@ -33,7 +33,7 @@ The main job draws every cell, writes its views, runs the three sign-off configu
 
     make
 
-It took about 17 minutes on 8 cores and about 25 minutes on 2 in the CI runs of this version. After the abutment check of each configuration it prints nothing while the benches run, up to about 14 minutes in the library's run, where ring27_bicmos at the slow corner is the longest bench. The kit's reference ring runs first, then the stress configuration and then the library, and the job ends with one verdict line for each, the library's last. Today every verdict but the reference ring's is SIGNOFF OPEN, with every open item on signoff/pending.
+It took about 31 minutes on 8 cores, shared with another simulation for part of the run, and about 39 minutes on 2 in the CI runs of this version. After the abutment check of each configuration it prints nothing while the benches run, up to about 21 minutes in the library's run on 2 cores, where ring27_bicmos at the slow corner is the longest bench. The kit's reference ring runs first, then the stress configuration and then the library, and the job ends with one verdict line for each, the library's last. Today every verdict but the reference ring's is SIGNOFF OPEN, with every open item on signoff/pending.
 
 The results land in the places listed in the table below.
 
