@@ -21,7 +21,7 @@ SCHEMATIC  = ROOT / "cells" / "ring_en.spice"
 CASES      = Path(__file__).parent / "cases" / "ring_en"
 
 # Slot of each signal pin, by side and index from that side
-# A takes the inner slot, where the tiler's return wire lands from the right
+# A takes the inner slot, where the ring's Metal3 link lands from the right
 SLOTS = {"A": ("left", 1), "EN": ("left", 0), "Y": ("right", 0)}
 
 # Device classes of the extractor, by the kit's model names

@@ -271,10 +271,11 @@ def test_every_link_spans_at_most_two_slices(name):
 
 @pytest.mark.parametrize("name", sorted(ARRAYS))
 def test_links_head_right_above_and_left_below(name):
-    for wire in wires(placed_row(name)):
+    row = placed_row(name)
+    for wire in wires(row):
         if wire.metal != OVER_METAL:
             continue
-        rightward = placed_row(name).placed(wire.end).center().x > placed_row(name).placed(wire.start).center().x
+        rightward = row.placed(wire.end).center().x > row.placed(wire.start).center().x
         assert wire.span.center().y == (UPPER if rightward else LOWER)
 
 

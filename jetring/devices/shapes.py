@@ -2,10 +2,12 @@
 # shapes.py   boxes on kit layers
 # ----------------------------------------------------------------------------
 
+import math
+
 import klayout.db as db
 
 from ..layers import layer
-from ..rules import GRID
+from ..rules import GRID, snap, value
 
 
 def put(cell, name, box, purpose="drawing"):
@@ -33,3 +35,14 @@ def cut_array(area, size, space):
     return [db.Box(x, y, x + size, y + size)
             for x in span(area.left, area.right, size, space)
             for y in span(area.bottom, area.top, size, space)]
+
+
+def square(center, side):
+    half = side // 2
+    return db.Box(center.x - half, center.y - half, center.x + half, center.y + half)
+
+
+def pad_side(cut, cap, area):
+    """Side of the least square pad around one cut that meets the end cap and the area rule."""
+    side = max(value(cut) + 2 * value(cap), math.isqrt(value(area) - 1) + 1)
+    return snap(side)

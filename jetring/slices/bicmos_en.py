@@ -7,10 +7,9 @@ import klayout.db as db
 from .. import template
 from ..devices.contacts import via1
 from ..devices.mos import END_DIFFUSION, activ_width, draw_mos
-from ..devices.shapes import grown, put
+from ..devices.shapes import cut_array, grown, pad_side, put, square
 from ..rules import value
 from . import bicmos_inv
-from .cap_load import pad_side, square
 from .ring_en import metal3_track, via_in_slot
 
 NAME            = "bicmos_en"
@@ -50,13 +49,11 @@ SITES = bicmos_inv.slice_sites(bicmos_inv.cmos_right(A_LEFT))
 
 
 def bus_vias(cell, strap):
-    """As many Via1 as the strap holds, centred on it, under one Metal1 and one Metal2 box; returns the Metal2."""
-    pitch = value("V1.a") + value("V1.b")
-    count = (strap.height() - 2 * value("V1.c1") + value("V1.b")) // pitch
-    if count < 1:
-        raise ValueError(f"a stack strap {strap.height()} nm high holds no Via1")
-    first = strap.center().y - (count - 1) * pitch // 2
-    cuts = [via1(cell, db.Point(strap.center().x, first + step * pitch), metal2=False) for step in range(count)]
+    """As many Via1 as the strap holds, under one Metal1 and one Metal2 box; returns the Metal2."""
+    half = value("V1.a") // 2
+    area = db.Box(strap.center().x - half, strap.bottom + value("V1.c1"), strap.center().x + half,
+                  strap.top - value("V1.c1"))
+    cuts = [via1(cell, cut.center(), metal2=False) for cut in cut_array(area, value("V1.a"), value("V1.b"))]
     span = cuts[0] + cuts[-1]
     put(cell, "Metal1", grown(span, value("V1.c1")))
     return put(cell, "Metal2", grown(span, value("M2.c1")))

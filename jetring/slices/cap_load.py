@@ -8,7 +8,7 @@ import klayout.db as db
 
 from .. import template
 from ..devices.contacts import via1
-from ..devices.shapes import cut_array, grown, put
+from ..devices.shapes import cut_array, grown, pad_side, put, square
 from ..rules import snap, value
 
 NAME              = "cap_load"
@@ -57,18 +57,7 @@ MIM_WIDTH         = mim_width()
 # Plan
 # ----------------------------------------------------------------------------
 
-def pad_side(cut, cap, area):
-    """Side of the least square pad around one cut that meets the end cap and the area rule."""
-    side = max(value(cut) + 2 * value(cap), math.isqrt(value(area) - 1) + 1)
-    return snap(side)
-
-
 PAD               = max(pad_side(cut, cap, area) for _, _, cut, cap, area in STACK[:-1])
-
-
-def square(center, side):
-    half = side // 2
-    return db.Box(center.x - half, center.y - half, center.x + half, center.y + half)
 
 
 def plan():

@@ -139,7 +139,7 @@ def draw(layout):
     template.draw_pin(cell, "Metal2", pin_en, "EN")
 
     # Input A, its contact between the rows Gat.b right of the second EN
-    # gate. The tiler's return wire lands on A from the right, so A takes the
+    # gate. The ring's Metal3 link lands on A from the right, so A takes the
     # inner slot.
     a_cut = second + gate + value("Gat.b") + value("Cnt.d")
     a_pad, a_metal = poly_contact(cell, db.Point(a_cut + value("Cnt.a") // 2, template.TRACK_Y))
