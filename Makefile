@@ -14,9 +14,13 @@ NGSPICE    := ngspice
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff table kit-inv sizing ring-schematic enable-sizing clean
+LIB_CELLS  := cmos_inv bicmos_inv ring_en bicmos_en cap_load
+LIBS       := build/lib/jetring_typ_1p20V_25C.lib build/lib/jetring_slow_1p08V_125C.lib
 
-all: draw lef signoff
+.PHONY: all setup draw lef lef-update extract lib lib-update between kit-lib slicecheck rulecheck test signoff table \
+        kit-inv sizing ring-schematic enable-sizing clean
+
+all: draw lef lib signoff
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -45,6 +49,30 @@ lef-update: lef
 extract: draw
 	signoff extract $(CONFIG)
 	signoff extract $(KIT_INV)
+
+# ----------------------------------------------------------------------------
+# Liberty and the specify delays of the Verilog models
+# ----------------------------------------------------------------------------
+
+lib: draw
+	signoff extract $(CONFIG) $(LIB_CELLS)
+	$(PYTHON) -m jetring.characterise --out build/lib
+	$(PYTHON) -m jetring.characterise.specify --lib build/lib/jetring_typ_1p20V_25C.lib --out build/verilog
+	for lib in $(LIBS); do $(PYTHON) -m jetring.characterise.crosscheck --lib $$lib || exit 1; done
+
+lib-update: lib
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+
+between: lib
+	$(PYTHON) -m jetring.characterise.between --lib $(LIBS)
+
+# The kit's inverters through the same characteriser, for comparison only
+kit-lib: setup
+	signoff extract $(KIT_INV)
+	$(PYTHON) -m jetring.characterise --cells sg13g2_inv_1 sg13g2_inv_2 --library kit_reference_{corner} \
+	  --lef $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef \
+	  --work build/kit_characterise --out build/kit_lib
 
 # ----------------------------------------------------------------------------
 # Checks of the project's own
