@@ -5,7 +5,7 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, bicmos_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, bicmos_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C. Section 10 describes the Liberty files of both corners and the specify delays of the Verilog models.
 
 Every extracted figure of this datasheet comes from a netlist that ``signoff extract`` writes from the layout with resistance and capacitance, as ``parasitics = "rc"`` sets in ``signoff/jetring.toml``, ``signoff/stress.toml``, ``signoff/kit_ring.toml`` and ``signoff/kit_inv.toml``. The kit's cells of sections 7.4 and 8 are extracted in the same way. Magic extracts no resistance in the wires to an npn13G2, as the pex check of ``signoff run signoff/jetring.toml`` notes, so those wires carry their capacitance only.
 
@@ -1174,3 +1174,335 @@ VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge
      - 0.989
 
 A series EN device as wide as the A device leaves the schematic enable stage about 12% slow, twice as wide about 6%, and 2.8 times as wide, the XMNE of bicmos_en, about 4%. The extracted rings add the wiring of the enable stage. A first layout of bicmos_en with XMNE twice XMNP and one Via1 on each ``stack`` strap gave 1.145 in ring27_bicmos and 1.098 in ring7_bicmos at typ_1p20V_25C in the period benches, and the wider XMNE with a column of Via1 on every strap gave the figures of section 7.3, at a cost of 5 more sites. The slow edge of the enable stage also slows the rising edge of the stage after it, and in the unloaded ring27_bicmos the enable stage still misses its row. XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.
+
+10. Liberty views
+=================
+
+10.1 Characterisation
+---------------------
+
+The files ``lib/jetring_typ_1p20V_25C.lib`` and ``lib/jetring_slow_1p08V_125C.lib`` hold cmos_inv, bicmos_inv, ring_en, bicmos_en and cap_load at the two corners of ``signoff/jetring.limits.toml``. ``make lib`` writes them to ``build/lib`` with ``python -m jetring.characterise``, from ngspice runs on the netlists that ``signoff extract`` writes with resistance and capacitance, and ``make lib-update`` copies them into ``lib/``. Each ngspice run has a folder of its own, one thread, the kit's model sections of its corner as signoff writes them, and a seed of 1. The runs are a fixed list, one for each cell, arc and input slew and one for the leakage of each cell, spread over the cores that the process may use.
+
+The tables share one grid, which is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - index
+     - points
+   * - input slew, 20% to 80% (ns)
+     - 0.005, 0.012, 0.025, 0.05, 0.1, 0.2, 0.3, 0.4, 0.55, 0.75, 1.0, 1.3
+   * - output load (pF)
+     - 0.0005, 0.002, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2, 0.4
+
+The figures are taken as follows.
+
+* Each input edge runs from rest, as a straight ramp from rail to rail whose 20% to 80% time is the slew, with the other inputs at the levels that let the pin switch Y. Y and EN of ring_en and bicmos_en are a NAND, so each arc has one such state.
+* Delay runs from 50% of the input to 50% of Y, and slew from 20% to 80% of Y.
+* Each run lasts the ramp, 50 ps and four time constants of the arc's output resistance, taken with margin at the slow corner, into the load and 20 fF. Y must end within 2% of its rail, or the characterisation fails. The largest time step is 5% of the time constant of that resistance into the load and 5 fF, or 1% of the ramp, within 0.5 ps and 10 ps. Steps of 60 ps sent the self-heating node of the npn13G2 to NaN.
+* Internal energy is the energy drawn from VDD over the run, less the leakage of the state after the edge and, for a rising Y, the charge that VDD put on the load.
+* Pin capacitance is the charge into the pin over its edge, divided by VDD, at 50 ps of slew and 12 fF on Y, where Y switches. It includes the Miller charge. cap_load's A is charged alone.
+* Leakage is the power of all sources at the DC operating point of each input state, the inputs' sources included. The cell's leakage is the mean of its states.
+
+The Liberty files carry the kit's units and thresholds. Each input's max_transition is the slowest slew to which its cell's tables hold, as the table below gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - max_transition (ns)
+     - reason
+   * - cmos_inv
+     - 1.3
+     - the grid's last point
+   * - bicmos_inv, bicmos_en
+     - 0.4
+     - above 0.4 ns the fall of Y stops being the NMOS's own edge and follows A, and its slew grows fourfold by 0.75 ns
+   * - ring_en
+     - 0.4
+     - above 0.4 ns the EN to Y fall delay bends down towards zero, too sharply for the grid between 0.75 and 1 ns
+
+10.2 Figures at one point
+-------------------------
+
+The table below gives each cell's figures from the committed Liberty files, read at 50 ps of input slew and 12 fF on Y. Energy is rise_power plus fall_power of the arc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - area (µm²)
+     - arc
+     - rise (ps)
+     - fall (ps)
+     - rise slew (ps)
+     - fall slew (ps)
+     - energy (fJ)
+     - input capacitance (fF)
+     - leakage (pW)
+   * - cmos_inv
+     - typ_1p20V_25C
+     - 18.14
+     - A to Y
+     - 46.9
+     - 50.8
+     - 34.8
+     - 34.2
+     - 5.60
+     - 5.00
+     - 96.6
+   * - bicmos_inv
+     - typ_1p20V_25C
+     - 94.35
+     - A to Y
+     - 37.0
+     - 24.2
+     - 22.9
+     - 14.6
+     - 45.2
+     - 44.6
+     - 907
+   * - ring_en
+     - typ_1p20V_25C
+     - 21.77
+     - A to Y
+     - 48.8
+     - 50.0
+     - 36.1
+     - 33.4
+     - 7.07
+     - 5.93
+     - 180
+   * - ring_en
+     - typ_1p20V_25C
+     - 21.77
+     - EN to Y
+     - 258
+     - 46.5
+     - 269
+     - 32.8
+     - 12.8
+     - 7.69
+     - 180
+   * - bicmos_en
+     - typ_1p20V_25C
+     - 152.41
+     - A to Y
+     - 37.6
+     - 26.6
+     - 23.2
+     - 16.2
+     - 46.4
+     - 46.0
+     - 1488
+   * - bicmos_en
+     - typ_1p20V_25C
+     - 152.41
+     - EN to Y
+     - 1006
+     - 27.6
+     - 883
+     - 10.6
+     - 91.0
+     - 57.9
+     - 1488
+   * - cap_load
+     - typ_1p20V_25C
+     - 108.86
+     - none
+     -
+     -
+     -
+     -
+     -
+     - 102.9
+     - 0.0
+   * - cmos_inv
+     - slow_1p08V_125C
+     - 18.14
+     - A to Y
+     - 62.8
+     - 70.0
+     - 50.6
+     - 54.2
+     - 4.82
+     - 4.80
+     - 546
+   * - bicmos_inv
+     - slow_1p08V_125C
+     - 94.35
+     - A to Y
+     - 47.6
+     - 32.1
+     - 28.2
+     - 17.1
+     - 38.1
+     - 42.8
+     - 4435
+   * - ring_en
+     - slow_1p08V_125C
+     - 21.77
+     - A to Y
+     - 66.0
+     - 68.7
+     - 53.2
+     - 52.3
+     - 6.08
+     - 5.71
+     - 580
+   * - ring_en
+     - slow_1p08V_125C
+     - 21.77
+     - EN to Y
+     - 409
+     - 68.2
+     - 431
+     - 52.3
+     - 10.7
+     - 7.35
+     - 580
+   * - bicmos_en
+     - slow_1p08V_125C
+     - 152.41
+     - A to Y
+     - 48.4
+     - 35.2
+     - 28.8
+     - 19.0
+     - 39.2
+     - 44.1
+     - 4654
+   * - bicmos_en
+     - slow_1p08V_125C
+     - 152.41
+     - EN to Y
+     - 1639
+     - 37.5
+     - 1414
+     - 14.8
+     - 74.7
+     - 55.0
+     - 4654
+   * - cap_load
+     - slow_1p08V_125C
+     - 108.86
+     - none
+     -
+     -
+     -
+     -
+     -
+     - 112.8
+     - 0.0
+
+EN of ring_en and bicmos_en raises Y through the 0.3 µm XMPE alone, so its rising delay is the slow one. EN only starts and stops a ring.
+
+10.3 Checks
+-----------
+
+``signoff run signoff/jetring.toml`` reads the files in OpenSTA and Yosys (liberty), simulates each arc again at a grid point and at the sharp bends, with pin capacitance, leakage and energy (arcs), and drives each cell through its states against its Verilog model and Liberty function (logic). All three pass at both corners.
+
+``make between`` reads every timing table at the geometric middle of each grid cell, up to the cell's max_transition, and compares it with ngspice. A reading passes within 5% of ngspice or 1 ps. On this version, 2944 readings in 48 tables passed at both corners, the worst at 0.83 of its allowance (bicmos_en A to Y rise slew at slow_1p08V_125C, 35.4 ps and 3.16 fF, 20.9 ps against 20.1 ps). With slew points at 0.4, 0.8 and 1.6 ns only, the fall slew of bicmos_inv read 123 ps against 90 ps at 0.57 ns, which led to the points and limits of section 10.1.
+
+``make lib`` compares one figure of each kind with a second simulation at both corners, with ``python -m jetring.characterise.crosscheck``. Each figure must lie within 0.85 to 1.18 of it, which a factor of 2 or an exchanged rising and falling edge leaves. The figures at typ_1p20V_25C are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - second simulation
+     - Liberty
+     - second
+   * - ring_en EN to Y fall delay (ps)
+     - EN driven by two cmos_inv, 100 fF on Y, read at the driver's slew
+     - 170.8
+     - 172.4
+   * - ring_en EN to Y rise delay (ps)
+     - the same
+     - 1136
+     - 1141
+   * - ring_en EN to Y fall slew (ps)
+     - the same
+     - 207.8
+     - 207.7
+   * - ring_en EN to Y rise slew (ps)
+     - the same
+     - 1525
+     - 1527
+   * - bicmos_inv A capacitance, as charge (fC)
+     - supply charge of a cmos_inv raising a capacitor of the Liberty figure, against raising the pin
+     - 59.24
+     - 59.19
+   * - cmos_inv rise plus fall energy (fJ)
+     - a full cycle of cmos_inv on a supply of its own, 12 fF on Y, less the load's CV²
+     - 6.08
+     - 6.14
+   * - cmos_inv leakage, A low (pW)
+     - the extracted devices without wiring, each net on a source
+     - 65.08
+     - 65.08
+   * - cmos_inv leakage, A high (pW)
+     - the same
+     - 128.2
+     - 128.2
+
+Charge over swing overstates the load that bicmos_inv's A puts on a driver's delay. A cmos_inv takes 66.3 ps into the pin and 87.7 ps into a capacitor of the Liberty figure, 44.6 fF, at typ_1p20V_25C, and 103.9 ps against 137.3 ps at slow_1p08V_125C, because the gate capacitance is lower below mid-swing. Timing with these files is pessimistic for a net that drives bicmos_inv or bicmos_en. The crosscheck prints these delays and does not judge them.
+
+10.4 The kit's inverters
+------------------------
+
+``make kit-lib`` characterises the kit's sg13g2_inv_1 and sg13g2_inv_2 in the same way, on the netlists that ``signoff extract signoff/kit_inv.toml`` writes. The table below compares them with cmos_inv and bicmos_inv at typ_1p20V_25C, at 50 ps of input slew and 12 fF, and gives sg13g2_inv_1 as the kit's own Liberty file for that corner has it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - source
+     - area (µm²)
+     - rise (ps)
+     - fall (ps)
+     - input capacitance (fF)
+     - leakage (pW)
+   * - cmos_inv
+     - this characteriser
+     - 18.14
+     - 46.9
+     - 50.8
+     - 5.00
+     - 96.6
+   * - bicmos_inv
+     - this characteriser
+     - 94.35
+     - 37.0
+     - 24.2
+     - 44.6
+     - 907
+   * - sg13g2_inv_1
+     - this characteriser
+     - 5.44
+     - 63.8
+     - 56.9
+     - 3.09
+     - 58.0
+   * - sg13g2_inv_2
+     - this characteriser
+     - 7.26
+     - 46.0
+     - 42.6
+     - 5.97
+     - 116
+   * - sg13g2_inv_1
+     - the kit's Liberty
+     - 5.44
+     - 64.5
+     - 58.6
+     - 2.87
+     - 63.0
+
+The characteriser's delays of sg13g2_inv_1 lie within 3% of the kit's own and its input capacitance 8% above. At 100 fF the same cells take 176 and 192 ps (cmos_inv), 67.7 and 41.5 ps (bicmos_inv) and 308 and 252 ps (sg13g2_inv_1) for the rising and falling output.
+
+10.5 Verilog models
+-------------------
+
+The Verilog models of cmos_inv, bicmos_inv, ring_en and bicmos_en carry a specify block with one delay for each arc, the rising and falling output delay of the typical Liberty file at 50 ps of input slew and 12 fF. ``python -m jetring.characterise.specify`` writes it, and a comment above the block names the generator. The model's logic is written apart from it. ``[[rebuilt]]`` compares the committed Liberty files and models with those that ``make lib`` builds.

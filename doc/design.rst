@@ -258,7 +258,7 @@ Every ngspice run uses one thread, a run folder of its own and a fixed seed. Par
 
 The project's characteriser writes Liberty at each corner for every row cell with logic and for bicmos_pad_drv, from ngspice runs on the extracted netlists. Its tables are indexed by input slew and output load, with enough points that a point between grid points lies within 5% of ngspice. Delays are taken at 50% and slews from 20% to 80%. Sequential cells get clock-to-Q, setup, hold and minimum pulse width. Pin capacitance is the charge over the swing, and leakage and internal energy are taken from the supply.
 
-Every kind of figure that the characteriser or a bench publishes and that ``signoff`` does not simulate again is compared at one point with a hand calculation or a second simulation, closely enough to catch a factor of 2 or an exchanged edge. The ring period is compared with the sum of stage delays from Liberty, pin capacitance with the gate area, and the FFT frequency with the zero-crossing period.
+Every kind of figure that the characteriser or a bench publishes and that ``signoff`` does not simulate again is compared at one point with a hand calculation or a second simulation, closely enough to catch a factor of 2 or an exchanged edge. The characteriser compares a delay, a slew, a pin capacitance, an energy and two leakage states with second simulations at each corner, the ring period is compared with twice the summed stage delays of an open chain, and the FFT frequency with the zero-crossing period. Each input's max_transition is the slowest slew to which its cell's tables hold between their grid points.
 
 9. Benches
 ==========
