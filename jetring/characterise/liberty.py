@@ -205,13 +205,17 @@ def _block(text, start):
     raise LibertyError("unbalanced braces")
 
 
+def _cells(text):
+    """Name and body of each cell group."""
+    _balanced(text)
+    for match in re.finditer(r"\bcell\s*\(\s*(\w+)\s*\)\s*\{", text):
+        yield match.group(1), _block(text, match.end() - 1)
+
+
 def read_tables(text):
     """Tables of a Liberty text by (cell, related pin, table name): index_1, index_2, values by row."""
-    _balanced(text)
     tables = {}
-    for cell_match in re.finditer(r"\bcell\s*\(\s*(\w+)\s*\)\s*\{", text):
-        cell_name = cell_match.group(1)
-        body = _block(text, cell_match.end() - 1)
+    for cell_name, body in _cells(text):
         for group in re.finditer(r"\b(timing|internal_power)\s*\(\s*\)\s*\{", body):
             block = _block(body, group.end() - 1)
             related = re.search(r'related_pin\s*:\s*"(\w+)"', block)
@@ -245,32 +249,28 @@ def read_tables(text):
 
 def read_pins(text):
     """Input capacitance in pF by (cell, pin)."""
-    _balanced(text)
     pins = {}
-    for cell_match in re.finditer(r"\bcell\s*\(\s*(\w+)\s*\)\s*\{", text):
-        body = _block(text, cell_match.end() - 1)
+    for cell_name, body in _cells(text):
         for pin_match in re.finditer(r"\bpin\s*\(\s*(\w+)\s*\)\s*\{", body):
             block = _block(body, pin_match.end() - 1)
             if not re.search(r'direction\s*:\s*"input"', block):
                 continue
             found = re.search(r"(?<![_\w])capacitance\s*:\s*([^;]+);", block)
             if not found:
-                raise LibertyError(f"{cell_match.group(1)} {pin_match.group(1)}: no capacitance")
-            pins[(cell_match.group(1), pin_match.group(1))] = _numbers(found.group(1), "capacitance")[0]
+                raise LibertyError(f"{cell_name} {pin_match.group(1)}: no capacitance")
+            pins[(cell_name, pin_match.group(1))] = _numbers(found.group(1), "capacitance")[0]
     return pins
 
 
 def read_leakage(text):
     """Leakage power in pW by (cell, condition)."""
-    _balanced(text)
     leakage = {}
-    for cell_match in re.finditer(r"\bcell\s*\(\s*(\w+)\s*\)\s*\{", text):
-        body = _block(text, cell_match.end() - 1)
+    for cell_name, body in _cells(text):
         for group in re.finditer(r"\bleakage_power\s*\(\s*\)\s*\{", body):
             block = _block(body, group.end() - 1)
             value = re.search(r"\bvalue\s*:\s*([^;]+);", block)
             when = re.search(r'\bwhen\s*:\s*"([^"]*)"', block)
             if not value or not when:
-                raise LibertyError(f"{cell_match.group(1)}: leakage_power without value or when")
-            leakage[(cell_match.group(1), when.group(1))] = _numbers(value.group(1), "leakage")[0]
+                raise LibertyError(f"{cell_name}: leakage_power without value or when")
+            leakage[(cell_name, when.group(1))] = _numbers(value.group(1), "leakage")[0]
     return leakage
