@@ -14,7 +14,7 @@ NGSPICE    := ngspice
 export PDK_ROOT ?= /opt/pdk
 export PDK      := ihp-sg13g2
 
-.PHONY: all setup draw lef lef-update extract slicecheck rulecheck test signoff table kit-inv sizing ring-schematic enable-sizing clean
+.PHONY: all setup draw lef lef-update block extract slicecheck rulecheck test signoff table kit-inv sizing ring-schematic enable-sizing clean
 
 all: draw lef signoff
 
@@ -42,7 +42,23 @@ lef: draw
 lef-update: lef
 	cp build/lef/*.lef lef/
 
-extract: draw
+# ----------------------------------------------------------------------------
+# Routed block
+# ----------------------------------------------------------------------------
+
+BLOCK         := build/block
+BLOCK_SLICES  := cmos_inv bicmos_inv ring_en bicmos_en tap_fill cap_load
+TECH_LEF      := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+
+block: draw lef
+	$(PYTHON) -m jetring.arrays.ringdiv --out $(BLOCK)
+	openroad -no_init -no_splash -threads 2 -exit flow/ringdiv.tcl > $(BLOCK)/ringdiv.log 2>&1 || \
+	  { tail -20 $(BLOCK)/ringdiv.log; exit 1; }
+	PYTHONPATH=$(CURDIR) $(PYTHON_EXE) flow/ringdiv_gds.py $(BLOCK)/ringdiv.def --out $(BLOCK)/ringdiv.gds \
+	  --lef $(TECH_LEF) build/lef/jetring_slice.lef $(BLOCK_SLICES:%=build/lef/%.lef) \
+	  --gds $(BLOCK_SLICES:%=build/gds/%.gds)
+
+extract: draw block
 	signoff extract $(CONFIG)
 	signoff extract $(KIT_INV)
 
@@ -65,7 +81,7 @@ test: setup
 
 # The kit's reference ring signs off no part of the library, so it runs
 # first, and the library's own verdict is the last line printed.
-signoff: draw lef
+signoff: draw lef block
 	signoff run $(KIT_RING)
 	signoff run $(STRESS)
 	signoff run $(CONFIG)
