@@ -77,13 +77,15 @@ def test_every_row_cell_is_used(tmp_path):
 
 def test_ports_as_named(tmp_path):
     text, schematic = written(tmp_path)
-    assert verilog_ports(text) == (NAME, ["ring7_bicmos_EN", "ring7_cmos_EN", "ring7_bicmos_OUT", "ring7_cmos_OUT"])
+    assert verilog_ports(text) == (NAME, ["ring7_bicmos_EN", "ring7_bicmos_OUT", "ring7_cmos_EN", "ring7_cmos_OUT"])
     for port in ("ring7_bicmos_EN", "ring7_cmos_EN"):
         assert re.search(rf"^\s*input\s+{port};", text, re.MULTILINE)
     for port in ("ring7_bicmos_OUT", "ring7_cmos_OUT"):
         assert re.search(rf"^\s*output\s+{port};", text, re.MULTILINE)
     ports, _ = spice_rows(schematic, NAME)
-    assert ports == ["ring7_bicmos_EN", "ring7_cmos_EN", "ring7_bicmos_OUT", "ring7_cmos_OUT", "VDD", "VSS"]
+    assert ports == ["ring7_bicmos_EN", "ring7_bicmos_OUT", "ring7_cmos_EN", "ring7_cmos_OUT", "VDD", "VSS"]
+    cells = tomllib.loads((ROOT / "signoff" / "jetring.toml").read_text())["cell"]
+    assert [cell["ports"].split() for cell in cells if cell["name"] == NAME] == [ports]
 
     instances = verilog_instances(text)
     for ring in RINGS:
