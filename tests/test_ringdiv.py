@@ -214,3 +214,13 @@ def test_a_slice_without_ring_pins_is_refused():
     with pytest.raises(BlockError, match="neither stage, load nor buffer"):
         block(rings=("ring7_cmos",), arrays={"ring7_cmos": tapped})
 
+
+def test_two_loads_on_a_node_are_refused():
+    array = ARRAYS["ring7_bicmos"]
+    index = len(array.slices)
+    load = array.links[0][1]
+    assert array.slices[load.index] == "cap_load"
+    doubled = Array(array.name, array.slices + ["cap_load"], array.links + [(load, Pin(index, "A"))],
+                    array.ports, array.mirrored)
+    with pytest.raises(BlockError, match="carries 2 loads"):
+        block(rings=("ring7_bicmos",), arrays={"ring7_bicmos": doubled})

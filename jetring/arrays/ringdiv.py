@@ -52,6 +52,10 @@ def signal_pins(slice_name):
     return [port for port in SLICES[slice_name].PORTS if port not in SUPPLIES]
 
 
+def pin_order(pin):
+    return pin.index, pin.name
+
+
 def joined(array):
     """{Pin: the first pin of its net}, every signal pin of every slice, joined by the links."""
     leader = {Pin(index, name): Pin(index, name)
@@ -68,8 +72,8 @@ def joined(array):
         first, second = find(start), find(end)
         if first == second:
             raise BlockError(f"{array.name}: the link from {start} to {end} joins a net to itself")
-        leader[max(first, second, key=lambda pin: (pin.index, pin.name))] = min(
-            first, second, key=lambda pin: (pin.index, pin.name))
+        low, high = sorted((first, second), key=pin_order)
+        leader[high] = low
     return {pin: find(pin) for pin in leader}
 
 
@@ -120,9 +124,11 @@ def ring_nets(array):
         node = net_of[Pin(index, ring_pins(array, index)[1])]
         nets[node] = f"{array.name}_n{stage + 1}"
         names[index] = f"{array.name}_enable" if stage == 0 else f"{array.name}_stage{stage + 1}"
-        for pin in members[node]:
-            if ring_pins(array, pin.index)[0] == ring_pins(array, pin.index)[1] == pin.name:
-                names[pin.index] = f"{array.name}_load{stage + 1}"
+        loads = [pin.index for pin in members[node]
+                 if ring_pins(array, pin.index)[0] == ring_pins(array, pin.index)[1] == pin.name]
+        if len(loads) > 1:
+            raise BlockError(f"{array.name}: the node n{stage + 1} carries {len(loads)} loads")
+        names.update({index: f"{array.name}_load{stage + 1}" for index in loads})
     for port in RING_PORTS:
         leader = net_of[array.ports[port]]
         if leader in nets:
@@ -133,7 +139,7 @@ def ring_nets(array):
     unnamed = sorted(set(range(len(array.slices))) - set(names))
     if unnamed:
         raise BlockError(f"{array.name}: slices {unnamed} are neither stage, load nor buffer")
-    loose = sorted({pin for pin, leader in net_of.items() if leader not in nets}, key=lambda pin: (pin.index, pin.name))
+    loose = sorted({pin for pin, leader in net_of.items() if leader not in nets}, key=pin_order)
     if loose:
         raise BlockError(f"{array.name}: pin {loose[0].name} of slice {loose[0].index} lies on no ring node or port")
     return {pin: nets[leader] for pin, leader in net_of.items()}, names
