@@ -5,7 +5,7 @@ jetring datasheet
 1. Library
 ==========
 
-The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, bicmos_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
+The jetring library holds row cells for IHP SG13G2 at a supply of 1.2 V: cmos_inv, bicmos_inv, ring_en, bicmos_en, tap_fill and cap_load. Each cell is a slice 7.56 µm high on the site ``jetring_slice``, drawn to the jetring slice template, section 2. The tiler abuts them into the ring arrays of section 7, and OpenROAD places and routes two of those rings in the block ringdiv of section 10. The corners are those of the kit's Liberty names, typ_1p20V_25C and slow_1p08V_125C.
 
 Every extracted figure of this datasheet comes from a netlist that ``signoff extract`` writes from the layout with resistance and capacitance, as ``parasitics = "rc"`` sets in ``signoff/jetring.toml``, ``signoff/stress.toml``, ``signoff/kit_ring.toml`` and ``signoff/kit_inv.toml``. The kit's cells of sections 7.4 and 8 are extracted in the same way. Magic extracts no resistance in the wires to an npn13G2, as the pex check of ``signoff run signoff/jetring.toml`` notes, so those wires carry their capacitance only.
 
@@ -1174,3 +1174,147 @@ VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge
      - 0.989
 
 A series EN device as wide as the A device leaves the schematic enable stage about 12% slow, twice as wide about 6%, and 2.8 times as wide, the XMNE of bicmos_en, about 4%. The extracted rings add the wiring of the enable stage. A first layout of bicmos_en with XMNE twice XMNP and one Via1 on each ``stack`` strap gave 1.145 in ring27_bicmos and 1.098 in ring7_bicmos at typ_1p20V_25C in the period benches, and the wider XMNE with a column of Via1 on every strap gave the figures of section 7.3, at a cost of 5 more sites. The slow edge of the enable stage also slows the rising edge of the stage after it, and in the unloaded ring27_bicmos the enable stage still misses its row. XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.
+
+10. Routed block ringdiv
+========================
+
+10.1 Design
+-----------
+
+ringdiv is a block of the row cells placed and routed by OpenROAD. It holds the loaded rings ring7_bicmos and ring7_cmos of section 7, each with the slices and links of its description in ``jetring/arrays/rings.py``, and tap_fill as its tap cell, so it uses every row cell of the library. The generator ``python -m jetring.arrays.ringdiv`` writes its structural Verilog ``build/block/ringdiv.v`` and its schematic ``build/block/ringdiv.spice`` from those descriptions. Every node that the links of a ring join becomes one net. Nets and instances take the names of the ring schematics in ``cells/`` with the ring's name before them, so that the node n4 of ring7_bicmos is ``ring7_bicmos_n4`` and the stage that drives it ``ring7_bicmos_stage4``. The generator refuses a ring whose slices or pins do not exist, whose links join a net to itself, or whose links do not close one ring through its enable stage, and ``tests/test_ringdiv.py`` holds both files to the ring descriptions and to the hand-written ring schematics.
+
+The ports of each ring are ports of the block under the ring's name. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - layer
+     - place
+   * - ring7_bicmos_EN
+     - input
+     - Metal4
+     - bottom edge
+   * - ring7_bicmos_OUT
+     - output
+     - Metal4
+     - bottom edge
+   * - ring7_cmos_EN
+     - input
+     - Metal4
+     - bottom edge
+   * - ring7_cmos_OUT
+     - output
+     - Metal4
+     - bottom edge
+   * - VDD
+     - supply
+     - TopMetal1, TopMetal2
+     - both ends of each VDD strap
+   * - VSS
+     - ground
+     - TopMetal1, TopMetal2
+     - both ends of each VSS strap
+
+10.2 Floorplan and power grid
+-----------------------------
+
+The script ``flow/ringdiv.tcl`` reads the kit's technology LEF and the LEF of the site and the six slices that ``make lef`` writes, and builds six rows of 210 sites of ``jetring_slice``, every other row flipped so that neighbouring rows share a rail. Its sizes are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+   * - block
+     - 106.56 µm × 60.48 µm, 6444.7 µm²
+   * - core
+     - 100.80 µm × 45.36 µm, 6 rows from y = 7.56 µm
+   * - ring slices
+     - 30, 2409.5 µm², 52.7% of the core
+   * - tap_fill
+     - 36, in two columns of three in every row
+   * - cells in all
+     - 66, 61.3% of the core
+
+The margin above and below the rows is one row high, because ``initialize_floorplan`` moves the core's lower edge up to a whole row.
+
+The power grid has the shape of the kit's own OpenROAD platform grid. Metal1 follow-pins, 0.44 µm wide, lie on the rails of the slices. One VDD strap at x = 28.08 µm and one VSS strap at x = 78.48 µm run up the block on TopMetal1, and one VDD strap at y = 18.90 µm and one VSS strap at y = 41.58 µm run across it on TopMetal2, each 2.2 µm wide. A TopVia2 joins the two straps of each net where they cross. Each TopMetal1 strap takes a via stack down to each rail of its net, three for VDD and four for VSS. A stack holds five cuts each of Via1, Via2, Via3 and Via4 and two TopVia1 cuts. No strap runs on Metal2 to Metal5, because every slice holds Metal2 at the ring track and declares the band around it as an obstruction (jetring design review, finding R8), and the via stacks land on the rails only.
+
+cap_load is the only slice with metal above Metal2. Its TopMetal1 plate lies 0.82 µm inside its sides, its Metal5 plate covers the slice up to the rails, and a strap or a via stack over it would short them. Each strap therefore stands over a column of three tap_fill in every row, 4.32 µm wide and placed before the ring slices. A 2.2 µm strap centred on the column keeps 1.88 µm from any neighbour's TopMetal1 plate, where TM1.b asks 1.64 µm, and the placer puts no slice under it.
+
+The block ports are placed by ``place_pins`` on Metal4, and the global placer, the detailed placer and ``check_placement`` place the 30 ring slices. The global and detailed routers join the signal nets on Metal2 to Metal5, with the Metal2 band of every slice closed to them, and the flow stops if the detailed router leaves a violation. The routed nets hold 136 µm of Metal2, 285 µm of Metal3, 129 µm of Metal4 and 104 vias. The flow writes ``build/block/ringdiv.odb`` and ``ringdiv.def``. The KLayout script ``flow/ringdiv_gds.py`` then reads the DEF with the LEF and places the drawn slices of ``build/gds`` in it, with the block pins on the drawing and pin layers and their labels on the text layers, and writes ``build/block/ringdiv.gds``. It reads the npn13G2 subcells that bicmos_inv and bicmos_en share once, and stops if their copies differ.
+
+10.3 Build and checks
+---------------------
+
+One command draws the slices, writes their LEF and builds the block.
+
+::
+
+    make block
+
+The placement and routing take about 10 s of wall time on two threads and give the same DEF on every run. The routed check of ``signoff run signoff/jetring.toml`` holds the block to the slices as now drawn and runs the kit's DRC deck and LVS on its GDS against the database. In the configuration the block is also a cell of its own, with ``row = false``, its GDS and its generated schematic, so that the drc, lvs and pex checks judge it as they judge the rings and the spec check simulates its extracted netlist. Its stated bench, ringdiv_bicmos, stands in for the logic and arcs checks (section 10.4).
+
+The routed check took 15 s to 24 s of wall time in the runs of this version. The bench ran on one core per corner, beside other simulations of the machine, for 1.5 to 2.3 minutes at typ_1p20V_25C and 2.4 to 4.3 minutes at slow_1p08V_125C in three runs.
+
+10.4 Ring period
+----------------
+
+The bench ``benches/ringdiv_bicmos.sp`` runs the BiCMOS ring of the extracted ringdiv at both corners with the start and the stop time of section 7.2. EN of ring7_bicmos rises at 3 ns, and EN of ring7_cmos stays low, so that the CMOS ring rests. Each OUT drives one cmos_inv. The block has one supply, so the supply current is that of the BiCMOS ring and its buffer with the leakage of the resting CMOS ring and its buffer. The post script of section 7.2 reads the node ``ring7_bicmos_n4`` and OUT, skips five rising crossings and keeps 30 periods, and takes the stage delays from the nodes ``ring7_bicmos_n1`` to ``ring7_bicmos_n7``. The expected periods of the deck are 1.22 ns at 1.14 V and above and 1.95 ns below.
+
+The period of ringdiv's BiCMOS ring is set beside that of the tiled ring7_bicmos in the table below. Both come from the spec check of ``signoff run signoff/jetring.toml``, bench ringdiv_bicmos and bench ring7_bicmos, read from each run's ``post.log``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ring
+     - corner
+     - period (ps)
+     - settled stage delay (ps)
+     - enable stage delay (ps)
+     - driver delay (ps)
+     - swing (V)
+     - supply current (µA)
+     - period over the tiled ring's
+   * - ring7_bicmos, tiled
+     - typ_1p20V_25C
+     - 1115.7
+     - 78.72
+     - 84.69
+     - 77.75
+     - 1.241
+     - 1420.4
+     - reference
+   * - ringdiv, routed
+     - typ_1p20V_25C
+     - 1176.3
+     - 86.47
+     - 88.65
+     - 77.81
+     - 1.240
+     - 1340.7
+     - 1.054
+   * - ring7_bicmos, tiled
+     - slow_1p08V_125C
+     - 1801.2
+     - 127.2
+     - 135.7
+     - 126.1
+     - 1.116
+     - 829.6
+     - reference
+   * - ringdiv, routed
+     - slow_1p08V_125C
+     - 1873.5
+     - 136.0
+     - 139.6
+     - 126.6
+     - 1.115
+     - 795.0
+     - 1.040
+
+The routed ring runs 5.4% slower than the tiled one at the typical corner and 4.0% slower at the slow corner. Both rings switch the same charge. The supply current times the period is 1.577 pC in ringdiv against 1.585 pC in ring7_bicmos at typ_1p20V_25C, and 1.489 pC against 1.494 pC at slow_1p08V_125C, within 0.5%. The extracted stage nodes of ringdiv carry 14.9 fF of wiring capacitance on average against 15.6 fF in the tiled ring, counting each coupling on both of its nets. At typ_1p20V_25C its settled stages are 10.5% slower on the rising edge and 9.0% on the falling edge. The routed nodes run 22 µm to 80 µm with 5 to 11 vias each, where the tiled links run on the ring track and on Metal3 with one Via2 at each end. The share of the routed wires' resistance in the slower edges was not examined.
+
+The row ringdiv_bicmos_enable_match of ``signoff/jetring.toml`` holds enable_over_settled between 0.9 and 1.1, and the run gave 1.025 at typ_1p20V_25C and 1.026 at slow_1p08V_125C. The row ringdiv_bicmos_fft bounds fft_error_pct at 2%, and the run gave less than 0.0001%. No row holds the driver of the enable stage. In the tiled rings the fold gives every node the same wiring, which the driver rows of section 7.3 confirm, while the router gives each node of ringdiv a wire of its own, so such a row would judge the router and not the slices. driver_over_settled is 0.900 at typ_1p20V_25C and 0.931 at slow_1p08V_125C, and the cause was not examined. The two rows make the bench binding, so that it stands in for the logic and arcs checks of ringdiv.

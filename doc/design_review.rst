@@ -60,7 +60,7 @@ The findings of the first review are listed in the table below.
      - Metal2 power straps short to the ring track and to the pins on it.
      - high
      - Metal1 rails with upper-metal straps whose via stacks land on the rails only, and a Metal2 band obstruction in every slice LEF.
-     - The band obstruction is written by ``jetring/lef.py`` and tested in ``tests/test_lef.py``. The strap plan is open, the routed check of ringdiv.
+     - The band obstruction is written by ``jetring/lef.py`` and tested in ``tests/test_lef.py``. The grid of the routed block ringdiv, built by ``flow/ringdiv.tcl``, has Metal1 follow-pin rails, one VDD and one VSS strap on TopMetal1 and on TopMetal2, and no strap below TopMetal1. Each via stack from Metal1 to TopMetal1 stands on a rail under a strap, over a column of tap_fill that keeps cap_load, the only slice with metal above Metal2, out of the strap's spacing (jetring datasheet, section 10.2). The routed check of ``signoff run signoff/jetring.toml`` passes the kit's DRC deck and LVS on the block.
    * - R9
      - The shuttle block cannot be powered or observed through an unbroken seal ring.
      - high
