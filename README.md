@@ -49,7 +49,7 @@ The results land in the places listed in the table below.
 | netlists extracted with resistance | build/signoff/NAME/netlists/CELL.spice |
 | measured table of swing, supply current, delay, period and maximum rate | build/table.md |
 
-The project's own tests, which include the rule-table recomputation against the kit's DRC decks and the template checks, run with one command in under 2 minutes on 8 cores and on 2.
+The project's own tests, which include the rule-table recomputation against the kit's DRC decks, the template checks and the characteriser's cases, run with one command in about 2.5 minutes on 8 cores.
 
     make test
 
