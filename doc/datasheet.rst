@@ -1183,7 +1183,7 @@ A series EN device as wide as the A device leaves the schematic enable stage abo
 
 The files ``lib/jetring_typ_1p20V_25C.lib`` and ``lib/jetring_slow_1p08V_125C.lib`` hold cmos_inv, bicmos_inv, ring_en, bicmos_en and cap_load at the two corners of ``signoff/jetring.limits.toml``. ``make lib`` writes them to ``build/lib`` with ``python -m jetring.characterise``, from ngspice runs on the netlists that ``signoff extract`` writes with resistance and capacitance, and ``make lib-update`` copies them into ``lib/``. Each ngspice run has a folder of its own, one thread, the kit's model sections of its corner as signoff writes them, and a seed of 1. The runs are a fixed list, one for each cell, arc and input slew and one for the leakage of each cell, spread over the cores that the process may use.
 
-The tables share one grid, which is listed in the table below.
+The grid of the tables is listed in the table below. Each cell's tables end at its max_transition, so that only cmos_inv runs up to 1.3 ns.
 
 .. list-table::
    :header-rows: 1
@@ -1204,7 +1204,7 @@ The figures are taken as follows.
 * Pin capacitance is the charge into the pin over its edge, divided by VDD, at 50 ps of slew and 12 fF on Y, where Y switches. It includes the Miller charge. cap_load's A is charged alone.
 * Leakage is the power of all sources at the DC operating point of each input state, the inputs' sources included. The cell's leakage is the mean of its states.
 
-The Liberty files carry the kit's units and thresholds. Each input's max_transition is the slowest slew to which its cell's tables hold, as the table below gives.
+The Liberty files carry the kit's units and thresholds. Each input's max_transition is the slowest slew to which its cell's tables hold between their points, and the last slew of its tables, as the table below gives.
 
 .. list-table::
    :header-rows: 1

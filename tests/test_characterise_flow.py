@@ -101,6 +101,10 @@ def test_command_writes_one_library_per_corner(run):
     assert sorted(path.name for path in (folder / "lib").iterdir()) == ["jetring_typ.lib"]
 
 
+# ring_en's tables run up to its own slowest slew
+RING_SLEWS = grid.held(grid.SLEWS, cells.cell("ring_en").max_slew)
+
+
 def test_library_is_named_after_its_corner(text):
     assert re.search(r"^library \((\w+)\) \{$", text, re.M).group(1) == "jetring_typ"
 
@@ -109,8 +113,8 @@ def test_library_is_named_after_its_corner(text):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_each_delay_lands_at_its_slew_load_and_edge(text, pin, edge):
     slews, loads, values = liberty.read_tables(text)[("ring_en", pin, f"cell_{edge}")]
-    assert (slews, loads) == (grid.SLEWS, grid.LOADS)
-    for i, slew in enumerate(grid.SLEWS):
+    assert (slews, loads) == (RING_SLEWS, grid.LOADS)
+    for i, slew in enumerate(RING_SLEWS):
         for j, load in enumerate(grid.LOADS):
             assert values[i][j] == approx(delay(slew, load, pin, edge), rel=1e-5)
 
@@ -118,7 +122,7 @@ def test_each_delay_lands_at_its_slew_load_and_edge(text, pin, edge):
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_each_transition_lands_at_its_slew_and_load(text, edge):
     _, _, values = liberty.read_tables(text)[("ring_en", "A", f"{edge}_transition")]
-    for i, slew in enumerate(grid.SLEWS):
+    for i, slew in enumerate(RING_SLEWS):
         for j, load in enumerate(grid.LOADS):
             assert values[i][j] == approx(output_slew(slew, load), rel=1e-5)
 
@@ -192,7 +196,7 @@ def test_jobs_run_leakage_first_then_each_slew_of_each_arc(tmp_path):
     corner = characterise.read_corners(tmp_path / "limits.toml")[0]
     jobs = characterise.jobs_of(model, corner, netlist, tmp_path / "work", "/pdk")
     assert [job.folder.name for job in jobs] == ["leakage"] + [f"{pin}_{number}" for pin in ("A", "EN")
-                                                               for number in range(len(grid.SLEWS))]
+                                                               for number in range(len(RING_SLEWS))]
     assert [(job.key, job.count, job.fields) for job in jobs[:2]] == [("state", 4, 2), ("point", 18, 5)]
     assert all(job.folder.parent == tmp_path / "work" / "typ" / "ring_en" for job in jobs)
 
@@ -216,8 +220,7 @@ def test_between_on_each_side_of_five_percent(run, path_to_fake, tmp_path, monke
     assert sorted(verdicts) == sorted(("ring_en", pin, table) for pin in ("A", "EN") for table in between.TIMING)
     for (_, _, table), verdict in verdicts.items():
         assert verdict == ("FAIL" if code and table.startswith("cell_") else "pass")
-    held = [slew for slew in grid.midpoints(grid.SLEWS) if slew <= (cells.cell("ring_en").max_slew or grid.SLEWS[-1])]
-    arcs, runs, figures = 2, len(held) * 2 * len(grid.midpoints(grid.LOADS)), 2
+    arcs, runs, figures = 2, len(grid.midpoints(RING_SLEWS)) * 2 * len(grid.midpoints(grid.LOADS)), 2
     points = arcs * runs * figures
     assert lines[-1] == f"between: {points} points in 8 tables, {4 if code else 0} beyond 5% or 1 ps"
 
@@ -229,7 +232,7 @@ def test_between_holds_a_cell_to_its_own_slowest_slew(run, path_to_fake, tmp_pat
 
     library = tmp_path / "lib" / "jetring_typ.lib"
     assert between.main(between_command(folder, library, tmp_path / "between", HELD)) == 0
-    held = [slew for slew in grid.midpoints(grid.SLEWS) if slew <= cells.cell(HELD).max_slew]
+    held = grid.midpoints(grid.held(grid.SLEWS, cells.cell(HELD).max_slew))
     assert 0 < len(held) < len(grid.midpoints(grid.SLEWS))
     points = len(held) * 2 * len(grid.midpoints(grid.LOADS)) * 2
     assert capsys.readouterr().out.splitlines()[-1] == f"between: {points} points in 4 tables, 0 beyond 5% or 1 ps"

@@ -108,3 +108,22 @@ def test_midpoints_lie_strictly_inside_each_interval(index):
     for low, middle, high in zip(index, middles, index[1:]):
         assert low < middle < high
         assert middle == approx(math.sqrt(low * high))
+
+
+# ----------------------------------------------------------------------------
+# Held grids
+# ----------------------------------------------------------------------------
+
+def test_held_grid_ends_at_the_cells_slowest_slew():
+    assert grid.held(SLEWS, 2.0) == (1.0, 2.0)
+
+
+@pytest.mark.parametrize("limit", [None, 4.0, 8.0])
+def test_held_grid_without_a_lower_limit_is_the_whole_index(limit):
+    assert grid.held(SLEWS, limit) == SLEWS
+
+
+@pytest.mark.parametrize("limit", [1.5, math.nextafter(2.0, math.inf), math.nextafter(2.0, -math.inf)])
+def test_held_grid_refuses_a_limit_between_points(limit):
+    with pytest.raises(GridError, match="no point"):
+        grid.held(SLEWS, limit)

@@ -264,3 +264,11 @@ def test_lef_without_a_size_for_the_macro_raises(tmp_path, text, name, message):
 def test_missing_lef_raises(tmp_path):
     with pytest.raises(LibertyError, match="nokit.lef"):
         liberty.cell_area(tmp_path / "nokit.lef", "cmos_inv")
+
+
+@pytest.mark.parametrize("rows", [len(SLEWS) - 1, len(SLEWS) + 1])
+def test_table_that_does_not_fit_its_cells_grid_raises(rows):
+    model, area, leakage, arcs, capacitance = entry(0, "ring_en")
+    arcs[0].tables["cell_rise"] = [[0.1] * len(LOADS)] * rows
+    with pytest.raises(LibertyError, match=f"{rows} rows do not fit {len(SLEWS)} slews"):
+        liberty.library(NAME, CORNER, SLEWS, LOADS, [(model, area, leakage, arcs, capacitance)])

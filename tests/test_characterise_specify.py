@@ -41,9 +41,13 @@ endmodule
 """
 
 
+# ring_en's tables run up to its own slowest slew
+RING_SLEWS = grid.held(grid.SLEWS, cells.cell("ring_en").max_slew)
+
+
 def grid_table(offset):
-    """A table over the library grid whose every entry differs from its neighbours."""
-    return [[offset + 0.01 * i + 0.0001 * j for j in range(len(grid.LOADS))] for i in range(len(grid.SLEWS))]
+    """A table over ring_en's grid whose every entry differs from its neighbours."""
+    return [[offset + 0.01 * i + 0.0001 * j for j in range(len(grid.LOADS))] for i in range(len(RING_SLEWS))]
 
 
 def tables_of(cell="ring_en", pins=("A", "EN")):

@@ -33,7 +33,7 @@ def jobs_of(model, corner, netlist, work, pdk_root):
         deck = charge_deck(model, corner, netlist, CAPACITANCE_SLEW * 1e-9, pdk_root)
         jobs.append(Job(folder / "charge", deck, "charge", 2 * len(model.inputs), 1))
     for arc in model.arcs:
-        for number, slew in enumerate(grid.SLEWS):
+        for number, slew in enumerate(grid.held(grid.SLEWS, model.max_slew)):
             deck = timing_deck(model, arc, corner, netlist, slew * 1e-9,
                                [load * 1e-12 for load in grid.LOADS], pdk_root)
             jobs.append(Job(folder / f"{arc.pin}_{number}", deck, "point", 2 * len(grid.LOADS),
@@ -60,12 +60,13 @@ def characterise(names, corners, extracted, lef, work, workers, pdk_root, librar
         arcs, capacitance = [], {}
         if not model.arcs:
             capacitance = input_capacitance(model, corner, rows[1])
+        slews = grid.held(grid.SLEWS, model.max_slew)
         for number, arc in enumerate(model.arcs):
-            first = 1 + number * len(grid.SLEWS)
-            figures = arc_figures(model, arc, corner, grid.SLEWS, grid.LOADS,
-                                  rows[first:first + len(grid.SLEWS)], output_leakage(model, leakage, arc))
+            first = 1 + number * len(slews)
+            figures = arc_figures(model, arc, corner, slews, grid.LOADS,
+                                  rows[first:first + len(slews)], output_leakage(model, leakage, arc))
             arcs.append(figures)
-            capacitance[arc.pin] = pin_capacitance(figures, grid.SLEWS, grid.LOADS,
+            capacitance[arc.pin] = pin_capacitance(figures, slews, grid.LOADS,
                                                    CAPACITANCE_SLEW, CAPACITANCE_LOAD)
         area = cell_area(lef.format(cell=model.name), model.name)
         entries[corner.name].append((model, area, leakage, arcs, capacitance))
@@ -99,7 +100,7 @@ def main(argv=None):
             corners = [corner for corner in corners if corner.name in args.corners]
         texts = characterise(args.cells, corners, args.extracted, args.lef, args.work,
                              args.workers, pdk_root, args.library)
-    except (CellError, CornerError, DeckError, FigureError, LibertyError, RunError) as error:
+    except (CellError, CornerError, DeckError, FigureError, LibertyError, RunError, grid.GridError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
 

@@ -84,7 +84,7 @@ def main(argv=None):
     parser.add_argument("--cells",     nargs="+", default=["cmos_inv", "bicmos_inv", "ring_en", "bicmos_en"])
     args = parser.parse_args(argv)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    slews, loads = grid.midpoints(grid.SLEWS), grid.midpoints(grid.LOADS)
+    loads = grid.midpoints(grid.LOADS)
 
     try:
         corners = {corner.name: corner for corner in read_corners(args.limits)}
@@ -98,9 +98,9 @@ def main(argv=None):
             for cell_name in args.cells:
                 model = cell(cell_name)
                 netlist = Path(args.extracted) / f"{cell_name}.spice"
+                slews = grid.midpoints(grid.held(grid.SLEWS, model.max_slew))
                 for arc in model.arcs:
-                    held = [slew for slew in slews if slew <= (model.max_slew or grid.SLEWS[-1])]
-                    for number, slew in enumerate(held):
+                    for number, slew in enumerate(slews):
                         deck = timing_deck(model, arc, corners[name], netlist, slew * 1e-9,
                                            [load * 1e-12 for load in loads], pdk_root)
                         folder = Path(args.work) / name / cell_name / f"{arc.pin}_{number}"

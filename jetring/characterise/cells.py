@@ -32,8 +32,8 @@ class Cell:
     function: str | None
     arcs:     tuple
 
-    # Slowest input slew in ns that the cell's tables hold to, where it is
-    # below the grid's last
+    # Slowest input slew in ns that the cell's tables hold to, a point of
+    # the grid where it is below the grid's last; the tables end there
     max_slew: float | None = None
 
     def evaluate(self, levels):

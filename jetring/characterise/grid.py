@@ -34,6 +34,15 @@ def interpolate(table, slews, loads, slew, load):
             + (1 - x) * y * table[i0][j1] + x * y * table[i1][j1])
 
 
+def held(index, limit):
+    """The index up to a cell's slowest slew, which must be one of its points."""
+    if limit is None or limit >= index[-1]:
+        return tuple(index)
+    if limit not in index:
+        raise GridError(f"slew limit {limit} is no point of {index}")
+    return tuple(value for value in index if value <= limit)
+
+
 def midpoints(index):
     """Geometric middle of each interval."""
     return tuple((a * b) ** 0.5 for a, b in zip(index, index[1:]))
