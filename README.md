@@ -30,11 +30,11 @@ The project runs on a machine with the IHP SG13G2 kit under `$PDK_ROOT` (default
 
 ## 3. Use
 
-The main job draws every cell, writes its views, runs the three sign-off configurations of section 5 and writes the measured table.
+The main job draws every cell, writes its views, routes the block ringdiv, characterises the library, runs the three sign-off configurations of section 5 and writes the measured table.
 
     make
 
-It took about 31 minutes on 8 cores, shared with another simulation for part of the run, and about 39 minutes on 2 in the CI runs of this version. After the abutment check of each configuration it prints nothing while the benches run, up to about 21 minutes in the library's run on 2 cores, where ring27_bicmos at the slow corner is the longest bench. The kit's reference ring runs first, then the stress configuration and then the library, and the job ends with one verdict line for each, the library's last. Today every verdict but the reference ring's is SIGNOFF OPEN, with every open item on signoff/pending.
+It took about 32 minutes on 8 cores and about 55 minutes on 2 in the CI runs of this version. After the abutment check of each configuration it prints nothing while the benches run, up to about 25 minutes in the library's run on 2 cores, where ring27_bicmos at the slow corner is the longest bench. The Liberty step of `make lib` takes about 5 minutes on 2 cores. The kit's reference ring runs first, then the stress configuration and then the library, and the job ends with one verdict line for each, the library's last. Today every verdict but the reference ring's is SIGNOFF OPEN, with every open item on signoff/pending.
 
 The results land in the places listed in the table below.
 
