@@ -88,13 +88,13 @@ def test_second_simulation_of_zero_raises():
 # ----------------------------------------------------------------------------
 
 def test_figures_that_agree_pass():
-    result = crosscheck.figures(values(), CORNER, tables(), {}, LEAKAGE)
+    result = crosscheck.figures(values(), CORNER, tables(), LEAKAGE)
     assert len(result) == 8
     assert all(figure.passed for figure in result), [f"{f.name} {f.ratio}" for f in result if not f.passed]
 
 
 def test_swapped_rise_and_fall_tables_fail_the_delays():
-    result = by_name(crosscheck.figures(values(), CORNER, tables(fall=RISE, rise=FALL), {}, LEAKAGE))
+    result = by_name(crosscheck.figures(values(), CORNER, tables(fall=RISE, rise=FALL), LEAKAGE))
     assert not result["ring_en EN to Y fall delay"].passed
     assert not result["ring_en EN to Y rise delay"].passed
 
@@ -107,17 +107,17 @@ def test_swapped_rise_and_fall_tables_fail_the_delays():
 ])
 def test_second_simulation_a_factor_of_two_away_fails(field, scale, name):
     changed = values(**{field: values()[FIELDS.index(field)] * scale})
-    assert not by_name(crosscheck.figures(changed, CORNER, tables(), {}, LEAKAGE))[name].passed
+    assert not by_name(crosscheck.figures(changed, CORNER, tables(), LEAKAGE))[name].passed
 
 
 def test_energy_a_factor_of_two_away_fails():
     doubled = values(cycle_charge=-(2 * 0.006e-12 + 12e-15 * 1.44) / 1.2)
-    assert not by_name(crosscheck.figures(doubled, CORNER, tables(), {}, LEAKAGE))["cmos_inv rise plus fall energy"].passed
+    assert not by_name(crosscheck.figures(doubled, CORNER, tables(), LEAKAGE))["cmos_inv rise plus fall energy"].passed
 
 
 def test_swapped_leakage_states_fail():
     swapped = {("cmos_inv", "!A"): 128.0, ("cmos_inv", "A"): 65.0}
-    result = by_name(crosscheck.figures(values(), CORNER, tables(), {}, swapped))
+    result = by_name(crosscheck.figures(values(), CORNER, tables(), swapped))
     assert not result["cmos_inv leakage with A low"].passed
     assert not result["cmos_inv leakage with A high"].passed
 
@@ -126,7 +126,7 @@ def test_missing_table_raises():
     partial = tables()
     del partial[("ring_en", "EN", "cell_rise")]
     with pytest.raises(KeyError):
-        crosscheck.figures(values(), CORNER, partial, {}, LEAKAGE)
+        crosscheck.figures(values(), CORNER, partial, LEAKAGE)
 
 
 # ----------------------------------------------------------------------------

@@ -165,7 +165,7 @@ def deck(corner, extracted, capacitance, pdk_root):
     return "\n".join(lines)
 
 
-def figures(values, corner, tables, pins, leakage):
+def figures(values, corner, tables, leakage):
     """Each Liberty figure beside its second simulation."""
     vdd = corner.vdd
     value = dict(zip(FIELDS, values))
@@ -224,7 +224,7 @@ def main(argv=None):
         job = Job(Path(args.work) / name, deck(corner, args.extracted, pins[("bicmos_inv", "A")], pdk_root),
                   "check", 1, len(FIELDS))
         (values,) = run(job, pdk_root)
-        result = figures(values, corner, tables, pins, leakage)
+        result = figures(values, corner, tables, leakage)
     except (OSError, CrosscheckError, CornerError, DeckError, LibertyError, RunError, grid.GridError,
             KeyError) as error:
         print(f"crosscheck: {error}", file=sys.stderr)

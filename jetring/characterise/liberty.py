@@ -222,25 +222,29 @@ def _block(text, start):
 def _cells(text):
     """Name and body of each cell group."""
     _balanced(text)
-    for match in re.finditer(r"\bcell\s*\(\s*(\w+)\s*\)\s*\{", text):
-        yield match.group(1), _block(text, match.end() - 1)
+    for match, body in _groups(text, r"\bcell\s*\(\s*(\w+)\s*\)\s*\{"):
+        yield match.group(1), body
+
+
+def _groups(body, head):
+    """Each match of a group's head in a body, with the group's own body."""
+    for match in re.finditer(head, body):
+        yield match, _block(body, match.end() - 1)
 
 
 def read_tables(text):
     """Tables of a Liberty text by (cell, related pin, table name): index_1, index_2, values by row."""
     tables = {}
     for cell_name, body in _cells(text):
-        for group in re.finditer(r"\b(timing|internal_power)\s*\(\s*\)\s*\{", body):
-            block = _block(body, group.end() - 1)
+        for group, block in _groups(body, r"\b(timing|internal_power)\s*\(\s*\)\s*\{"):
             related = re.search(r'related_pin\s*:\s*"(\w+)"', block)
             if not related:
                 raise LibertyError(f"{cell_name}: {group.group(1)} group without related_pin")
-            for table_match in re.finditer(r"\b(\w+)\s*\(\s*\w+\s*\)\s*\{", block):
+            for table_match, inner in _groups(block, r"\b(\w+)\s*\(\s*\w+\s*\)\s*\{"):
                 name = table_match.group(1)
                 if name not in TABLE_NAMES:
                     continue
                 what = f"{cell_name} {related.group(1)} {name}"
-                inner = _block(block, table_match.end() - 1)
                 parts = {}
                 for key in ("index_1", "index_2", "values"):
                     found = re.search(rf"\b{key}\s*\((.*?)\)\s*;", inner, re.S)
@@ -265,8 +269,7 @@ def read_pins(text):
     """Input capacitance in pF by (cell, pin)."""
     pins = {}
     for cell_name, body in _cells(text):
-        for pin_match in re.finditer(r"\bpin\s*\(\s*(\w+)\s*\)\s*\{", body):
-            block = _block(body, pin_match.end() - 1)
+        for pin_match, block in _groups(body, r"\bpin\s*\(\s*(\w+)\s*\)\s*\{"):
             if not re.search(r'direction\s*:\s*"input"', block):
                 continue
             found = re.search(r"(?<![_\w])capacitance\s*:\s*([^;]+);", block)
@@ -280,8 +283,7 @@ def read_leakage(text):
     """Leakage power in pW by (cell, condition)."""
     leakage = {}
     for cell_name, body in _cells(text):
-        for group in re.finditer(r"\bleakage_power\s*\(\s*\)\s*\{", body):
-            block = _block(body, group.end() - 1)
+        for _, block in _groups(body, r"\bleakage_power\s*\(\s*\)\s*\{"):
             value = re.search(r"\bvalue\s*:\s*([^;]+);", block)
             when = re.search(r'\bwhen\s*:\s*"([^"]*)"', block)
             if not value or not when:
