@@ -1052,7 +1052,7 @@ The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the s
 9.5 Stress
 ----------
 
-The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). bicmos_en is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone in the light case and with 100 fF on Y and on A in the heavy case. EN is high in the heavy case. In the light case EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, so that XMPE alone pulls Y up while the ring runs, and the case also takes the stop of the ring. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process. The table below lists the worst figure of the two cases at each condition, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
+The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). bicmos_en is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone in the light case and with 100 fF on Y and on A in the heavy case. EN is high in the heavy case. In the light case EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, so that XMPE alone pulls Y up while the ring runs, and the case also takes the stop of the ring. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process. The table below lists the worst figure of the two cases at each condition, with EN falling while A is high, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
 
 .. list-table::
    :header-rows: 1
@@ -1112,7 +1112,7 @@ The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as 
      - 0.083
      - 2.90
 
-VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge of EN in the light case. That edge couples into ``stack`` through the gate-drain capacitance of the 33.6 µm of XMNE, and through XMNP on into Y, which dips below VSS while the collector sits on VDD. The falling edges of A couple into Y the same way, as in bicmos_inv (section 3.6). The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. An EN driven by a gate of the block, with its slower edge, was not simulated. Reverse VEB peaks at 0.127 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.90 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.420 at typ_1p20V_25C, 0.423 at slow_1p08V_125C and 0.495 at fast_1p32V_m40C.
+VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge of EN in the light case. That edge couples into ``stack`` through the gate-drain capacitance of the 33.6 µm of XMNE, and through XMNP on into Y, which dips below VSS while the collector sits on VDD. The falling edges of A couple into Y the same way, as in bicmos_inv (section 3.6). The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. EN falling shortly before a falling edge of A, from an ideal edge or from a gate, gives a higher VCE, above 1.4 V at 1.20 V as well, which is failing. The bench ``benches/bicmos_en_phase.sp`` sweeps that phase and gave up to 1.485 V at typ_1p20V_25C and 1.646 V at 1.32 V. Reverse VEB peaks at 0.127 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.90 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.420 at typ_1p20V_25C, 0.423 at slow_1p08V_125C and 0.495 at fast_1p32V_m40C.
 
 9.6 Sizing of the enable stages
 -------------------------------
