@@ -10,10 +10,10 @@
 * once, and the run ends when Y has long risen.
 .param fall     = 1.1n
 .param edge     = 50p
-.param after    = 0.3n
+.param after    = 0.25n
 
 * A crosses mid-rail this long after the source, as in bicmos_en_phase
-.param chain    = {vdd < 1.14 ? 87p : 53p}
+.param chain    = {vdd < 1.14 ? 87p : vdd < 1.26 ? 60p : 53p}
 .param cross    = {fall + edge / 2 + chain}
 .param stop     = {cross + after}
 

@@ -35,10 +35,14 @@ XMPE  Y      EN  VDD    VDD  sg13_lv_pmos  w=2.15u  l=0.13u  ng=1
 XQ1   VDD    base  Y      VSS  npn13G2       Nx=1
 XMPB  base   A     VDD    VDD  sg13_lv_pmos  w=4.4u   l=0.13u  ng=2
 XMPF  Y      A     VDD    VDD  sg13_lv_pmos  w=8.8u   l=0.13u  ng=4
-XMPE  Y      EN    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
+XMPE  Y      EN    VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1
 XMND  base   A     Y      VSS  sg13_lv_nmos  w=2.4u   l=0.13u  ng=1
 XMNP  Y      A     stack  VSS  sg13_lv_nmos  w=12.0u  l=0.13u  ng=5
-XMNE  stack  EN    VSS    VSS  sg13_lv_nmos  w=24.0u  l=0.13u  ng=10
+XMNE  stack  gate  VSS    VSS  sg13_lv_nmos  w=24.0u  l=0.13u  ng=10
+XMPI  enb    EN    VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1
+XMNI  enb    EN    VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+XMPG  gate   enb   VDD    VDD  sg13_lv_pmos  w=1.0u   l=1.0u   ng=1
+XMNG  gate   enb   VSS    VSS  sg13_lv_nmos  w=0.3u   l=1.0u   ng=1
 .ends bicmos_en_x2
 
 * bicmos_en with its EN NMOS as wide as the A pull-down
@@ -46,10 +50,14 @@ XMNE  stack  EN    VSS    VSS  sg13_lv_nmos  w=24.0u  l=0.13u  ng=10
 XQ1   VDD    base  Y      VSS  npn13G2       Nx=1
 XMPB  base   A     VDD    VDD  sg13_lv_pmos  w=4.4u   l=0.13u  ng=2
 XMPF  Y      A     VDD    VDD  sg13_lv_pmos  w=8.8u   l=0.13u  ng=4
-XMPE  Y      EN    VDD    VDD  sg13_lv_pmos  w=0.3u   l=0.13u  ng=1
+XMPE  Y      EN    VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1
 XMND  base   A     Y      VSS  sg13_lv_nmos  w=2.4u   l=0.13u  ng=1
 XMNP  Y      A     stack  VSS  sg13_lv_nmos  w=12.0u  l=0.13u  ng=5
-XMNE  stack  EN    VSS    VSS  sg13_lv_nmos  w=12.0u  l=0.13u  ng=5
+XMNE  stack  gate  VSS    VSS  sg13_lv_nmos  w=12.0u  l=0.13u  ng=5
+XMPI  enb    EN    VDD    VDD  sg13_lv_pmos  w=1.0u   l=0.13u  ng=1
+XMNI  enb    EN    VSS    VSS  sg13_lv_nmos  w=0.3u   l=0.13u  ng=1
+XMPG  gate   enb   VDD    VDD  sg13_lv_pmos  w=1.0u   l=1.0u   ng=1
+XMNG  gate   enb   VSS    VSS  sg13_lv_nmos  w=0.3u   l=1.0u   ng=1
 .ends bicmos_en_x1
 
 * ----------------------------------------------------------------------------

@@ -477,7 +477,7 @@ The rings are tiled folded. Along the row the stages run in the order 0, N − 1
 
 The tiler refuses a link whose pins do not exist, a pin with two Via2, and two Metal3 links closer than M3.b. The test ``tests/test_tiler.py`` requires every link to pass over at most two slices that hold none of its node's pins, over no more than twice the width of the widest slice. Each ring has a hand-written schematic in ``cells/``, with its instances in row order, and the same test requires it to join exactly the pins that the tiler joins, its buffer to tap the middle stage, and the ring bench to leave that stage out of the settled stage delay.
 
-The rings are listed in the table below. The size is that of each block LEF in ``lef/``, and the area per stage is the ring's area divided by its stage count, with the enable stage, the loads and the buffer included. The Metal3 links of ring27_bicmos are 12.7 µm to 17.4 µm long and those of ring27_cmos 2.6 µm to 4.0 µm. In the loaded rings a link passes over a cap_load and a stage of the other half, and the longest, from a cap_load's pin over its own load, reaches 44.9 µm in ring7_bicmos.
+The rings are listed in the table below. The size is that of each block LEF in ``lef/``, and the area per stage is the ring's area divided by its stage count, with the enable stage, the loads and the buffer included. The Metal3 links of ring27_bicmos are 12.7 µm to 17.9 µm long and those of ring27_cmos 2.6 µm to 4.0 µm. In the loaded rings a link passes over a cap_load and a stage of the other half, and the longest, from a cap_load's pin over its own load, reaches 45.4 µm in ring7_bicmos.
 
 .. list-table::
    :header-rows: 1
@@ -488,16 +488,16 @@ The rings are listed in the table below. The size is that of each block LEF in `
      - area per stage (µm²)
    * - ring7_bicmos
      - bicmos_en, 6 bicmos_inv, 7 cap_load, cmos_inv
-     - 198.24 × 7.56
-     - 214.1
+     - 200.64 × 7.56
+     - 216.7
    * - ring7_cmos
      - ring_en, 6 cmos_inv, 7 cap_load, cmos_inv
      - 120.48 × 7.56
      - 130.1
    * - ring27_bicmos
      - bicmos_en, 26 bicmos_inv, cmos_inv
-     - 347.04 × 7.56
-     - 97.2
+     - 349.44 × 7.56
+     - 97.8
    * - ring27_cmos
      - ring_en, 26 cmos_inv, cmos_inv
      - 67.68 × 7.56
@@ -567,13 +567,13 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - period over the CMOS ring's
    * - ring7_bicmos
      - typ_1p20V_25C
-     - 1115.7
-     - 78.72
-     - 84.69
-     - 77.75
+     - 1116.1
+     - 78.78
+     - 84.77
+     - 77.76
      - 1.241
-     - 1420.4
-     - 0.245
+     - 1420.3
+     - 0.246
    * - ring7_cmos
      - typ_1p20V_25C
      - 4545.1
@@ -585,10 +585,10 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - reference
    * - ring27_bicmos
      - typ_1p20V_25C
-     - 1852.2
+     - 1852.7
      - 33.82
-     - 38.28
-     - 35.24
+     - 38.52
+     - 35.22
      - 1.290
      - 1385.7
      - 1.248
@@ -603,12 +603,12 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - reference
    * - ring7_bicmos
      - slow_1p08V_125C
-     - 1801.2
+     - 1801.8
      - 127.2
-     - 135.7
+     - 135.8
      - 126.1
      - 1.116
-     - 829.6
+     - 829.7
      - 0.224
    * - ring7_cmos
      - slow_1p08V_125C
@@ -621,13 +621,13 @@ The table below lists the figures of the spec check of ``signoff run signoff/jet
      - reference
    * - ring27_bicmos
      - slow_1p08V_125C
-     - 2786.1
+     - 2787.0
      - 50.99
-     - 56.77
+     - 57.11
      - 52.78
      - 1.182
      - 828.1
-     - 1.171
+     - 1.172
    * - ring27_cmos
      - slow_1p08V_125C
      - 2378.6
@@ -652,14 +652,14 @@ The stage of each ring is set beside those figures in the table below, with the 
      - bicmos_inv
      - 49.96
      - 94.35
-     - 152.41
+     - 170.55
    * - ring7_cmos, ring27_cmos
      - cmos_inv
      - 6.26
      - 18.14
      - 21.77
 
-With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.245 times that of ring7_cmos at the typical corner and 0.224 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 6.5 times the supply current, and its area per stage is 1.6 times that of ring7_cmos.
+With 100 fF on every stage node the BiCMOS ring is the fastest. Its period is 0.246 times that of ring7_cmos at the typical corner and 0.224 times at the slow corner, which meets the stretch row ring7_bicmos_speed. It draws 6.5 times the supply current, and its area per stage is 1.6 times that of ring7_cmos.
 
 Unloaded, the CMOS ring is the fastest. ring27_bicmos runs at 1.248 times the period of ring27_cmos at the typical corner and 1.171 times at the slow corner, so the stretch row ring27_bicmos_speed is missed and stands in ``signoff/pending``. Each bicmos_inv stage drives the input capacitance of the next, which is eight times that of a cmos_inv, and the npn13G2 conducts over only part of the swing at 1.2 V (jetring design, section 6.1). Stage for stage, the settled stage delay of ring27_bicmos is 1.25 times that of ring27_cmos at the typical corner. bicmos_inv also has five times the area of cmos_inv, so at equal input capacitance or equal area the CMOS ring would lead by more.
 
@@ -676,17 +676,17 @@ The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enabl
    * - ring7_bicmos
      - 1.076
      - 1.067
-     - 0.988
-     - 0.992
+     - 0.987
+     - 0.991
    * - ring7_cmos
      - 0.990
      - 0.984
      - 0.994
      - 0.995
    * - ring27_bicmos
-     - 1.132
-     - 1.113
-     - 1.042
+     - 1.139
+     - 1.120
+     - 1.041
      - 1.035
    * - ring27_cmos
      - 1.082
@@ -694,7 +694,7 @@ The rows ring7_bicmos_enable_match, ring7_cmos_enable_match, ring27_bicmos_enabl
      - 0.996
      - 0.995
 
-Every row is met but ring27_bicmos_enable_match, which stands on ``signoff/pending`` with its values. Each enable stage is slower on its falling edge, which runs through the series EN device. In ring27_bicmos at typ_1p20V_25C the falling delay of bicmos_en is 17% over the mean of the settled stages and its rising delay 10% over. The slow falling edge also slows the rising edge of stage 1 by 10%, and the node that drives bicmos_en carries the longer Metal3 link over its wider slice and its A wiring (section 9.3). The folded tiling loads the stage that drives the enable stage as it loads every other, within 4.2%.
+Every row is met but ring27_bicmos_enable_match, which stands on ``signoff/pending`` with its values. Each enable stage is slower on its falling edge, which runs through the series EN device. In ring27_bicmos at typ_1p20V_25C the falling delay of bicmos_en is 18% over the mean falling delay of the settled stages and its rising delay 11% over the mean rising delay. The slow falling edge also slows the rising edge of stage 1 by 10%, and the node that drives bicmos_en carries the longer Metal3 link over its wider slice and its A wiring (section 9.3). The folded tiling loads the stage that drives the enable stage as it loads every other, within 4.1%.
 
 The enable stage of each ring, and the ring itself, changed with this tiling. The table below lists the figures at typ_1p20V_25C before, with ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS as the enable stage of all four rings and the rings tiled in stage order with a Metal3 return wire, from the spec check of ``signoff run signoff/jetring.toml`` on the commit before the enable stages changed, and after, from the figures above.
 
@@ -710,11 +710,11 @@ The enable stage of each ring, and the ring itself, changed with this tiling. Th
      - period over the CMOS ring's, after
    * - ring7_bicmos
      - 1536.0
-     - 1115.7
+     - 1116.1
      - 3.17
      - 1.076
      - 0.343
-     - 0.245
+     - 0.246
    * - ring7_cmos
      - 4481.1
      - 4545.1
@@ -724,9 +724,9 @@ The enable stage of each ring, and the ring itself, changed with this tiling. Th
      - reference
    * - ring27_bicmos
      - 1899.7
-     - 1852.2
+     - 1852.7
      - 2.56
-     - 1.132
+     - 1.139
      - 1.373
      - 1.248
    * - ring27_cmos
@@ -959,12 +959,12 @@ The table below lists the figures of cmos_inv from the spec check of ``signoff r
 9.1 Function and ports
 ----------------------
 
-bicmos_en is the first stage of the BiCMOS rings, with Y = !(A & EN), in the form of bicmos_inv. While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, bicmos_en inverts A as a bicmos_inv does, and a rising EN starts the ring. Its ports are those of ring_en in section 4.1, in the same slots.
+bicmos_en is the first stage of the BiCMOS rings, with Y = !(A & EN), in the form of bicmos_inv. While EN is low, Y is held at VDD and the ring stops with every node at a defined level. While EN is high, bicmos_en inverts A as a bicmos_inv does, and a rising EN starts the ring. Its ports are those of ring_en in section 4.1, except that A takes the fourth input slot from the left, right of the EN buffer.
 
 9.2 Circuit and sizes
 ---------------------
 
-The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sources into the node ``stack``, which the EN NMOS XMNE takes to VSS, and the EN PMOS XMPE pulls Y up while EN is low. The devices of ``cells/bicmos_en.spice`` are listed in the table below, with L = 0.13 µm for every MOS device.
+The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sources into the node ``stack``, which the EN NMOS XMNE takes to VSS, and the EN PMOS XMPE pulls Y up while EN is low. EN drives XMPE directly and XMNE through a buffer of two inverters, XMPI with XMNI and then XMPG with XMNG, whose output is the node ``gate``. The devices of ``cells/bicmos_en.spice`` are listed in the table below, with L = 0.13 µm for every MOS device but XMPG and XMNG, whose L is 1.0 µm.
 
 .. list-table::
    :header-rows: 1
@@ -988,7 +988,7 @@ The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sou
    * - XMPE
      - sg13_lv_pmos
      - VDD to Y, gate EN
-     - 1 × 0.3
+     - 1 × 1.0
    * - XMND
      - sg13_lv_nmos
      - ``base`` to Y
@@ -999,17 +999,35 @@ The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sou
      - 5 × 2.4
    * - XMNE
      - sg13_lv_nmos
-     - ``stack`` to VSS, gate EN
+     - ``stack`` to VSS, gate ``gate``
      - 14 × 2.4
+   * - XMPI
+     - sg13_lv_pmos
+     - VDD to ``enb``, gate EN
+     - 1 × 1.0
+   * - XMNI
+     - sg13_lv_nmos
+     - ``enb`` to VSS, gate EN
+     - 1 × 0.3
+   * - XMPG
+     - sg13_lv_pmos
+     - VDD to ``gate``, gate ``enb``
+     - 1 × 1.0
+   * - XMNG
+     - sg13_lv_nmos
+     - ``gate`` to VSS, gate ``enb``
+     - 1 × 0.3
 
-The enable stage must match a bicmos_inv stage in drive and input load, so A sees exactly the devices of bicmos_inv. EN does not move while the ring runs, so its devices are skewed. XMNE is 2.8 times as wide as XMNP, which it slows by a few percent, and XMPE has the least width that takes a contact, which adds little capacitance to Y. With EN low and A high, the stopped state of the ring, XMND ties the base to Y and XMPE holds Y at VDD, so the npn13G2 carries no current. The study of section 9.6 chose the width of XMNE.
+The enable stage must match a bicmos_inv stage in drive and input load, so A sees exactly the devices of bicmos_inv. EN does not move while the ring runs, so its devices are skewed. XMNE is 2.8 times as wide as XMNP, which it slows by a few percent, and the study of section 9.6 chose its width. With EN low and A high, the stopped state of the ring, XMND ties the base to Y and XMPE holds Y at VDD, so the npn13G2 carries no current.
+
+EN may fall at any instant of a running ring, and its fall must not push Y below VSS while the collector sits on VDD. Where EN falls shortly before a falling edge of A, two couplings can do so. A fast fall on the gate of XMNE couples through its gate-drain capacitance into ``stack``, and through XMNP, still on, into Y. Once XMNE is off and Y still low, the falling edge of A draws the channel charge of XMNP out of Y and ``stack`` alone, since neither has a path to a rail. The buffer and XMPE remove both couplings. XMNG, 0.3 µm wide and 1.0 µm long, lets ``gate`` fall over more than a nanosecond, so that XMNE lets go gradually and holds ``stack`` at VSS meanwhile. EN turns XMPE on at once, and XMPE, 1.0 µm wide, takes Y up as XMNE lets go, so that Y no longer waits low with ``stack`` afloat. XMPG is as long as XMNG. The typical Liberty file of section 10 gives 1.14 ns from EN rising to Y falling, which delays the start of a ring, and 1.55 ns from EN falling to Y rising, at 0.5 fF and 5 ps of input slew. The EN pin sees only the gates of XMPE and the first inverter.
 
 9.3 Layout
 ----------
 
-The slice is 20.16 µm wide (42 sites) and 7.56 µm high, 152.41 µm² by the SIZE of ``lef/bicmos_en.lef``, 62% more than bicmos_inv. The A devices and the npn13G2 at the right are drawn as in bicmos_inv by the functions of ``jetring/slices/bicmos_inv.py``. Left of them, at the Activ space, lies the 14-finger XMNE with VSS at both ends. A Metal2 bus across the NMOS row makes ``stack`` one net. The pull-down current crosses it twice, so each of the ten ``stack`` straps carries a column of five Via1 under the bus, which keeps the wiring resistance of the stack path to a few ohms. The EN contact sits under the Via1 of the EN pin, on the vertical Metal3 track of its slot at x = 0.48 µm. The A contact sits over the gap between the two NMOS parts, and A reaches it on Metal1 along the ring track from its pin, since Metal2 joined to a pin stays in its slot. XMPE stands over the last EN gate at the bottom of the NWell, and its drain joins the Y track on Metal2. The slice draws no Metal3.
+The slice is 22.56 µm wide (47 sites) and 7.56 µm high, 170.55 µm² by the SIZE of ``lef/bicmos_en.lef``, 81% more than bicmos_inv. The A devices and the npn13G2 at the right are drawn as in bicmos_inv by the functions of ``jetring/slices/bicmos_inv.py``. The EN buffer stands at the left, in an NMOS row 0.3 µm wide and a PMOS row 1.0 µm wide whose two gates, 0.13 µm and 1.0 µm long, run through both rows. EN reaches the first gate on GatPoly from its contact under the Via1 of the EN pin, on the vertical Metal3 track of its slot at x = 0.48 µm, and ``enb`` reaches the second on Metal1 along the ring track. The buffer's output column crosses the track on Metal1 to the contact of the GatPoly bar that joins the 14 gates of XMNE, which follows at the Activ space with VSS at both ends. A Metal2 bus across the NMOS row makes ``stack`` one net. The pull-down current crosses it twice, so each of the ten ``stack`` straps carries a column of five Via1 under the bus, which keeps the wiring resistance of the stack path to a few ohms. A takes the fourth input slot, the first whose via keeps M1.b from the Metal1 of ``gate``, and reaches its contact over the gap between the two NMOS parts on Metal1 along the ring track, since Metal2 joined to a pin stays in its slot. XMPE stands over the last gate of XMNE, raised clear of the GatPoly bar, with its gate contact above its drain. EN reaches that contact from the landing of its pin on Metal1 up the left side of the slice and on Metal2 across the NWell. The drain of XMPE joins the Y track on Metal2. The slice draws no Metal3.
 
-The pex check of ``signoff run signoff/jetring.toml`` gives 21.01 fF of wiring capacitance in all, against 9.49 fF for bicmos_inv. Counting each coupling on both of its nets, Y carries 8.94 fF against 8.13 fF in bicmos_inv, and A 4.91 fF against 2.94 fF, most of the difference in the Metal1 of A over the EN part. ``stack`` carries 3.42 fF and EN 3.41 fF, nearly all of it to VSS.
+The pex check of ``signoff run signoff/stress.toml`` gives 23.92 fF of wiring capacitance in all, against 9.49 fF for bicmos_inv. Summing every capacitor with a terminal on the net, so that a coupling counts on both of its nets, Y carries 6.32 fF against 5.46 fF in bicmos_inv, and A 3.23 fF against 1.87 fF, most of the difference in the Metal1 of A over the EN part. ``stack`` carries 10.10 fF, ``gate`` 2.75 fF, EN 1.94 fF and ``enb`` 1.21 fF.
 
 9.4 Schematic figures
 ---------------------
@@ -1022,7 +1040,7 @@ The deck ``benches/bicmos_en_input.sp`` is the deck of section 4.4 for bicmos_en
       cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && \
       PDK=ihp-sg13g2 ngspice -b ../../benches/bicmos_en_input.sp
 
-The input capacitances are listed in the table below. A carries 49.96 fF, the figure of bicmos_inv in section 3.3. While EN switches with A high, Y reaches only 0.92 V in the window of the measure, because XMPE alone pulls it up.
+The input capacitances are listed in the table below. A carries 49.96 fF, the figure of bicmos_inv in section 3.3. EN carries the gates of XMPE and the first inverter alone, and Y swings rail to rail while EN switches with A high.
 
 .. list-table::
    :header-rows: 1
@@ -1032,9 +1050,9 @@ The input capacitances are listed in the table below. A carries 49.96 fF, the fi
    * - A
      - 49.96
    * - EN
-     - 52.41
+     - 4.34
 
-The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the second cycle, are listed in the table below. The rising output matches bicmos_inv within 0.4%, and the falling output through the series XMNE is 12% slower. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
+The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the second cycle, are listed in the table below. The rising output matches bicmos_inv within 0.5%, and the falling output through the series XMNE is 12% slower. In the rings the mean of both edges matters, and section 7.3 gives it against the settled stage.
 
 .. list-table::
    :header-rows: 1
@@ -1043,8 +1061,8 @@ The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the s
      - A rise to Y fall (ps)
      - A fall to Y rise (ps)
    * - bicmos_en
-     - 45.92
-     - 63.74
+     - 45.89
+     - 63.85
    * - bicmos_inv
      - 40.87
      - 63.54
@@ -1052,72 +1070,94 @@ The delays with 100 fF beside the next stage, from 50% of A to 50% of Y on the s
 9.5 Stress
 ----------
 
-The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). bicmos_en is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone in the light case and with 100 fF on Y and on A in the heavy case. EN is high in the heavy case. In the light case EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, so that XMPE alone pulls Y up while the ring runs, and the case also takes the stop of the ring. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process. The table below lists the worst figure of the two cases at each condition, with EN falling while A is high, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``.
+The bench ``benches/bicmos_en_stress.sp`` runs under ``signoff/stress.toml`` as that of bicmos_inv does (section 3.6). bicmos_en is driven by a bicmos_inv after a shaping bicmos_inv and drives a bicmos_inv, alone in the light case and with 100 fF on Y and on A in the heavy case. EN is high in the heavy case. In the light case EN falls in 50 ps from an ideal source a quarter period into the sixth cycle, while A is high and Y low, and the case also takes the stop of the ring. The post script ``jetring/measure/stress.py`` asks for five full cycles in every case. The rows bicmos_en_vce, bicmos_en_veb and bicmos_en_ic hold the limits of section 3.6 at 1.32 V and at −40 °C and 125 °C on each corner's process.
+
+EN may fall at any phase of a running ring, so two benches of the same configuration repeat the light case with EN falling at many phases. Each case starts from rest with A high and Y low, and A falls once. ``benches/bicmos_en_phase.sp`` sweeps EN's mid-rail point from about 215 ps before A's to 65 ps after it in steps of 20 ps, and adds a case whose EN comes from an ideal edge through the kit's sg13g2_inv_1 and sg13g2_inv_2, extracted with resistance as the library's cells are. It runs at a greatest step of 2 ps. Separate ngspice runs of its deck as signoff writes it, at the eight conditions of its rows and with only the greatest step changed, held every case's peak VCE within 0.8 mV of a run at 1 ps. ``benches/bicmos_en_phase_early.sp`` keeps 1 ps, since 2 ps moved one of its peaks by 1.8 mV. That deck lets EN fall 300, 550 and 800 ps before A and at the phase of bicmos_en_stress, about 1.06 ns before. The post script ``jetring/measure/phase.py`` measures each phase from the waveforms and prints the highest VCE over the cases, and it fails a sweep that starts after −200 ps, ends before +50 ps or leaves a gap over 25 ps, and a case whose Y is not high at the end. The rows bicmos_en_phase_vce and bicmos_en_phase_early_vce hold VCE below 1.4 V at typ_1p20V_25C and slow_1p08V_125C, and the rows ending in _hot at the six conditions at 1.32 V.
+
+The table below lists, at each condition, the highest VCE of each bench and the other figures of bicmos_en_stress, from the spec check of ``signoff run signoff/stress.toml``, read from each run's ``post.log``. The phase is that of the worst case, EN's mid-rail crossing less A's.
 
 .. list-table::
    :header-rows: 1
 
    * - process
      - condition
-     - VCE (V)
-     - edge of the VCE
+     - VCE, bicmos_en_stress (V)
+     - VCE, bicmos_en_phase (V)
+     - phase (ps)
+     - VCE, bicmos_en_phase_early (V)
      - reverse VEB (V)
      - collector current (mA per emitter)
    * - tt
      - 1.20 V, 25 °C
-     - 1.317
-     - EN falling
-     - 0.075
-     - 0.98
+     - 1.283
+     - 1.284
+     - +24
+     - 1.273
+     - 0.040
+     - 0.99
    * - tt
      - 1.32 V, −40 °C
-     - 1.443
-     - EN falling
-     - 0.090
-     - 1.55
+     - 1.408
+     - 1.408
+     - +6
+     - 1.398
+     - 0.063
+     - 1.57
    * - tt
      - 1.32 V, 125 °C
-     - 1.428
-     - EN falling
-     - 0.069
-     - 2.25
+     - 1.390
+     - 1.391
+     - +5
+     - 1.368
+     - 0.037
+     - 2.26
    * - ss
      - 1.08 V, 125 °C
-     - 1.196
-     - EN falling
-     - 0.041
-     - 0.57
+     - 1.161
+     - 1.162
+     - +4
+     - 1.132
+     - 0.042
+     - 0.58
    * - ss
      - 1.32 V, −40 °C
-     - 1.452
-     - EN falling
-     - 0.083
-     - 1.20
+     - 1.419
+     - 1.420
+     - +18
+     - 1.398
+     - 0.044
+     - 1.21
    * - ss
      - 1.32 V, 125 °C
-     - 1.438
-     - EN falling
-     - 0.061
-     - 1.81
+     - 1.395
+     - 1.396
+     - +15
+     - 1.371
+     - 0.039
+     - 1.82
    * - ff
      - 1.32 V, −40 °C
-     - 1.432
-     - EN falling
-     - 0.127
-     - 2.11
+     - 1.402
+     - 1.403
+     - +14
+     - 1.389
+     - 0.091
+     - 2.12
    * - ff
      - 1.32 V, 125 °C
-     - 1.416
-     - EN falling
-     - 0.083
-     - 2.90
+     - 1.390
+     - 1.391
+     - +13
+     - 1.362
+     - 0.036
+     - 2.91
 
-VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge of EN in the light case. That edge couples into ``stack`` through the gate-drain capacitance of the 33.6 µm of XMNE, and through XMNP on into Y, which dips below VSS while the collector sits on VDD. The falling edges of A couple into Y the same way, as in bicmos_inv (section 3.6). The row bicmos_en_vce therefore stands on ``signoff/pending`` with the measured values. EN falling shortly before a falling edge of A, from an ideal edge or from a gate, gives a higher VCE, above 1.4 V at 1.20 V as well, which is failing. The bench ``benches/bicmos_en_phase.sp`` sweeps that phase and gave up to 1.485 V at typ_1p20V_25C and 1.646 V at 1.32 V. Reverse VEB peaks at 0.127 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.90 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.420 at typ_1p20V_25C, 0.423 at slow_1p08V_125C and 0.495 at fast_1p32V_m40C.
+VCE stays below 1.4 V at typ_1p20V_25C and slow_1p08V_125C at every phase of EN that the benches take, with 1.284 V and 1.162 V. The case whose EN comes through the kit's gates fell 62 ps before A at typ_1p20V_25C and gave 1.249 V. At every condition the worst case is a falling edge of A in a running ring, where EN falls after A or not at all, and EN falling before A only lowers VCE, because XMPE has already started Y up. That edge couples into Y through the gate-drain capacitance of XMNP and XMPF as in bicmos_inv (section 3.6), and at 1.32 V it takes VCE to 1.402 V to 1.420 V at −40 °C on every process, while VCE stays below 1.4 V at 125 °C. The rows bicmos_en_vce and bicmos_en_phase_vce_hot therefore stand on ``signoff/pending`` with these values, while bicmos_en_phase_early_vce_hot is met. Reverse VEB peaks at 0.091 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.91 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.424 at typ_1p20V_25C, 0.427 at slow_1p08V_125C and 0.498 at fast_1p32V_m40C.
 
 9.6 Sizing of the enable stages
 -------------------------------
 
-``make enable-sizing`` runs the schematic study ``benches/enable_sizing.sp`` at the typical corner (tt, 1.2 V, 25 °C) and the slow one (ss, 1.08 V, 125 °C), one ngspice thread a corner, in about 15 minutes. Each ring is an enable stage and N − 1 inverters of the schematics in ``cells/``, with 1 fF on every node of the CMOS rings and 3 fF on the unloaded BiCMOS ones for wiring, and 105 fF on every node of ring7_bicmos. Every ring starts as the period benches do, its buffer taps the middle stage, and the ring post script measures it as in section 7.2. The variants are the cells ring_en and bicmos_en, ring_en_x2 with XMNE twice cmos_inv's NMOS, ring_en_equal, the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS, and bicmos_en_x1 and bicmos_en_x2 with XMNE as wide as XMNP and twice as wide. The figures that the target printed are listed in the table below.
+``make enable-sizing`` runs the schematic study ``benches/enable_sizing.sp`` at the typical corner (tt, 1.2 V, 25 °C) and the slow one (ss, 1.08 V, 125 °C), one ngspice thread a corner, in about 15 minutes. Each ring is an enable stage and N − 1 inverters of the schematics in ``cells/``, with 1 fF on every node of the CMOS rings and 3 fF on the unloaded BiCMOS ones for wiring, and 105 fF on every node of ring7_bicmos. Every ring starts as the period benches do, its buffer taps the middle stage, and the ring post script measures it as in section 7.2. The variants are the cells ring_en and bicmos_en, ring_en_x2 with XMNE twice cmos_inv's NMOS, ring_en_equal, the earlier ring_en of two 2.00 µm NMOS and two 2.15 µm PMOS, and bicmos_en_x1 and bicmos_en_x2 with XMNE as wide as XMNP and twice as wide, each with the EN buffer and XMPE of bicmos_en. The figures that the target printed are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -1141,26 +1181,26 @@ VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge
      - ring_en_equal
      - 1.149
      - 1.146
-     - 1.070
+     - 1.069
    * - 27 stages of bicmos_inv
      - bicmos_en
-     - 1.043
-     - 1.041
+     - 1.048
+     - 1.046
      - 0.996
    * - 27 stages of bicmos_inv
      - bicmos_en_x2
-     - 1.060
-     - 1.057
+     - 1.065
+     - 1.062
      - 0.995
    * - 27 stages of bicmos_inv
      - bicmos_en_x1
-     - 1.122
-     - 1.116
-     - 0.992
+     - 1.124
+     - 1.117
+     - 0.991
    * - 7 stages of bicmos_inv at 105 fF
      - bicmos_en
-     - 1.034
-     - 1.032
+     - 1.035
+     - 1.033
      - 0.990
    * - 7 stages of bicmos_inv at 105 fF
      - bicmos_en_x2
@@ -1169,11 +1209,11 @@ VCE exceeds 1.4 V at all six conditions at 1.32 V, each time at the falling edge
      - 0.989
    * - 7 stages of bicmos_inv at 105 fF
      - bicmos_en_x1
-     - 1.112
-     - 1.107
+     - 1.109
+     - 1.104
      - 0.989
 
-A series EN device as wide as the A device leaves the schematic enable stage about 12% slow, twice as wide about 6%, and 2.8 times as wide, the XMNE of bicmos_en, about 4%. The extracted rings add the wiring of the enable stage. A first layout of bicmos_en with XMNE twice XMNP and one Via1 on each ``stack`` strap gave 1.145 in ring27_bicmos and 1.098 in ring7_bicmos at typ_1p20V_25C in the period benches, and the wider XMNE with a column of Via1 on every strap gave the figures of section 7.3, at a cost of 5 more sites. The slow edge of the enable stage also slows the rising edge of the stage after it, and in the unloaded ring27_bicmos the enable stage still misses its row. XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.
+A series EN device as wide as the A device leaves the schematic enable stage about 12% slow, twice as wide about 6%, and 2.8 times as wide, the XMNE of bicmos_en, about 4% to 5%. The extracted rings add the wiring of the enable stage. A first layout of bicmos_en with XMNE twice XMNP and one Via1 on each ``stack`` strap gave 1.145 in ring27_bicmos and 1.098 in ring7_bicmos at typ_1p20V_25C in the period benches, and the wider XMNE with a column of Via1 on every strap gave the figures of section 7.3, at a cost of 5 more sites. The slow edge of the enable stage also slows the rising edge of the stage after it, and in the unloaded ring27_bicmos the enable stage still misses its row. XMNE of ring_en is four times cmos_inv's NMOS, which fits the slice's 6 sites. The schematic study does not hold the extracted figures, which come from the period benches alone.
 
 10. Liberty views
 =================
@@ -1199,7 +1239,7 @@ The figures are taken as follows.
 
 * Each input edge runs from rest, as a straight ramp from rail to rail whose 20% to 80% time is the slew, with the other inputs at the levels that let the pin switch Y. Y and EN of ring_en and bicmos_en are a NAND, so each arc has one such state.
 * Delay runs from 50% of the input to 50% of Y, and slew from 20% to 80% of Y.
-* Each run lasts the ramp, 50 ps and four time constants of the arc's output resistance, taken with margin at the slow corner, into the load and 20 fF. Y must end within 2% of its rail, or the characterisation fails. The largest time step is 5% of the time constant of that resistance into the load and 5 fF, or 1% of the ramp, within 0.5 ps and 10 ps. Steps of 60 ps sent the self-heating node of the npn13G2 to NaN.
+* Each run lasts the ramp, the lead of the input's own path inside the cell, 50 ps and four time constants of the arc's output resistance into the load and 20 fF, the lead and the resistance taken with margin at the slow corner. Only EN of bicmos_en has a lead, 4 ns, which covers its slow buffer at the slow corner. Y must end within 2% of its rail, or the characterisation fails. The largest time step is 5% of the time constant of that resistance into the load and 5 fF, or 1% of the ramp, within 0.5 ps and 10 ps. Steps of 60 ps sent the self-heating node of the npn13G2 to NaN.
 * Internal energy is the energy drawn from VDD over the run, less the leakage of the state after the edge and, for a rising Y, the charge that VDD put on the load.
 * Pin capacitance is the charge into the pin over its edge, divided by VDD, at 50 ps of slew and 12 fF on Y, where Y switches. It includes the Miller charge. cap_load's A is charged alone.
 * Leakage is the power of all sources at the DC operating point of each input state, the inputs' sources included. The cell's leakage is the mean of its states.
@@ -1287,26 +1327,26 @@ The table below gives each cell's figures from the committed Liberty files, read
      - 180
    * - bicmos_en
      - typ_1p20V_25C
-     - 152.41
+     - 170.55
      - A to Y
-     - 37.6
-     - 26.6
-     - 23.2
+     - 37.9
+     - 26.7
+     - 23.4
      - 16.2
-     - 46.4
+     - 47.3
      - 46.0
-     - 1488
+     - 1752
    * - bicmos_en
      - typ_1p20V_25C
-     - 152.41
+     - 170.55
      - EN to Y
-     - 1006
-     - 27.6
-     - 883
-     - 10.6
-     - 91.0
-     - 57.9
-     - 1488
+     - 1589
+     - 1191
+     - 398
+     - 249
+     - 536
+     - 5.44
+     - 1752
    * - cap_load
      - typ_1p20V_25C
      - 108.86
@@ -1364,26 +1404,26 @@ The table below gives each cell's figures from the committed Liberty files, read
      - 580
    * - bicmos_en
      - slow_1p08V_125C
-     - 152.41
+     - 170.55
      - A to Y
-     - 48.4
-     - 35.2
-     - 28.8
+     - 48.7
+     - 35.4
+     - 29.3
      - 19.0
-     - 39.2
+     - 39.9
      - 44.1
-     - 4654
+     - 5524
    * - bicmos_en
      - slow_1p08V_125C
-     - 152.41
+     - 170.55
      - EN to Y
-     - 1639
-     - 37.5
-     - 1414
-     - 14.8
-     - 74.7
-     - 55.0
-     - 4654
+     - 2679
+     - 1840
+     - 676
+     - 382
+     - 452
+     - 5.30
+     - 5524
    * - cap_load
      - slow_1p08V_125C
      - 108.86
@@ -1396,14 +1436,14 @@ The table below gives each cell's figures from the committed Liberty files, read
      - 112.8
      - 0.0
 
-EN of ring_en and bicmos_en raises Y through the 0.3 µm XMPE alone, so its rising delay is the slow one. EN only starts and stops a ring.
+EN of ring_en raises Y through its 0.3 µm XMPE alone, so its rising delay is the slow one. EN of bicmos_en moves XMNE through the slow buffer of section 9.2, so both of its delays exceed a nanosecond. EN only starts and stops a ring.
 
 10.3 Checks
 -----------
 
 ``signoff run signoff/jetring.toml`` reads the files in OpenSTA and Yosys (liberty), simulates each arc again at a grid point and at the sharp bends, with pin capacitance, leakage and energy (arcs), and drives each cell through its states against its Verilog model and Liberty function (logic). All three pass at both corners.
 
-``make between`` reads every timing table at the geometric middle of each grid cell, up to the cell's max_transition, and compares it with ngspice. A reading passes within 5% of ngspice or 1 ps. On this version, 2944 readings in 48 tables passed at both corners, the worst at 0.83 of its allowance (bicmos_en A to Y rise slew at slow_1p08V_125C, 35.4 ps and 3.16 fF, 20.9 ps against 20.1 ps). With slew points at 0.4, 0.8 and 1.6 ns only, the fall slew of bicmos_inv read 123 ps against 90 ps at 0.57 ns, which led to the points and limits of section 10.1.
+``make between`` reads every timing table at the geometric middle of each grid cell, up to the cell's max_transition, and compares it with ngspice. A reading passes within 5% of ngspice or 1 ps. On this version, 2944 readings in 48 tables passed at both corners, the worst at 0.81 of its allowance (bicmos_en A to Y rise slew at slow_1p08V_125C, 35.4 ps and 3.16 fF, 21.4 ps against 20.6 ps). It was run outside CI. With slew points at 0.4, 0.8 and 1.6 ns only, the fall slew of bicmos_inv read 123 ps against 90 ps at 0.57 ns, which led to the points and limits of section 10.1.
 
 ``make lib`` compares one figure of each kind with a second simulation at both corners, with ``python -m jetring.characterise.crosscheck``. Each figure must lie within 0.85 to 1.18 of it, which a factor of 2 or an exchanged rising and falling edge leaves. The figures at typ_1p20V_25C are listed in the table below.
 
@@ -1564,11 +1604,11 @@ The script ``flow/ringdiv.tcl`` reads the kit's technology LEF and the LEF of th
    * - core
      - 100.80 µm × 45.36 µm, 6 rows from y = 7.56 µm
    * - ring slices
-     - 30, 2409.5 µm², 52.7% of the core
+     - 30, 2427.6 µm², 53.1% of the core
    * - tap_fill
      - 36, in two columns of three in every row
    * - cells in all
-     - 66, 61.3% of the core
+     - 66, 61.7% of the core
 
 The margin above and below the rows is one row high, because ``initialize_floorplan`` moves the core's lower edge up to a whole row.
 
@@ -1576,7 +1616,7 @@ The power grid has the shape of the kit's own OpenROAD platform grid. Metal1 fol
 
 cap_load is the only slice with metal above Metal2. Its TopMetal1 plate lies 0.82 µm inside its sides, its Metal5 plate covers the slice up to the rails, and a strap or a via stack over it would short them. Each strap therefore stands over a column of three tap_fill in every row, 4.32 µm wide and placed before the ring slices. A 2.2 µm strap centred on the column keeps 1.88 µm from any neighbour's TopMetal1 plate, where TM1.b asks 1.64 µm, and the placer puts no slice under it.
 
-The block ports are placed by ``place_pins`` on Metal4, and the global placer, the detailed placer and ``check_placement`` place the 30 ring slices. The global and detailed routers join the signal nets on Metal2 to Metal5, with the Metal2 band of every slice closed to them, and the flow stops if the detailed router leaves a violation. The routed nets hold 136 µm of Metal2, 285 µm of Metal3, 129 µm of Metal4 and 104 vias. The flow writes ``build/block/ringdiv.odb`` and ``ringdiv.def``. The KLayout script ``flow/ringdiv_gds.py`` then reads the DEF with the LEF and places the drawn slices of ``build/gds`` in it, with the block pins on the drawing and pin layers and their labels on the text layers, and writes ``build/block/ringdiv.gds``. It reads the npn13G2 subcells that bicmos_inv and bicmos_en share once, and stops if their copies differ.
+The block ports are placed by ``place_pins`` on Metal4, and the global placer, the detailed placer and ``check_placement`` place the 30 ring slices. The global and detailed routers join the signal nets on Metal2 to Metal5, with the Metal2 band of every slice closed to them, and the flow stops if the detailed router leaves a violation. The routed nets hold 114 µm of Metal2, 281 µm of Metal3, 155 µm of Metal4 and 96 vias. The flow writes ``build/block/ringdiv.odb`` and ``ringdiv.def``. The KLayout script ``flow/ringdiv_gds.py`` then reads the DEF with the LEF and places the drawn slices of ``build/gds`` in it, with the block pins on the drawing and pin layers and their labels on the text layers, and writes ``build/block/ringdiv.gds``. It reads the npn13G2 subcells that bicmos_inv and bicmos_en share once, and stops if their copies differ.
 
 11.3 Build and checks
 ---------------------
@@ -1612,41 +1652,41 @@ The period of ringdiv's BiCMOS ring is set beside that of the tiled ring7_bicmos
      - period over the tiled ring's
    * - ring7_bicmos, tiled
      - typ_1p20V_25C
-     - 1115.7
-     - 78.72
-     - 84.69
-     - 77.75
+     - 1116.1
+     - 78.78
+     - 84.77
+     - 77.76
      - 1.241
-     - 1420.4
+     - 1420.3
      - reference
    * - ringdiv, routed
      - typ_1p20V_25C
-     - 1176.3
-     - 86.47
-     - 88.65
-     - 77.81
-     - 1.240
-     - 1340.7
-     - 1.054
+     - 1171.1
+     - 84.24
+     - 87.60
+     - 78.97
+     - 1.243
+     - 1345.9
+     - 1.049
    * - ring7_bicmos, tiled
      - slow_1p08V_125C
-     - 1801.2
+     - 1801.8
      - 127.2
-     - 135.7
+     - 135.8
      - 126.1
      - 1.116
-     - 829.6
+     - 829.7
      - reference
    * - ringdiv, routed
      - slow_1p08V_125C
-     - 1873.5
-     - 136.0
-     - 139.6
-     - 126.6
-     - 1.115
-     - 795.0
-     - 1.040
+     - 1866.9
+     - 133.6
+     - 138.5
+     - 127.6
+     - 1.118
+     - 797.3
+     - 1.036
 
-The routed ring runs 5.4% slower than the tiled one at the typical corner and 4.0% slower at the slow corner. Both rings switch the same charge. The supply current times the period is 1.577 pC in ringdiv against 1.585 pC in ring7_bicmos at typ_1p20V_25C, and 1.489 pC against 1.494 pC at slow_1p08V_125C, within 0.5%. The extracted stage nodes of ringdiv carry 14.9 fF of wiring capacitance on average against 15.6 fF in the tiled ring, counting each coupling on both of its nets. At typ_1p20V_25C its settled stages are 10.5% slower on the rising edge and 9.0% on the falling edge. The routed nodes run 22 µm to 80 µm with 5 to 11 vias each, where the tiled links run on the ring track and on Metal3 with one Via2 at each end. The share of the routed wires' resistance in the slower edges was not examined.
+The routed ring runs 4.9% slower than the tiled one at the typical corner and 3.6% slower at the slow corner. Both rings switch the same charge. The supply current times the period is 1.576 pC in ringdiv against 1.585 pC in ring7_bicmos at typ_1p20V_25C, and 1.488 pC against 1.495 pC at slow_1p08V_125C, within 0.6%. The extracted stage nodes of ringdiv carry 14.8 fF of wiring capacitance on average against 15.6 fF in the tiled ring, counting each coupling on both of its nets. At typ_1p20V_25C its settled stages are 7.1% slower on the rising edge and 6.7% on the falling edge. The routed nodes run 10 µm to 81 µm with 5 to 8 vias each, where the tiled links run on the ring track and on Metal3 with one Via2 at each end. The share of the routed wires' resistance in the slower edges was not examined.
 
-The row ringdiv_bicmos_enable_match of ``signoff/jetring.toml`` holds enable_over_settled between 0.9 and 1.1, and the run gave 1.025 at typ_1p20V_25C and 1.026 at slow_1p08V_125C. The row ringdiv_bicmos_fft bounds fft_error_pct at 2%, and the run gave less than 0.0001%. No row holds the driver of the enable stage. In the tiled rings the fold gives every node the same wiring, which the driver rows of section 7.3 confirm, while the router gives each node of ringdiv a wire of its own, so such a row would judge the router and not the slices. driver_over_settled is 0.900 at typ_1p20V_25C and 0.931 at slow_1p08V_125C, and the cause was not examined. The two rows make the bench binding, so that it stands in for the logic and arcs checks of ringdiv.
+The row ringdiv_bicmos_enable_match of ``signoff/jetring.toml`` holds enable_over_settled between 0.9 and 1.1, and the run gave 1.040 at typ_1p20V_25C and 1.037 at slow_1p08V_125C. The row ringdiv_bicmos_fft bounds fft_error_pct at 2%, and the run gave less than 0.0001%. No row holds the driver of the enable stage. In the tiled rings the fold gives every node the same wiring, which the driver rows of section 7.3 confirm, while the router gives each node of ringdiv a wire of its own, so such a row would judge the router and not the slices. driver_over_settled is 0.937 at typ_1p20V_25C and 0.956 at slow_1p08V_125C, and the cause was not examined. The two rows make the bench binding, so that it stands in for the logic and arcs checks of ringdiv.

@@ -5,7 +5,7 @@ jetring design review
 1. Scope
 ========
 
-This table follows the findings of the design review of the jetring plan (R1 to R13), the cases of the second review of the plan (C1 to C3), the findings of the review of the changed plan (D1 to D4), the findings on the measurements after the rings (E1 to E5) and the findings on the plan changed for them (F1 to F5). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
+This table follows the findings of the design review of the jetring plan (R1 to R13), the cases of the second review of the plan (C1 to C3), the findings of the review of the changed plan (D1 to D4), the findings on the measurements after the rings (E1 to E6) and the findings on the plan changed for them (F1 to F5). For each it gives the failing case in brief, its severity, the fix or the reason for none, and the test or run that covers it. A finding whose cover is not built yet reads "open", with the part that will cover it. Every open part also stands in ``signoff/pending``.
 
 2. Findings
 ===========
@@ -155,7 +155,7 @@ The plan changed for C1 to C3, and a further review of the change gave the findi
 5. Findings on the measurements after the rings
 ===============================================
 
-After the rings landed, their figures were rerun and split, and the findings in the table below were handed to the project as repairs. E1 to E3 came from schematic and extracted probes that the project does not hold, and the project's own runs that cover them are named in the last column.
+After the rings landed, their figures were rerun and split, and the findings in the table below were handed to the project as repairs. E1 to E3 and E6 came from schematic and extracted probes that the project does not hold, and the project's own runs that cover them are named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +191,11 @@ After the rings landed, their figures were rerun and split, and the findings in 
      - low
      - The library's verdict last, and the README gives run times, the verdict to expect and where results land.
      - The Makefile runs the kit ring first and ends with ``python -m jetring.table``, which writes ``build/table.md`` and prints one verdict line for each configuration, the library's last. The README states the times and places.
+   * - E6
+     - EN falling just before a falling edge of A took VCE of bicmos_en to 1.485 V at 1.20 V.
+     - medium
+     - XMPE on EN, XMNE through a slow buffer.
+     - ``benches/bicmos_en_phase.sp`` sweeps EN's phase, and its rows are met at both corners.
 
 6. Findings on the plan changed for E1 to E3
 ============================================

@@ -17,8 +17,9 @@ from test_ring_en import differences, drawn_devices, extracted, pin_slot, schema
 
 SCHEMATIC  = Path(__file__).resolve().parents[1] / "cells" / "bicmos_en.spice"
 
-# Slot of each signal pin, by side and index from that side, as in ring_en
-SLOTS      = {"A": ("left", 1), "EN": ("left", 0), "Y": ("right", 0)}
+# Slot of each signal pin, by side and index from that side. A takes the
+# first slot whose via clears the EN buffer and the gate contact of XMNE.
+SLOTS      = {"A": ("left", 3), "EN": ("left", 0), "Y": ("right", 0)}
 
 # The tiler runs its ring links on Metal3 over the slice
 ABOVE      = ("Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
@@ -70,8 +71,11 @@ def test_drawn_devices_match_the_schematic(cell):
     assert differences(drawn_devices(cell, bicmos_en.PORTS), schematic) == []
 
 
-def test_stack_and_base_are_one_net_each(cell):
-    assert inner_nets(cell) == [[("NMOS", "A"), ("NMOS", "EN")], [("NMOS", "A"), ("PMOS", "A")]]
+def test_stack_base_and_buffer_nodes_are_one_net_each(cell):
+    # A gate on an inner net reads as ""
+    stack, gate, base, inverted = [("NMOS", ""), ("NMOS", "A")], [("NMOS", ""), ("PMOS", "")], \
+                                  [("NMOS", "A"), ("PMOS", "A")], [("NMOS", "EN"), ("PMOS", "EN")]
+    assert inner_nets(cell) == sorted([stack, gate, base, inverted])
 
 
 def test_stack_column_off_the_bus_is_found():
@@ -83,7 +87,7 @@ def test_stack_column_off_the_bus_is_found():
     assert len(column) > 1
     for box in column:
         cut(cell, "Via1", box)
-    assert [("NMOS", "EN")] in inner_nets(cell)
+    assert [("NMOS", "")] in inner_nets(cell)
 
 
 # ----------------------------------------------------------------------------

@@ -89,6 +89,13 @@ def test_stop_follows_the_pull_of_the_output_edge():
     assert rise.stop - rise.end == approx(decks.SETTLE_MARGIN + 4 * 1.2e3 * 120e-15)
 
 
+def test_stop_waits_for_the_lead_of_the_arc():
+    plain, led = (decks.points(Arc("A", 1e3, 2e3, lead=lead), SLEW, [100e-15]) for lead in (0.0, 3e-9))
+    for before, after in zip(plain, led):
+        assert after.stop - before.stop == approx(3e-9)
+        assert (after.start, after.end, after.step) == (before.start, before.end, before.step)
+
+
 @pytest.mark.parametrize("name", [name for name, model in cells.CELLS.items() if model.arcs])
 def test_settle_window_grows_with_load(name):
     for arc in cells.cell(name).arcs:

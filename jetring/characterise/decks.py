@@ -18,7 +18,8 @@ SLEW_HIGH     = 0.8
 RAMP_PER_SLEW = 1 / (SLEW_HIGH - SLEW_LOW)
 
 # Each edge starts this late, and the output settles to within 2% of its rail
-# in four time constants of the arc's pull and a generous node capacitance
+# in the arc's lead and four time constants of its pull and a generous node
+# capacitance
 EDGE_START     = 10e-12
 SETTLE_MARGIN  = 50e-12
 TIME_CONSTANTS = 4
@@ -98,7 +99,7 @@ def points(arc, slew, loads):
     for load in loads:
         for input_edge in INPUT_EDGES:
             output = output_edge(arc.sense, input_edge)
-            settle = ramp + SETTLE_MARGIN + TIME_CONSTANTS * pull[output] * (load + SELF_LOAD)
+            settle = ramp + arc.lead + SETTLE_MARGIN + TIME_CONSTANTS * pull[output] * (load + SELF_LOAD)
             scale = max(STEP_SHARE * pull[output] * (load + STEP_SELF_LOAD), RAMP_SHARE * ramp)
             step = min(max(scale, MIN_STEP), MAX_STEP)
             runs.append(Point(load, input_edge, output, EDGE_START, EDGE_START + ramp,

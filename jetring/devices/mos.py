@@ -26,36 +26,46 @@ class Mos:
     straps:      list = field(default_factory=list)
 
 
+def gate_lengths(fingers, length=None):
+    """Length of each gate from the left, from one length for all or one a finger."""
+    if length is None:
+        length = value("Gat.a")
+    lengths = [length] * fingers if isinstance(length, int) else list(length)
+    if len(lengths) != fingers:
+        raise ValueError(f"{len(lengths)} gate lengths for {fingers} fingers")
+    return lengths
+
+
 def activ_width(fingers, length=None):
-    length = length or value("Gat.a")
-    return 2 * END_DIFFUSION + fingers * length + (fingers - 1) * INNER_DIFFUSION
+    return 2 * END_DIFFUSION + sum(gate_lengths(fingers, length)) + (fingers - 1) * INNER_DIFFUSION
 
 
 def draw_mos(cell, kind, x, y, width, fingers=1, length=None, below=None, above=None):
     """A transistor whose Activ has its lower left corner at (x, y); width is per finger.
 
-    Gates run up the slice. below and above are the GatPoly lengths beyond
-    Activ, at least the end cap Gat.c. Each diffusion, from the left, gets a
-    Cont column and a Metal1 strap.
+    Gates run up the slice, each of length, or of its own where length is a
+    sequence. below and above are the GatPoly lengths beyond Activ, at least
+    the end cap Gat.c. Each diffusion, from the left, gets a Cont column and
+    a Metal1 strap.
     """
     if kind not in KINDS:
         raise ValueError(f"no such transistor: {kind}")
-    length = length or value("Gat.a")
+    lengths = gate_lengths(fingers, length)
     cap = value("Gat.c")
     below, above = below or cap, above or cap
-    if min(below, above) < cap or width < value("Act.a") or length < value("Gat.a"):
+    if min(below, above) < cap or width < value("Act.a") or min(lengths) < value("Gat.a"):
         raise ValueError("transistor below the rule table's least size")
 
-    activ = put(cell, "Activ", db.Box(x, y, x + activ_width(fingers, length), y + width))
+    activ = put(cell, "Activ", db.Box(x, y, x + activ_width(fingers, lengths), y + width))
     device = Mos(kind, activ)
     left = x
     for finger in range(fingers + 1):
         span = END_DIFFUSION if finger in (0, fingers) else INNER_DIFFUSION
         device.diffusions.append(db.Box(left, y, left + span, y + width))
         if finger < fingers:
-            gate = db.Box(left + span, y - below, left + span + length, y + width + above)
+            gate = db.Box(left + span, y - below, left + span + lengths[finger], y + width + above)
             device.gates.append(put(cell, "GatPoly", gate))
-            left += span + length
+            left += span + lengths[finger]
 
     # Each Cont column keeps Cnt.f to the gate beside it
     margin = value("Cnt.c")

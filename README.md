@@ -13,11 +13,11 @@ The cells that exist now are listed in the table below. Every other part of the 
 | cmos_inv | Y = !A | 2.40 × 7.56 |
 | bicmos_inv | Y = !A, npn13G2 follower with a full-swing PMOS | 12.48 × 7.56 |
 | ring_en | Y = !(A & EN), the skewed first stage of the CMOS rings | 2.88 × 7.56 |
-| bicmos_en | Y = !(A & EN), the first stage of the BiCMOS rings in the form of bicmos_inv | 20.16 × 7.56 |
+| bicmos_en | Y = !(A & EN), the first stage of the BiCMOS rings in the form of bicmos_inv, with a slow EN buffer | 22.56 × 7.56 |
 | tap_fill | NWell and substrate ties | 1.44 × 7.56 |
 | cap_load | 100 fF of cap_cmim from A to VSS | 14.40 × 7.56 |
-| ring7_bicmos, ring7_cmos | 7-stage folded ring with 100 fF on every stage node, enable and output buffer | 198.24 × 7.56, 120.48 × 7.56 |
-| ring27_bicmos, ring27_cmos | 27-stage folded unloaded ring with enable and output buffer | 347.04 × 7.56, 67.68 × 7.56 |
+| ring7_bicmos, ring7_cmos | 7-stage folded ring with 100 fF on every stage node, enable and output buffer | 200.64 × 7.56, 120.48 × 7.56 |
+| ring27_bicmos, ring27_cmos | 27-stage folded unloaded ring with enable and output buffer | 349.44 × 7.56, 67.68 × 7.56 |
 | ringdiv | ring7_bicmos and ring7_cmos placed and routed by OpenROAD in six rows, with columns of tap_fill under the power straps | 106.56 × 60.48 |
 
 The ring arrays are abutted rows of slices, folded and wired by the tiler. ringdiv holds the slices and links of two of them as a routed block. ring27_kit, a ring of the kit's sg13g2_inv_1 built in stage order at build time, is a measurement fixture and not part of the library.
