@@ -1154,6 +1154,49 @@ The table below lists, at each condition, the highest VCE of each bench and the 
 
 VCE stays below 1.4 V at typ_1p20V_25C and slow_1p08V_125C at every phase of EN that the benches take, with 1.284 V and 1.162 V. The case whose EN comes through the kit's gates fell 62 ps before A at typ_1p20V_25C and gave 1.249 V. At every condition the worst case is a falling edge of A in a running ring, where EN falls after A or not at all, and EN falling before A only lowers VCE, because XMPE has already started Y up. That edge couples into Y through the gate-drain capacitance of XMNP and XMPF as in bicmos_inv (section 3.6), and at 1.32 V it takes VCE to 1.402 V to 1.420 V at −40 °C on every process, while VCE stays below 1.4 V at 125 °C. The rows bicmos_en_vce and bicmos_en_phase_vce_hot therefore stand on ``signoff/pending`` with these values, while bicmos_en_phase_early_vce_hot is met. Reverse VEB peaks at 0.091 V, well within 0.9 V, because XMND ties the base to Y. The collector current peaks at 2.91 mA per emitter in the heavy case at the fast process and 125 °C, within 3.5 mA. The row bicmos_en_ic_hand bounds the peak collector current over C dV/dt of the load between 0.35 and 0.70 as for bicmos_inv, and it gave 0.424 at typ_1p20V_25C, 0.427 at slow_1p08V_125C and 0.498 at fast_1p32V_m40C.
 
+Two studies outside CI take EN over every phase, on the netlists extracted with resistance. ``make enable-phase-cell`` runs the light case of bicmos_en_stress with A toggling from the start and EN falling once, its mid-rail point swept over one whole period of A in steps of 100 ps, 41 runs at each of typ_1p20V_25C and slow_1p08V_125C. ``make enable-phase-rings`` lets ring7_bicmos and ring27_bicmos run five periods and then drops EN once, swept over one period of the ring in steps of 100 ps and 200 ps. The highest VCE of each set of runs is listed in the table below, over the whole run and from the fall of EN on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - study
+     - corner
+     - runs
+     - highest VCE of a run (V)
+     - highest VCE after EN falls (V)
+   * - bicmos_en, light case
+     - typ_1p20V_25C
+     - 41
+     - 1.283
+     - 1.273
+   * - bicmos_en, light case
+     - slow_1p08V_125C
+     - 41
+     - 1.161
+     - 1.146
+   * - ring7_bicmos
+     - typ_1p20V_25C
+     - 12
+     - 1.233
+     - 1.222
+   * - ring7_bicmos
+     - slow_1p08V_125C
+     - 19
+     - 1.108
+     - 1.097
+   * - ring27_bicmos
+     - typ_1p20V_25C
+     - 10
+     - 1.268
+     - 1.244
+   * - ring27_bicmos
+     - slow_1p08V_125C
+     - 14
+     - 1.153
+     - 1.150
+
+In every run the highest VCE came from a falling edge of A or from the start of the ring, while EN was high, and the fall of EN never raised VCE above it. Y ended high in every run of the cell. A ring stops more slowly, since it runs on until XMNE lets go, and in 9 of the 55 ring runs n1 had not reached 90% of VDD when the run ended, 2 ns after the window of EN's fall. These are one run of ring7_bicmos at typ_1p20V_25C, two at slow_1p08V_125C and six of ring27_bicmos at slow_1p08V_125C, and they cover the stop only in part. The cell study took about 23 core-minutes and the ring study about 320.
+
 9.6 Sizing of the enable stages
 -------------------------------
 

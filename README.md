@@ -70,6 +70,8 @@ Further targets are listed in the table below.
 | `make slicecheck`, `make rulecheck` | the slice template check and the rule-table recomputation alone |
 | `make sizing`, `make ring-schematic` | schematic sizing runs of cmos_inv, and the schematic ring periods of bicmos_inv and cmos_inv |
 | `make enable-sizing` | schematic study of the enable stages' EN widths in rings of 7 and 27 stages, at both corners, in about 12 minutes |
+| `make enable-phase-cell` | bicmos_en's VCE with EN falling at every phase of A, extracted, at both corners, in about 23 core-minutes on five threads |
+| `make enable-phase-rings` | the same as ring7_bicmos and ring27_bicmos stop, in about 320 core-minutes on five threads |
 
 ## 4. Tools
 
