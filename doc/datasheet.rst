@@ -1020,7 +1020,7 @@ The A path holds the devices of bicmos_inv (section 3.2). The pull-down XMNP sou
 
 The enable stage must match a bicmos_inv stage in drive and input load, so A sees exactly the devices of bicmos_inv. EN does not move while the ring runs, so its devices are skewed. XMNE is 2.8 times as wide as XMNP, which it slows by a few percent, and the study of section 9.6 chose its width. With EN low and A high, the stopped state of the ring, XMND ties the base to Y and XMPE holds Y at VDD, so the npn13G2 carries no current.
 
-EN may fall at any instant of a running ring, and its fall must not push Y below VSS while the collector sits on VDD. Where EN falls shortly before a falling edge of A, two couplings can do so. A fast fall on the gate of XMNE couples through its gate-drain capacitance into ``stack``, and through XMNP, still on, into Y. Once XMNE is off and Y still low, the falling edge of A draws the channel charge of XMNP out of Y and ``stack`` alone, since neither has a path to a rail. The buffer and XMPE remove both couplings. XMNG, 0.3 µm wide and 1.0 µm long, lets ``gate`` fall over more than a nanosecond, so that XMNE lets go gradually and holds ``stack`` at VSS meanwhile. EN turns XMPE on at once, and XMPE, 1.0 µm wide, takes Y up as XMNE lets go, so that Y no longer waits low with ``stack`` afloat. XMPG is as long as XMNG. The typical Liberty file of section 10 gives 1.14 ns from EN rising to Y falling, which delays the start of a ring, and 1.55 ns from EN falling to Y rising, at 0.5 fF and 5 ps of input slew. The EN pin sees only the gates of XMPE and the first inverter.
+EN may fall at any instant of a running ring, and its fall must not push Y below VSS while the collector sits on VDD. Where EN falls shortly before a falling edge of A, two couplings can do so. A fast fall on the gate of XMNE couples through its gate-drain capacitance into ``stack``, and through XMNP, still on, into Y. Once XMNE is off and Y still low, the falling edge of A draws the channel charge of XMNP out of Y and ``stack`` alone, since neither has a path to a rail. The buffer and XMPE remove both couplings. XMNG, 0.3 µm wide and 1.0 µm long, lets ``gate`` fall over more than a nanosecond, so that XMNE lets go gradually and holds ``stack`` at VSS meanwhile. EN turns XMPE on at once, and XMPE, 1.0 µm wide, takes Y up as XMNE lets go, so that Y no longer waits low with ``stack`` afloat. XMPG is as long as XMNG. The typical Liberty file of section 10 gives 1.19 ns from EN rising to Y falling, which delays the start of a ring, and 1.59 ns from EN falling to Y rising, at 12 fF and 50 ps of input slew. The EN pin sees only the gates of XMPE and the first inverter.
 
 9.3 Layout
 ----------
@@ -1282,7 +1282,7 @@ The figures are taken as follows.
 
 * Each input edge runs from rest, as a straight ramp from rail to rail whose 20% to 80% time is the slew, with the other inputs at the levels that let the pin switch Y. Y and EN of ring_en and bicmos_en are a NAND, so each arc has one such state.
 * Delay runs from 50% of the input to 50% of Y, and slew from 20% to 80% of Y.
-* Each run lasts the ramp, the lead of the input's own path inside the cell, 50 ps and four time constants of the arc's output resistance into the load and 20 fF, the lead and the resistance taken with margin at the slow corner. Only EN of bicmos_en has a lead, 4 ns, which covers its slow buffer at the slow corner. Y must end within 2% of its rail, or the characterisation fails. The largest time step is 5% of the time constant of that resistance into the load and 5 fF, or 1% of the ramp, within 0.5 ps and 10 ps. Steps of 60 ps sent the self-heating node of the npn13G2 to NaN.
+* Each run lasts the ramp, the lead of the input's own path inside the cell, 50 ps and four time constants of the arc's output resistance into the load and 20 fF, the lead and the resistance taken with margin at the slow corner. Only EN of bicmos_en has a lead, 4 ns, which covers its slow buffer at the slow corner. Y must end within 2% of its rail, or the characterisation fails. The largest time step is 5% of the time constant of that resistance into the load and 5 fF, or 1% of the ramp, within 0.5 ps and 10 ps, and 10 ps for an arc with a lead, whose output moves slowly. Steps of 60 ps sent the self-heating node of the npn13G2 to NaN.
 * Internal energy is the energy drawn from VDD over the run, less the leakage of the state after the edge and, for a rising Y, the charge that VDD put on the load.
 * Pin capacitance is the charge into the pin over its edge, divided by VDD, at 50 ps of slew and 12 fF on Y, where Y switches. It includes the Miller charge. cap_load's A is charged alone.
 * Leakage is the power of all sources at the DC operating point of each input state, the inputs' sources included. The cell's leakage is the mean of its states.
@@ -1384,7 +1384,7 @@ The table below gives each cell's figures from the committed Liberty files, read
      - 170.55
      - EN to Y
      - 1589
-     - 1191
+     - 1190
      - 398
      - 249
      - 536
@@ -1460,8 +1460,8 @@ The table below gives each cell's figures from the committed Liberty files, read
      - slow_1p08V_125C
      - 170.55
      - EN to Y
-     - 2679
-     - 1840
+     - 2678
+     - 1839
      - 676
      - 382
      - 452

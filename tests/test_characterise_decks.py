@@ -93,7 +93,13 @@ def test_stop_waits_for_the_lead_of_the_arc():
     plain, led = (decks.points(Arc("A", 1e3, 2e3, lead=lead), SLEW, [100e-15]) for lead in (0.0, 3e-9))
     for before, after in zip(plain, led):
         assert after.stop - before.stop == approx(3e-9)
-        assert (after.start, after.end, after.step) == (before.start, before.end, before.step)
+        assert (after.start, after.end) == (before.start, before.end)
+
+
+def test_arc_with_a_lead_takes_the_largest_step():
+    plain, led = (decks.points(Arc("A", 1e3, 0.6e3, lead=lead), SLEW, [0.5e-15]) for lead in (0.0, 3e-9))
+    assert all(run.step < decks.MAX_STEP for run in plain)
+    assert all(run.step == decks.MAX_STEP for run in led)
 
 
 @pytest.mark.parametrize("name", [name for name, model in cells.CELLS.items() if model.arcs])

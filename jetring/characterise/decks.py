@@ -32,8 +32,10 @@ SETTLED        = 0.02
 # Largest time step as a share of the pull's time constant with a small
 # node capacitance or of the input ramp, the longer, within a floor and a
 # ceiling. The ramp's corners are breakpoints, so a fast ramp into a heavy
-# load needs no short steps. Steps of 60 ps sent the self-heating node of
-# the npn13G2 to NaN.
+# load needs no short steps. An arc with a lead moves its output through a
+# slow inner path and takes the ceiling, which a pull's fine step would
+# otherwise hold over the whole lead. Steps of 60 ps sent the self-heating
+# node of the npn13G2 to NaN.
 STEP_SHARE     = 0.05
 RAMP_SHARE     = 0.01
 STEP_SELF_LOAD = 5e-15
@@ -101,7 +103,7 @@ def points(arc, slew, loads):
             output = output_edge(arc.sense, input_edge)
             settle = ramp + arc.lead + SETTLE_MARGIN + TIME_CONSTANTS * pull[output] * (load + SELF_LOAD)
             scale = max(STEP_SHARE * pull[output] * (load + STEP_SELF_LOAD), RAMP_SHARE * ramp)
-            step = min(max(scale, MIN_STEP), MAX_STEP)
+            step = MAX_STEP if arc.lead else min(max(scale, MIN_STEP), MAX_STEP)
             runs.append(Point(load, input_edge, output, EDGE_START, EDGE_START + ramp,
                               EDGE_START + settle, step))
     return runs
