@@ -190,7 +190,7 @@ With the kit's model card, the transient of a saturated npn13G2 in ngspice depen
 
 A ring of N stages is an enable stage followed by N − 1 inverters, so that EN low holds the ring at a defined state and EN rising starts it. Stage 0 is the enable stage, and stage N − 1 drives its A input. The ring's output is taken by one extra cmos_inv that restores full swing and isolates the ring from the divider, as the eighth inverter of RING7 in the BiMOS driver report does. A loaded ring places one cap_load on every stage node. Its 100 fF are about ten times the capacitance of an unloaded stage node, which is where the current gain of the npn13G2 can pay for its turn-on delay.
 
-A ring measures its inverter only where every stage is alike. The enable stage therefore has the drive and the input load of the ring's inverter, with bicmos_en in the BiCMOS rings, ring_en in ring7_cmos and ring27_cmos, and ring_en_N in ring7_cmosN. An ordinary NAND2 cannot have both, so every enable stage is skewed. Its A devices are those of the ring's inverter, the EN device in the series stack is several times wider than the device it is in series with, and the EN pull-up is of minimum size, because EN does not move while the ring runs.
+A ring measures its inverter only where every stage is alike. The enable stage therefore has the drive and the input load of the ring's inverter, with bicmos_en in the BiCMOS rings, ring_en in ring7_cmos and ring27_cmos, and ring_en_N in ring7_cmosN. An ordinary NAND2 cannot have both, so every enable stage is skewed. Its A devices are those of the ring's inverter, the EN device in the series stack is several times wider than the device it is in series with, and the EN pull-up is of minimum size, because EN does not move while the ring runs. bicmos_en drives its EN device through a slow buffer and has a wider EN pull-up driven by EN itself, so that EN may fall at any instant of a running ring without pushing the output below VSS (jetring datasheet, section 9.2).
 
 The settled stage delay is the mean delay over stages 3 to N − 2, leaving out any stage whose output node is tapped. Every ring carries two rows at both corners, the delay of the enable stage over the settled stage delay and the delay of stage N − 1 over the settled stage delay. The specification holds each between 0.9 and 1.1.
 
@@ -287,7 +287,7 @@ The analytical turn-on delay of the BiMOS driver report, section 1.2.1, and its 
 9.4 Stress
 ----------
 
-A stress bench drives each cell that holds an npn13G2 from a preceding cell of its own kind with its real load, through its worst transitions at VDD up to 1.32 V. It prints the highest VCE, the highest reverse VEB and the highest collector current per emitter of every device, judged against the limits of section 2. The falling edge of EN in bicmos_en is a change of mode and is driven as a case of its own. The collector current peaks at the fast corner, so the stress rows live in a configuration of their own with three corners (section 12).
+A stress bench drives each cell that holds an npn13G2 from a preceding cell of its own kind with its real load, through its worst transitions at VDD up to 1.32 V. It prints the highest VCE, the highest reverse VEB and the highest collector current per emitter of every device, judged against the limits of section 2. The falling edge of EN in bicmos_en is a change of mode and is driven as a case of its own, swept over its phase against the falling edge of A. The collector current peaks at the fast corner, so the stress rows live in a configuration of their own with three corners (section 12).
 
 10. Shuttle die
 ===============
